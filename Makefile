@@ -1,0 +1,30 @@
+SPEC ?= specs/vref.spec
+BLOCK ?= vref
+PIREFSIZER = tclsh bin/pirefsizer
+BUILD = build/$(BLOCK)
+
+.PHONY: all characterise schematic layout views test signoff clean
+
+all: characterise schematic layout
+
+characterise:
+	$(PIREFSIZER) characterise $(SPEC)
+
+schematic:
+	$(PIREFSIZER) schematic $(SPEC)
+
+layout:
+	$(PIREFSIZER) layout $(SPEC)
+
+# Committed copies of the generated views; signoff's rebuilt check compares them with a fresh build.
+views: schematic
+	cp $(BUILD)/pnp_array.sch $(BUILD)/pnp_array.spice designs/$(BLOCK)/
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/$(BLOCK).toml
+
+clean:
+	rm -rf build

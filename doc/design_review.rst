@@ -1,0 +1,162 @@
+Design review findings
+======================
+
+The plan of the reference was reviewed before design work began. Each finding below
+carries its failing case, how serious it is, the fix taken into the plan (or why there
+is none), the test or run that must cover it, and its state. A finding stays open until
+the work that covers it has landed and run. Findings 1 to 10 come from the first review
+of the plan, which worked its cases in small ngspice decks on stand-in cores. Finding 11
+comes from a second reading of the plan and the specification, and was then simulated
+here on the output branch alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 1
+     - The T-leg PMOS drain followed VDD through the level shift while the other legs
+       sat at fixed nodes. Stand-in core at tt and 27 C: Vref moved from 1.19 V at
+       1.8 V to 1.37 V at 3.3 V (about 10 %/V), and the PTAT slope differed between
+       supplies, so the tc row also failed at 3.3 V.
+     - blocker
+     - Every leg whose ratio sets I2 or I3 sees the same drain voltage, independent of
+       VDD (a common drain level or matched cascodes).
+     - Core study: VDD sweep from 1.8 to 3.3 V at five corners and three temperatures,
+       on the schematic.
+     - open
+   * - 2
+     - MOS threshold mismatch gives a nearly constant error (about ΔVth/n) that the
+       27 C trim cannot remove. 1 mV on the E2-leg PMOS left 105 ppm/C after trim.
+       Meeting the budget at AVT = 12 mV·um needs about 17000 um² per leg.
+     - blocker
+     - Ratios that set I2 and I3 are made by matched resistors or bipolars, whose
+       errors scale with T and are trimmed. The constant part must total σ ≤ 0.25 mV,
+       budgeted with weights taken from simulation.
+     - Core study: 30 tt_mm samples of the core at 1.8 and 3.3 V, TC after the 27 C
+       trim for every sample.
+     - open
+   * - 3
+     - Trim switches in weak inversion at 1.8 V and -40 C. An nfet 20/0.5 with its body
+       at VSS showed 3.2 MΩ (ss) and 12.8 MΩ (fs) at a 0.9 V channel, and code 11111
+       dropped 16.8 mV at fs_cold.
+     - serious
+     - Segments sit at the Q3 end, each switch in its own isolated p-well with its body
+       on the segment's lower node, sized from Ron at fs_cold and 1.8 V at the highest
+       segment node, below a stated share of the LSB.
+     - Trim bench at ss_cold and fs_cold, 1.8 V, codes 00000 and 11111.
+     - open
+   * - 4
+     - I2·R1 = VT within 2 % fails on a correct design. The diode-side pair device sat
+       at VDS = VGS and the MN6 side at 0.18 V (1.4 mV offset), and the emitter-form IS
+       ratio of one to two units put ΔVEB 1.5 % above VT. The stand-in read 1.05.
+     - serious
+     - A matched cascode on the E2 side shares MN6's gate. The tolerance is 3 %, with
+       its budget: IS ratio term, systematic offset ≤ 0.26 mV, ratio rounding 0.2 %.
+     - ``pirefsizer check`` at five corners, with a tcltest case just past the
+       tolerance. The IS ratio term is now measured by ``pirefsizer characterise``.
+     - open
+   * - 5
+     - The MN6-short fault is caught by a hair at most. With finding 1 fixed, line
+       regulation with MN6 shorted was 1.12 (tt), 1.43 (ss_cold), 1.23 (fs_cold), 1.55
+       (sf_cold) and 0.97 %/V (ff_hot) against a row of 1.5 %/V.
+     - serious
+     - The faulted netlist is simulated at all five corners once the core is chosen.
+       If the row does not fail with margin, the fault entry stays and is listed as a
+       miss. The design is not changed to make the fault visible.
+     - The fault entry and its listed outcome.
+     - open
+   * - 6
+     - An open-loop peak bench cannot show a peak: with the loop opened, I1 rises
+       monotonically with I2 (34.3, 36.8, 39.3 nA). The true dip at ±5 % is 0.12 %,
+       about 46 pA, close to ngspice's default tolerance.
+     - serious
+     - The bench forces equal I2 into E2 and T and holds V(T) = V(E2) with an ideal
+       high-gain element, at reltol 1e-6 and abstol 1e-15. The ideal elements live in
+       this bench only.
+     - ``pirefsizer check``, with the hand calculation of x·e^(1-x) at 0.95 and 1.05.
+     - open
+   * - 7
+     - Calibrating inside each run trims at that run's supply. A part trimmed at 1.8 V
+       and run at 3.3 V gains about 50 ppm/C of tilt at 1.0 %/V line regulation, which
+       a retrim at 3.3 V hides.
+     - serious
+     - Every bench reads once at 1.8 V and 27 C, picks the code, then measures at its
+       own supply and temperatures with that one code.
+     - tc and line benches; the calibration tcltest case.
+     - open
+   * - 8
+     - At the low-resistance corner the sheet resistance falls from 2000 to 1700 Ω/sq,
+       so every current rises by 17.6 % (not 15 %), to 241 nA before any supply
+       dependence, and to about 295 nA with finding 1's supply dependence.
+     - minor
+     - The current budget is redone at 3.3 V with the chosen core's simulated supply
+       dependence.
+     - op bench, supply_current row at ff_hot.
+     - open
+   * - 9
+     - The VEB3 bench needs m, I2 and the switch sizes, which only sizing produces.
+     - minor
+     - Characterisation writes tables (VEB over current and temperature, Ron over VGS
+       and corners) and sizing interpolates. The sized Q3 law is rerun after sizing.
+     - Characterisation tcltest cases against a hand log formula. The PNP VEB table
+       and its interpolation are in place; the Ron table is not.
+     - open
+   * - 10
+     - The R3-width fault at 0.69 um halves to 0.345 um, below Magic's 0.35 um minimum
+       for this resistor, so the faulted layout cannot be built.
+     - minor
+     - R3 is drawn 1.41 um wide or wider, so that the halved width (0.69 um) exists.
+     - Build of the fault entry.
+     - open
+   * - 11
+     - VREF has about 8.35 MΩ of output resistance and no rated load. A 1 GΩ meter
+       reads 0.83 % (10 mV) low, so ``calibrate`` would add 10 mV of PTAT voltage and
+       the unloaded part would run 0.8 % high with extra slope. A 10 MΩ meter collapses
+       the output. A 10 pF load beside the 5 pF filter stretches settling to 0.5 %
+       beyond the 500 us row. Every bench reads an unloaded node, so no row shows it.
+     - serious
+     - The block description rates the load: no DC load and at most 2 pF. The settling
+       bench will carry that capacitance, and ``calibrate`` will take only a buffered
+       reading (or one corrected for a stated meter resistance).
+     - The output-branch run below, the settling bench with the rated load, and a
+       calibration tcltest case with a loaded reading. The latter two are pending.
+     - open
+
+Output-branch run for finding 11
+--------------------------------
+
+``ngspice -b study/load/output_load.sp`` runs the output branch alone at tt and 27 C:
+the kit's ``pnp_05v5_W3p40L3p40`` as Q3 and an 8 MΩ ``res_xhigh_po`` (1.41 um wide) as
+R3, fed by an ideal 75 nA source that stands in for the output leg. It printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - VREF
+     - Note
+   * - none
+     - 1.2116 V
+     -
+   * - 1 GΩ
+     - 1.2015 V
+     - 0.83 % low, so the output resistance is 8.35 MΩ
+   * - 10 MΩ
+     - 0.645 V
+     - the output collapses
+   * - 5 pF (filter alone)
+     - 256 us to 0.5 %
+     - from a current step, start-up not included
+   * - 15 pF (filter and 10 pF)
+     - 725 us to 0.5 %
+     - beyond the 500 us settling row
+
+The figures agree with the case as reported. The ideal source has infinite output
+resistance. The real output leg's resistance will sit in parallel with the branch, but
+it must be far above 8 MΩ for line regulation, so it changes these figures very little.

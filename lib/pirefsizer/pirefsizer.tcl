@@ -1,0 +1,42 @@
+package require Tcl 8.6
+
+namespace eval ::pirefsizer {
+    variable libdir [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $libdir]]
+}
+
+foreach module {spec run characterise schematic layout} {
+    source [file join $::pirefsizer::libdir $module.tcl]
+}
+
+# COMMAND LINE
+proc ::pirefsizer::usage {} {
+    return "usage: pirefsizer characterise|schematic|layout|all SPEC"
+}
+
+proc ::pirefsizer::builddir {spec} {
+    set dir [file join [pwd] build [dict get $spec block]]
+    file mkdir $dir
+    return $dir
+}
+
+proc ::pirefsizer::main {argv} {
+    if {[llength $argv] != 2} {
+        error [usage]
+    }
+    lassign $argv step path
+    set spec [spec::read $path]
+    switch -- $step {
+        characterise { characterise::main $spec }
+        schematic    { schematic::main $spec }
+        layout       { layout::main $spec }
+        all {
+            characterise::main $spec
+            schematic::main $spec
+            layout::main $spec
+        }
+        default { error [usage] }
+    }
+}
+
+package provide pirefsizer 0.1

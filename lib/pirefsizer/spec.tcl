@@ -1,0 +1,122 @@
+namespace eval ::pirefsizer::spec {
+    # key  kind  low  high
+    variable keys {
+        block         name    {}      {}
+        kit           kit     {}      {}
+        current_max   number  10e-9   1e-6
+        vdd           range   1.6     5.5
+        temperature   range   -55     125
+        trim_bits     integer 1       8
+        emitter_ratio integer 2       8
+    }
+}
+
+proc ::pirefsizer::spec::read {path} {
+    if {![file readable $path]} {
+        error "spec $path: cannot read the file"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return [parse $text $path]
+}
+
+proc ::pirefsizer::spec::parse {text {path spec}} {
+    variable keys
+    set spec [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![string is list $line] || [llength $line] != 2} {
+            error "spec $path line $number: expected a key and one value"
+        }
+        lassign $line key value
+        if {![dict exists $keys $key]} {
+            error "spec $path: key $key is unknown"
+        }
+        if {[dict exists $spec $key]} {
+            error "spec $path: key $key is given twice"
+        }
+        dict set spec $key $value
+    }
+    foreach {key kind low high} $keys {
+        if {![dict exists $spec $key]} {
+            error "spec $path: key $key is missing"
+        }
+        dict set spec $key [check $path $key $kind $low $high [dict get $spec $key]]
+    }
+    dict set spec path $path
+    return $spec
+}
+
+proc ::pirefsizer::spec::check {path key kind low high value} {
+    set where "spec $path: key $key"
+    switch -- $kind {
+        name {
+            if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
+                error "$where: '$value' is not a block name"
+            }
+        }
+        kit {
+            check_kit $where $value
+        }
+        number {
+            if {![string is double -strict $value]} {
+                error "$where: '$value' is not a number"
+            }
+            if {$value < $low || $value > $high} {
+                error "$where: $value is outside $low to $high"
+            }
+        }
+        integer {
+            if {![string is integer -strict $value]} {
+                error "$where: '$value' is not an integer"
+            }
+            if {$value < $low || $value > $high} {
+                error "$where: $value is outside $low to $high"
+            }
+        }
+        range {
+            if {![string is list $value] || [llength $value] != 2} {
+                error "$where: expected two numbers, the low end first"
+            }
+            foreach end $value {
+                if {![string is double -strict $end]} {
+                    error "$where: '$end' is not a number"
+                }
+            }
+            lassign $value first last
+            if {$first >= $last} {
+                error "$where: $first is not below $last"
+            }
+            if {$first < $low || $last > $high} {
+                error "$where: $first to $last is outside $low to $high"
+            }
+        }
+    }
+    return $value
+}
+
+# The kit must be installed under PDK_ROOT and carry the combined sky130 model library.
+proc ::pirefsizer::spec::check_kit {where kit} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "$where: PDK_ROOT is not set, so '$kit' cannot be found"
+    }
+    if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]*$} $kit]} {
+        error "$where: '$kit' is not a kit name"
+    }
+    if {![file isdirectory [file join $::env(PDK_ROOT) $kit]]} {
+        error "$where: '$kit' is not installed under $::env(PDK_ROOT)"
+    }
+    if {![file readable [library $kit]]} {
+        error "$where: '$kit' has no combined sky130 model library"
+    }
+}
+
+proc ::pirefsizer::spec::library {kit} {
+    return [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+}

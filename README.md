@@ -1,0 +1,71 @@
+# pirefsizer
+
+pirefsizer sizes, lays out and proves a sub-microwatt voltage reference on SKY130, built on
+the Kerns peaking current source with the substrate PNP, `res_xhigh_po` and 5 V MOS
+devices, for supplies from 1.8 to 3.3 V and -40 to 85 C. It is a Tcl program run under
+tclsh. It drives ngspice, xschem and Magic in batch and hands the block to `signoff`.
+The block itself is described in `doc/vref.md`.
+
+## On a fresh machine
+
+```
+make          # the main job on specs/vref.spec
+make test     # the tcltest suite
+```
+
+`make signoff` then runs the sign-off on what `make` built. `.ci/run` does all three in CI
+and prints the open items.
+
+## Required tools
+
+| Tool | Used for |
+|---|---|
+| tclsh 8.6 with tcltest | the tool and its tests |
+| ngspice | characterisation benches |
+| xschem | schematic netlists |
+| Magic | layout and GDS, with the kit's device generators |
+| `signoff` | sign-off: DRC, LVS, extraction, the specification table, faults |
+| a sky130 kit under `PDK_ROOT` | models, magicrc, xschemrc and device cells |
+
+`signoff` is the project's sign-off. Its last line decides: only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is on the open list,
+`signoff/pending`, which names every row, cell, view and fault not met or not built yet.
+
+## Flow
+
+| Step | Command | Writes |
+|---|---|---|
+| characterise | `pirefsizer characterise SPEC` | `build/NAME/devices.tcl` (PNP IS ratio, VEB table) |
+| schematic | `pirefsizer schematic SPEC` | xschem schematic and netlist of `pnp_array` |
+| layout | `pirefsizer layout SPEC` | Magic cell and GDS of `pnp_array`, centroid check |
+
+`make views` copies the generated schematic and netlist into `designs/vref/`, where they
+are committed. The sign-off compares the committed copies with a fresh build.
+
+## Spec file
+
+A spec file holds one key and one value a line, and is read as data. Every key is
+required, and a value outside its range stops the tool with a line naming the key.
+
+| Key | Value | Range |
+|---|---|---|
+| block | block name | lower case, digits and underscores |
+| kit | kit installed under `PDK_ROOT` with the combined sky130 model library | `sky130A` here |
+| current_max | supply current budget (A) | 10e-9 to 1e-6 |
+| vdd | supply range (V), low end first | 1.6 to 5.5, the 5 V devices' limit |
+| temperature | temperature range (C), low end first | -55 to 125 |
+| trim_bits | bits of the R3 trim code | 1 to 8 |
+| emitter_ratio | K, emitter units of Q1 per unit of Q2 | integer, 2 to 8 |
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| `bin/pirefsizer` | entry point |
+| `lib/pirefsizer/` | the package; `layout/` holds the Magic generators |
+| `specs/` | spec files |
+| `designs/vref/` | committed views, each written by the tool |
+| `signoff/` | sign-off configuration, the locked limits and the open list |
+| `study/` | study decks |
+| `tests/` | tcltest suite; `cases/` holds inputs written here, `misses` the failing cases kept in |
+| `doc/` | block description and the design review table |

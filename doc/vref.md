@@ -1,0 +1,37 @@
+# vref
+
+`vref` is a sub-microwatt voltage reference built on the Kerns peaking current source,
+described in section 3.2 of "Design and implementation of an ultra-low power passive UHF
+RFID tag". On SKY130 the PNP collectors are the substrate, so the peaking relation is
+written in emitter currents and closed by a feedback loop that holds V(T) = V(E2). Every
+MOS is a 5 V device, the bipolars are `pnp_05v5` and every resistor is `res_xhigh_po`.
+The specification table is `signoff/vref.limits.toml` in the project.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.8 to 3.3 V |
+| VSS | supply | ground, also the PNP collectors (substrate) |
+| VREF | output | reference, filtered by an on-chip `cap_mim_m3_1`; rated load below |
+| TRIM[n-1:0] | input | R3 trim code, VDD-level logic, n from the spec file |
+
+## Rated load
+
+VREF is the top of R3 and has an output resistance of about 8.4 MΩ (R3 plus VT/I3). It
+must drive no DC load: a 1 GΩ meter already pulls it 0.8 % low, and a 10 MΩ meter
+collapses it. It may drive at most 2 pF beside its own filter, because the output time
+constant sets the settling row. A user that needs more drives a buffer from VREF.
+
+For the same reason, the reading that `pirefsizer calibrate` takes must come through a
+buffer, or be corrected for the stated resistance of the meter.
+
+## Cells
+
+| Cell | Contents | State |
+|---|---|---|
+| `pnp_array` | Q1 (K units) and Q2 (one unit) of `pnp_05v5_W3p40L3p40` in a common-centroid array with a ring of dummies and a substrate guard ring | drawn, in sign-off |
+| resistor array | interdigitated R1 and R3 segments with dummies | not built |
+| trim switches | `nfet_g5v0d10v5` switches, each in its own isolated p-well | not built |
+| core | the loop that holds V(T) = V(E2), the PMOS legs, the sink and MN6 | chosen by the core study |
+| start-up and filter | start-up circuit and `cap_mim_m3_1` | not built |
