@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 file mkdir [file join $root build tests]
 set outfile [file join $root build tests output.txt]
+file delete $outfile
 configure -testdir $here -singleproc 1 -outfile $outfile -errfile $outfile {*}$argv
 
 runAllTests
@@ -70,6 +71,7 @@ if {[regexp -line {^Test files? (file )?error|^Test files exiting with errors:} 
     puts "a test file did not run to its end"
     lappend unlisted sourcing
 }
+puts "listed misses: [llength $listed]"
 puts "tests: $passed passed, [llength $unlisted] failed, $skipped skipped"
 if {$total == 0 || [llength $unlisted] > 0 || $skipped > 0} {
     exit 1
