@@ -92,6 +92,37 @@ test characterise-1.9 {a ratio taken as 4 units instead of 2 fails} -body {
     ::pirefsizer::characterise::hand_check 18.19804e-3 4
 } -returnCodes error -match glob -result {hand check: *}
 
+# SLOPE HAND CHECK
+# Hand calculation: VT at 300.15 K times ln 10 is 59.554 mV a decade.
+set characterise_decade [expr {1.380649e-23 * 300.15 / 1.602176634e-19 * log(10)}]
+
+test characterise-1.10 {the measured slope passes, 1.6 % above VT*ln(10)} -body {
+    dict get [::pirefsizer::characterise::slope_check 0.5438 0.6043] excess
+} -result 0.01585
+
+test characterise-1.11 {a slope just past the tolerance on either side fails} -body {
+    set tolerance $::pirefsizer::characterise::hand_tolerance
+    set failed 0
+    foreach sign {1 -1} {
+        set rise [expr {$characterise_decade * (1 + $sign * ($tolerance + 1e-4))}]
+        incr failed [catch {::pirefsizer::characterise::slope_check 0.5 [expr {0.5 + $rise}]}]
+    }
+    set failed
+} -result 2
+
+test characterise-1.12 {a slope just inside the tolerance on either side passes} -body {
+    set tolerance $::pirefsizer::characterise::hand_tolerance
+    foreach sign {1 -1} {
+        set rise [expr {$characterise_decade * (1 + $sign * ($tolerance - 1e-4))}]
+        ::pirefsizer::characterise::slope_check 0.5 [expr {0.5 + $rise}]
+    }
+    set tolerance
+} -result 0.03
+
+test characterise-1.13 {current columns in the wrong order (falling VEB) fail} -body {
+    ::pirefsizer::characterise::slope_check 0.6043 0.5438
+} -returnCodes error -match glob -result {hand check: VEB rises -60.500 mV *}
+
 # TABLE LOOKUP
 test characterise-2.1 {table points come back unchanged} -body {
     list [characterise_veb 1e-9 -40] [characterise_veb 1e-8 27] [characterise_veb 1e-7 85]
@@ -161,6 +192,7 @@ test characterise-3.10 {a written file loads back with the same figures and a ge
     set data [::pirefsizer::characterise::load [file join $characterise_cases small.tcl]]
     dict set data key [::pirefsizer::characterise::key $spec]
     dict set data pnp hand_check [::pirefsizer::characterise::hand_check 18.19804e-3 2]
+    dict set data pnp slope_check [::pirefsizer::characterise::slope_check 0.5438 0.6043]
     set path [file join $dir devices.tcl]
     ::pirefsizer::characterise::write $path $spec $data
     set again [::pirefsizer::characterise::load $path]
@@ -194,6 +226,7 @@ test characterise-3.12 {a current devices file is reused without any run} -setup
     set data [::pirefsizer::characterise::load [file join $characterise_cases small.tcl]]
     dict set data key [::pirefsizer::characterise::key $spec]
     dict set data pnp hand_check [::pirefsizer::characterise::hand_check 18.19804e-3 2]
+    dict set data pnp slope_check [::pirefsizer::characterise::slope_check 0.5438 0.6043]
     set path [file join [::pirefsizer::builddir $spec] devices.tcl]
     ::pirefsizer::characterise::write $path $spec $data
     set output [::pirefsizer::characterise::main $spec]

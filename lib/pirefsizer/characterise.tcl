@@ -146,6 +146,23 @@ proc ::pirefsizer::characterise::hand_check {dveb units} {
         excess [format %.5f $excess] tolerance $hand_tolerance]
 }
 
+# The table's slope per decade at 27 C against VT*ln(10). The model's
+# emission coefficient puts it about 1.6 % above; 3 % still catches a halved
+# or doubled slope and current columns in the wrong order.
+proc ::pirefsizer::characterise::slope_check {low high} {
+    variable hand_tolerance
+    set expected [expr {[thermal_voltage 27] * log(10)}]
+    set excess [expr {($high - $low) / $expected - 1.0}]
+    if {abs($excess) > $hand_tolerance} {
+        error [format "hand check: VEB rises %.3f mV from 10 nA to 100 nA at tt 27 C,\
+            %+.2f %% from VT*ln(10) = %.3f mV, outside %.1f %%" \
+            [expr {($high - $low) * 1e3}] [expr {$excess * 100}] \
+            [expr {$expected * 1e3}] [expr {$hand_tolerance * 100}]]
+    }
+    return [dict create expected [format %.6e $expected] \
+        excess [format %.5f $excess] tolerance $hand_tolerance]
+}
+
 # TABLE LOOKUP
 proc ::pirefsizer::characterise::bracket {values value what} {
     set low [lindex $values 0]
@@ -319,7 +336,7 @@ proc ::pirefsizer::characterise::write {path spec data} {
         lappend lines "    [list $name $value]"
     }
     lappend lines "\}" "pnp \{"
-    foreach name {device units current hand_check} {
+    foreach name {device units current hand_check slope_check} {
         lappend lines "    [list $name [dict get $pnp $name]]"
     }
 
@@ -398,9 +415,11 @@ proc ::pirefsizer::characterise::main {spec} {
             [dict get $results veb_$corner] $currents $table_temperatures]
     }
     set check [hand_check [dict get $ratio tt 27 dveb] $units]
+    set pnp [dict create veb $veb]
+    set slope [slope_check [veb_at 1e-8 27 tt $pnp] [veb_at 1e-7 27 tt $pnp]]
 
     set pnp [dict create device $device units $units current $current \
-        hand_check $check ratio $ratio veb $veb]
+        hand_check $check slope_check $slope ratio $ratio veb $veb]
     set data [dict create key $key pnp $pnp]
     write $path $spec $data
     set devices $data
