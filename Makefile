@@ -3,21 +3,21 @@ BLOCK ?= vref
 PIREFSIZER = tclsh bin/pirefsizer
 BUILD = build/$(BLOCK)
 
-.PHONY: all characterise schematic layout views test signoff clean
+.PHONY: all characterise emit layout views test signoff clean
 
-all: characterise schematic layout
+all: characterise emit layout
 
 characterise:
 	$(PIREFSIZER) characterise $(SPEC)
 
-schematic:
-	$(PIREFSIZER) schematic $(SPEC)
+emit:
+	$(PIREFSIZER) emit $(SPEC)
 
 layout:
 	$(PIREFSIZER) layout $(SPEC)
 
 # Committed copies of the generated views; signoff's rebuilt check compares them with a fresh build.
-views: schematic
+views: emit
 	cp $(BUILD)/pnp_array.sch $(BUILD)/pnp_array.spice designs/$(BLOCK)/
 
 test:

@@ -1,14 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
 
-# Other modules may not exist yet: an empty file stands in, and never over one already there.
-set run_library [file join [file dirname [file dirname [file normalize [info script]]]] lib]
-foreach module {spec run characterise schematic layout} {
-    set path [file join $run_library pirefsizer $module.tcl]
-    if {![file exists $path]} {
-        catch {close [open $path {WRONLY CREAT EXCL}]}
-    }
-}
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require pirefsizer
 

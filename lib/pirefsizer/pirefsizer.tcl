@@ -11,7 +11,7 @@ foreach module {spec run characterise schematic layout} {
 
 # COMMAND LINE
 proc ::pirefsizer::usage {} {
-    return "usage: pirefsizer characterise|schematic|layout|all SPEC"
+    return "usage: pirefsizer characterise|emit|layout|all SPEC"
 }
 
 proc ::pirefsizer::builddir {spec} {
@@ -28,7 +28,7 @@ proc ::pirefsizer::main {argv} {
     set spec [spec::read $path]
     switch -- $step {
         characterise { characterise::main $spec }
-        schematic    { schematic::main $spec }
+        emit         { schematic::main $spec }
         layout       { layout::main $spec }
         all {
             characterise::main $spec

@@ -36,7 +36,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | Step | Command | Writes |
 |---|---|---|
 | characterise | `pirefsizer characterise SPEC` | `build/NAME/devices.tcl` (PNP IS ratio, VEB table) |
-| schematic | `pirefsizer schematic SPEC` | xschem schematic and netlist of `pnp_array` |
+| emit | `pirefsizer emit SPEC` | xschem schematic and netlist of `pnp_array` |
 | layout | `pirefsizer layout SPEC` | Magic cell and GDS of `pnp_array`, centroid check |
 
 `make views` copies the generated schematic and netlist into `designs/vref/`, where they
