@@ -257,12 +257,7 @@ proc ::pirefsizer::characterise::numbers {path where values} {
 
 proc ::pirefsizer::characterise::load {path} {
     variable devices
-    if {![file readable $path]} {
-        error "devices $path: cannot read the file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::pirefsizer::contents $path devices]
 
     set body {}
     foreach line [split $text \n] {

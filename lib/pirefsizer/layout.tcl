@@ -20,12 +20,7 @@ proc ::pirefsizer::layout::grid {ratio} {
 # CENTROID CHECK
 # Reads lines of "ROLE X Y" (role Q1, Q2 or dummy, centres in um).
 proc ::pirefsizer::layout::read_units {path} {
-    if {![file readable $path]} {
-        error "unit positions $path: cannot read the file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::pirefsizer::contents $path "unit positions"]
 
     set units {}
     set number 0

@@ -5,6 +5,17 @@ namespace eval ::pirefsizer {
     variable root [file dirname [file dirname $libdir]]
 }
 
+# A file that cannot be read stops the tool with a line naming what it holds.
+proc ::pirefsizer::contents {path what} {
+    if {![file readable $path]} {
+        error "$what $path: cannot read the file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 foreach module {spec run characterise schematic layout} {
     source [file join $::pirefsizer::libdir $module.tcl]
 }

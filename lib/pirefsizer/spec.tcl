@@ -12,13 +12,7 @@ namespace eval ::pirefsizer::spec {
 }
 
 proc ::pirefsizer::spec::read {path} {
-    if {![file readable $path]} {
-        error "spec $path: cannot read the file"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    return [parse $text $path]
+    return [parse [::pirefsizer::contents $path spec] $path]
 }
 
 proc ::pirefsizer::spec::parse {text {path spec}} {
