@@ -3,7 +3,7 @@ BLOCK ?= vref
 PIREFSIZER = tclsh bin/pirefsizer
 BUILD = build/$(BLOCK)
 
-.PHONY: all characterise emit layout views test signoff clean
+.PHONY: all characterise emit layout views test signoff study-core clean
 
 all: characterise emit layout
 
@@ -22,6 +22,12 @@ views: emit
 
 test:
 	tclsh tests/all.tcl
+
+# The core study on the schematic: about 150 ngspice runs, not part of CI. Its
+# generated figures are committed beside the decision record.
+study-core:
+	$(PIREFSIZER) study core $(SPEC)
+	cp $(BUILD)/study_core/report.md doc/core_study_figures.md
 
 signoff: all
 	signoff run signoff/$(BLOCK).toml

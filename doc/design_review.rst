@@ -28,8 +28,10 @@ here on the output branch alone.
      - Every leg whose ratio sets I2 or I3 sees the same drain voltage, independent of
        VDD (a common drain level or matched cascodes).
      - Core study: VDD sweep from 1.8 to 3.3 V at five corners and three temperatures,
-       on the schematic.
-     - open
+       on the schematic. Run (*Core study*, "Results"): the chosen raised-base core
+       reaches 0.078 %/V at worst, the common-gate core 0.342 %/V. The line bench on the
+       extracted netlist is still to come.
+     - run on the schematic; open until extraction
    * - 2
      - MOS threshold mismatch gives a nearly constant error (about ΔVth/n) that the
        27 C trim cannot remove. 1 mV on the E2-leg PMOS left 105 ppm/C after trim.
@@ -39,8 +41,11 @@ here on the output branch alone.
        errors scale with T and are trimmed. The constant part must total σ ≤ 0.25 mV,
        budgeted with weights taken from simulation.
      - Core study: 30 tt_mm samples of the core at 1.8 and 3.3 V, TC after the 27 C
-       trim for every sample.
-     - open
+       trim for every sample. Run (*Core study*, "Results"): the raised-base core holds
+       all 60 sample and supply pairs, worst 48.4 ppm/C, with a MOS budget of 9.5 ppm/C
+       of sigma; the common-gate core fails 13 of 60 (worst 143 ppm/C). The trim there
+       is emulated, so the tc_mc bench on the extracted netlist decides.
+     - run on the schematic; open until extraction
    * - 3
      - Trim switches in weak inversion at 1.8 V and -40 C. An nfet 20/0.5 with its body
        at VSS showed 3.2 MΩ (ss) and 12.8 MΩ (fs) at a 0.9 V channel, and code 11111
@@ -69,7 +74,11 @@ here on the output branch alone.
      - The faulted netlist is simulated at all five corners once the core is chosen.
        If the row does not fail with margin, the fault entry stays and is listed as a
        miss. The design is not changed to make the fault visible.
-     - The fault entry and its listed outcome.
+     - The fault entry and its listed outcome. Run (*Core study*): the common-gate core
+       with MN6 shorted reaches 1.666 %/V at sf_cold and -40 C and stays below 1.5 %/V at
+       the other four corners (1.395 at worst), as the review found. The chosen core has
+       no MN6, so the entry needs a replacement fault, named by the review of the changed
+       plan.
      - open
    * - 6
      - An open-loop peak bench cannot show a peak: with the loop opened, I1 rises
@@ -88,7 +97,9 @@ here on the output branch alone.
      - serious
      - Every bench reads once at 1.8 V and 27 C, picks the code, then measures at its
        own supply and temperatures with that one code.
-     - tc and line benches; the calibration tcltest case.
+     - tc and line benches; the calibration tcltest case. The core study already reads
+       its emulated trim once at 1.8 V and 27 C and keeps it at 3.3 V (worst 48.4 ppm/C
+       at 3.3 V for the chosen core). The benches and ``calibrate`` are still to come.
      - open
    * - 8
      - At the low-resistance corner the sheet resistance falls from 2000 to 1700 Ω/sq,
@@ -97,8 +108,10 @@ here on the output branch alone.
      - minor
      - The current budget is redone at 3.3 V with the chosen core's simulated supply
        dependence.
-     - op bench, supply_current row at ff_hot.
-     - open
+     - op bench, supply_current row at ff_hot. Core study: the chosen core draws 281.5 nA
+       at ff_hot, 3.3 V and 27 C (239.0 nA at tt), with 0.07 %/V of line regulation, so
+       the supply dependence adds little. Start-up and trim are not in that figure.
+     - run on the schematic; open until extraction
    * - 9
      - The VEB3 bench needs m, I2 and the switch sizes, which only sizing produces.
      - minor

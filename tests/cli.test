@@ -20,7 +20,7 @@ proc pirefsizer {args} {
 
 test cli-1.1 {no arguments print the usage and exit 1} -body {
     pirefsizer
-} -result {1 {pirefsizer: usage: pirefsizer characterise|emit|layout|all SPEC}}
+} -result {1 {pirefsizer: usage: pirefsizer characterise|emit|layout|all SPEC, or pirefsizer study core SPEC ?CANDIDATE ...?}}
 
 test cli-1.2 {an unknown step exits 1} -body {
     lindex [pirefsizer size [file join $cli_cases valid.spec]] 0

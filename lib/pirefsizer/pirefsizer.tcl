@@ -16,13 +16,13 @@ proc ::pirefsizer::contents {path what} {
     return $text
 }
 
-foreach module {spec run characterise schematic layout} {
+foreach module {spec run characterise schematic layout measure study} {
     source [file join $::pirefsizer::libdir $module.tcl]
 }
 
 # COMMAND LINE
 proc ::pirefsizer::usage {} {
-    return "usage: pirefsizer characterise|emit|layout|all SPEC"
+    return "usage: pirefsizer characterise|emit|layout|all SPEC, or pirefsizer study core SPEC ?CANDIDATE ...?"
 }
 
 proc ::pirefsizer::builddir {spec} {
@@ -32,6 +32,10 @@ proc ::pirefsizer::builddir {spec} {
 }
 
 proc ::pirefsizer::main {argv} {
+    if {[lindex $argv 0] eq "study" && [llength $argv] >= 3} {
+        set spec [spec::read [lindex $argv 2]]
+        return [study::main $spec [lindex $argv 1] [lrange $argv 3 end]]
+    }
     if {[llength $argv] != 2} {
         error [usage]
     }

@@ -1,0 +1,5 @@
+[[corner]]
+name = "tf_cold"
+process = "tf"
+vdd = 1.8
+temp = -40

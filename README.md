@@ -38,6 +38,12 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | characterise | `pirefsizer characterise SPEC` | `build/NAME/devices.tcl` (PNP IS ratio, VEB table) |
 | emit | `pirefsizer emit SPEC` | xschem schematic and netlist of `pnp_array` |
 | layout | `pirefsizer layout SPEC` | Magic cell and GDS of `pnp_array`, centroid check |
+| study | `pirefsizer study core SPEC ?CANDIDATE ...?` | `build/NAME/study_core/report.md`, the core study's figures |
+
+`make study-core` runs the core study (about 170 ngspice runs, some ten minutes on eight
+cores) and copies its figures to `doc/core_study_figures.md`. It is not part of `make` or
+CI, but its measurement code is in the test suite. The decision it supports is in
+`doc/core_study.md`.
 
 `make views` copies the generated schematic and netlist into `designs/vref/`, where they
 are committed. The sign-off compares the committed copies with a fresh build.
@@ -66,6 +72,6 @@ required, and a value outside its range stops the tool with a line naming the ke
 | `specs/` | spec files |
 | `designs/vref/` | committed views, each written by the tool |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
-| `study/` | study decks |
+| `study/` | study decks; `study/core/` holds the candidate cores, each a netlist and a description read as data |
 | `tests/` | tcltest suite; `cases/` holds inputs written here, `misses` the failing cases kept in |
 | `doc/` | block description and the design review table |

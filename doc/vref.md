@@ -33,5 +33,5 @@ buffer, or be corrected for the stated resistance of the meter.
 | `pnp_array` | Q1 (K units) and Q2 (one unit) of `pnp_05v5_W3p40L3p40` in a common-centroid array with a ring of dummies and a substrate guard ring | drawn, in sign-off |
 | resistor array | interdigitated R1 and R3 segments with dummies | not built |
 | trim switches | `nfet_g5v0d10v5` switches, each in its own isolated p-well | not built |
-| core | the loop that holds V(T) = V(E2), the PMOS legs, the sink and MN6 | chosen by the core study |
+| core | raised-base core: Q1 and Q2 bases on VB, NPN pair on E2 and T, degenerated PMOS legs, sink | chosen by the core study (*Core study*), not drawn |
 | start-up and filter | start-up circuit and `cap_mim_m3_1` | not built |
