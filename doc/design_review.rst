@@ -173,3 +173,122 @@ R3, fed by an ideal 75 nA source that stands in for the output leg. It printed:
 The figures agree with the case as reported. The ideal source has infinite output
 resistance. The real output leg's resistance will sit in parallel with the branch, but
 it must be far above 8 MΩ for line regulation, so it changes these figures very little.
+
+Review of the changed core
+--------------------------
+
+The core study chose a core that is not in the plan as written: Q1 and Q2 have their bases
+on a node VB, an NPN pair senses E2 and T, and there is no MN6 (*Core study*, "Chosen
+core"). One reviewer who had no part in it got only the specification table, the plan and
+that section. The reviewer rebuilt the core from its device table in ngspice decks of their
+own, and landed where the study does at tt (I2 = 50.6 nA, VB = 0.159 V, R3 scale 1.054).
+The findings below are the reviewer's cases as reported. Finding 21 was rerun here and
+holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40, 27 and
+85 C in this ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 12
+     - Settling misses 500 us at every corner. With the 20 nA stand-in it took 950 to
+       1227 us, and 508 to 710 us even with a 500 nA stand-in. The mirror node CB starts
+       at 1.785 V and only QB pulls it down, while PG falls to 0.32 V and saturates QA
+       (ss_cold, 1.8 V: VBC 0.66 V), and Vref overshoots to 1.4 to 1.8 V.
+     - blocker
+     - The start-up must keep PG from falling far below E2 and let go in steps, or CB is
+       pre-biased, or the load is made smaller. To be designed with the start-up circuit.
+     - ``startup.settle_us`` at five corners with the real start-up, and a limit on how
+       far PG may fall below E2.
+     - open
+   * - 13
+     - One of 30 other tt_mm samples fails the TC row (the reviewer's seed 114: 61.3 ppm/C
+       at 1.8 V, 62.3 at 3.3 V). Mismatch on one device group at a time showed the PNP
+       group alone leaves 8.1 mV of slope after trim, every MOS group 1.2 mV or less. The
+       kit scales ``xti`` with the IS mismatch, so the PNP IS-ratio error is not
+       proportional to temperature, against the plan's error classes.
+     - blocker
+     - Larger PNP units: Q2 of 4 units and Q1 of 8 gave at most 35.1 ppm/C on the same
+       samples. The error-class text and the area table change with it. The study's own
+       seeds 1 to 30 all hold (worst 48.4), so its claim stands only for those seeds.
+     - ``spec:tc_mc``, and a mismatch run per device group in the offset budget.
+     - open
+   * - 14
+     - A trim switch at the Q3 end of R3 sits near 0.75 V at -40 C. An NMOS 5/0.5 switch
+       with its gate at VDD read 456 kΩ at fs_cold and 1.8 V but 0.5 kΩ at 3.3 V, so one
+       closed switch moves Vref by 27 mV between supplies (1.5 %/V, the whole
+       line-regulation row).
+     - serious
+     - Select a tap with switches that carry no DC current, or size and place them by Ron
+       at fs_cold and 1.8 V. Taken up with the trim cell.
+     - ``line_regulation`` at fs_cold with the code at both ends, and the Ron tables.
+     - open
+   * - 15
+     - RB shorted (VB at 0) passes every binding row: the tail falls to 25 to 38 mV, line
+       regulation stays at 0.060 to 0.077 %/V, TC at 20 to 32 ppm/C.
+     - serious
+     - Plant "RB shorted" in place of the MN6 short, caught by a tail-headroom invariant
+       of 0.1 V, and plant "MP3 degeneration shorted" (55 %/V) for the line row.
+     - The fault entries and ``pirefsizer check``.
+     - open
+   * - 16
+     - Area: the 0.35 um resistors total 70.9 MΩ, and with the PMOS and NMOS gates, R1
+       and R3, the PNPs, the filter, the trim and 25 % wiring the reviewer reached about
+       35100 um² before wells, heads and dummies.
+     - serious
+     - Redo the area table with the devices of finding 13 before layout.
+     - ``vref.area_um2``.
+     - open
+   * - 17
+     - At sf_cold and 1.8 V QA's base-collector junction is already forward biased by
+       0.466 V. Raising VB to 0.36 V moves the offset to -1.7 mV. At fs_cold VB is
+       0.129 V, below the stated 0.15 V.
+     - minor
+     - Quote VB as 0.13 to 0.25 V and tabulate QA's VBC with the headroom.
+     - The headroom table.
+     - open
+   * - 18
+     - PSRR at 1 kHz is 19 to 21 dB against the 40 dB stretch row; 5 pF from PG to VDD
+       and 20 pF at the output reach 30 to 31 dB.
+     - minor (stretch)
+     - An output RC filter or more; the row is already pending.
+     - ``psrr.psrr_1k_db``.
+     - open
+   * - 19
+     - The untrimmed spread sigma/mean is 0.70 % against the 0.667 % stretch row. The trim
+       needs R3 from +2.6 to +8.4 % over the samples.
+     - minor
+     - The trim range spans at least x1.015 to x1.093.
+     - ``spread_untrimmed`` and the trim range in sizing.
+     - open
+   * - 20
+     - During start-up the tail node floats above VDD while both NPNs are off (2.62 V at
+       sf_cold, 1.8 V), pushed by MNT's gate-drain charge.
+     - minor
+     - Hold the tail during start-up or add capacitance there.
+     - The node-within-supplies check on the start-up transient.
+     - open
+   * - 21
+     - This ngspice applies no temperature coefficient to the kit's ``res_xhigh_po`` (a
+       behavioural resistor), so every simulated current is purely PTAT and a fitted TC1
+       comes out near zero. The core study's figures carry this.
+     - serious
+     - Recorded as a kit hazard. The resistor characterisation must fit TC1 against the
+       model card's value by hand, and the headroom and current figures are to be
+       checked with -2.47e-3/K applied by hand.
+     - The characterisation test of the resistor.
+     - open
+
+The reviewer also found to hold: supply current 281.2 nA at ff_hot, 3.3 V and 27 C; TC
+after trim 12.8 to 19.3 ppm/C at the five corners; line regulation 0.058 to 0.081 %/V;
+I2·R1/VT between 1.0047 and 1.0096; the tail at 0.146 V or more; output noise 0.80 to
+1.46 mV rms from 0.1 to 10 Hz with RB contributing nothing that matters; and gross faults
+(a degeneration resistor shorted) caught. Not checked by the reviewer: layout and
+extraction, the real start-up, mismatch at other corners, trim quantisation and the peak
+bench with the bases on VB.

@@ -39,7 +39,7 @@ resistor (2.6 %/V of current against the unit's gm/Id of 21 /V, from the hand ch
 mismatch of the amplifier is cut the same way. What stays constant in temperature is the
 threshold mismatch times the weights below.
 
-The choice changes the plan in two places, so the changed plan is reviewed before the
+The choice changes the plan in two places, so the changed plan was reviewed before the
 core is drawn (see "Open work"). Q1 and Q2 no longer have their bases on VSS, so the drawn
 `pnp_array` cell needs a base port. And the chosen core has no MN6: no drain in it follows
 VDD, so the MN6-short fault of the plan has nothing to short.
@@ -217,8 +217,16 @@ does not cover PSRR, noise, settling, the output filter or the layout.
 
 ## Open work
 
-- The changed plan (bases on VB, no MN6) is reviewed before the core is drawn. The review
-  is recorded in the design review table.
+- The changed plan (bases on VB, no MN6) was reviewed after the study, and the findings
+  are in the design review table (findings 12 to 21). Two are blockers for the core as
+  chosen. With the stand-in start-up it settles in 0.5 to 1.2 ms against the 500 us row,
+  because the mirror node and PG overshoot. And the kit's PNP IS mismatch is not
+  proportional to temperature, so the trim does not remove it: one of 30 other samples
+  reached 62 ppm/C, and larger PNP units (4 and 8) brought it to 35 ppm/C. The study's
+  seeds 1 to 30 all hold, but the TC claim above stands for those seeds only.
+- This ngspice applies no temperature coefficient to the kit's `res_xhigh_po`, so every
+  current in the study is purely PTAT. The R3 scale, the headroom and the currents at
+  -40 and 85 C are to be checked again once the resistor is characterised.
 - The `pnp_array` cell needs a base port for VB.
 - The MN6-short fault has no device to short in the chosen core. The review names a fault
   of the same kind.
