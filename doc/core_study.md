@@ -3,9 +3,10 @@
 The loop that closes the emitter-form peaking relation was chosen on the schematic before
 any layout of it. Three cores were compared on the kit's combined library. We chose the
 raised-base core (`raised_base`): it is the only one that holds the TC row on all 30
-mismatch samples at both supplies, keeps 0.1 V or more across every current source at
-1.8 V, and fits the area row on the estimate. Its margins are thin, and they are stated
-below with the work they leave for the next steps.
+mismatch samples (seeds 1 to 30) at both supplies, keeps 0.1 V or more across every current source at
+1.8 V, and fits the area row on the estimate. Its margins are thin, and the design review
+of the changed plan found two blockers in it (settling with the start-up, and a PNP
+mismatch term the trim does not remove). They are stated under "Open work".
 
 Every figure here was made by `make study-core` (which runs `pirefsizer study core
 specs/vref.spec`) on 2026-12-22. The run is listed in "Runs and method". The full tables
@@ -14,8 +15,8 @@ specs/vref.spec`) on 2026-12-22. The run is listed in "Runs and method". The ful
 
 ## Chosen core
 
-Q1 (two units) and Q2 (one unit) have their bases on a node VB about 0.15 to 0.3 V above
-VSS instead of on VSS. This raises E2 and T by the same amount, so an NPN pair can sense E2
+Q1 (two units) and Q2 (one unit) have their bases on a node VB, 0.13 to 0.3 V above VSS
+over the corners, instead of on VSS. This raises E2 and T by the same amount, so an NPN pair can sense E2
 and T directly with room for its tail. VB is held by RB (8 MΩ) with one bias unit and the
 PNP base currents. Because Q1 and Q2 share VB it drops out of the relation. Q3 keeps its
 base on VSS, so Vref does not carry VB.
