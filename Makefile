@@ -3,12 +3,15 @@ BLOCK ?= vref
 PIREFSIZER = tclsh bin/pirefsizer
 BUILD = build/$(BLOCK)
 
-.PHONY: all characterise emit layout views test signoff study-core clean
+.PHONY: all characterise size emit layout bench views test signoff study-core clean
 
-all: characterise emit layout
+all: characterise size emit layout bench
 
 characterise:
 	$(PIREFSIZER) characterise $(SPEC)
+
+size:
+	$(PIREFSIZER) size $(SPEC)
 
 emit:
 	$(PIREFSIZER) emit $(SPEC)
@@ -16,9 +19,15 @@ emit:
 layout:
 	$(PIREFSIZER) layout $(SPEC)
 
+bench:
+	$(PIREFSIZER) bench trim $(SPEC)
+
 # Committed copies of the generated views; signoff's rebuilt check compares them with a fresh build.
-views: emit
+views: all
 	cp $(BUILD)/pnp_array.sch $(BUILD)/pnp_array.spice designs/$(BLOCK)/
+	cp $(BUILD)/r_array.sch $(BUILD)/r_array.spice designs/$(BLOCK)/
+	cp $(BUILD)/trim.sch $(BUILD)/trim.spice designs/$(BLOCK)/
+	cp $(BUILD)/trim_bench.md doc/trim_bench_figures.md
 
 test:
 	tclsh tests/all.tcl

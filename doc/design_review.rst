@@ -54,8 +54,13 @@ here on the output branch alone.
      - Segments sit at the Q3 end, each switch in its own isolated p-well with its body
        on the segment's lower node, sized from Ron at fs_cold and 1.8 V at the highest
        segment node, below a stated share of the LSB.
-     - Trim bench at ss_cold and fs_cold, 1.8 V, codes 00000 and 11111.
-     - open
+     - Trim bench at ss_cold and fs_cold, 1.8 V, codes 00000 and 11111. Run
+       (*Sizing of the resistors and the trim*, "Trim bench"): with six bits, each switch
+       is sized at its own highest source node and held to 25 % of the LSB at 1.8 V and
+       -40 C. The worst is 23.1 % (fs_cold, the top switch alone at 0.795 V); at code 63
+       the closed switches move Vref by 1.51 mV between 1.8 and 3.3 V (fs_cold). The
+       bench runs on the cells' netlists with an ideal output current.
+     - run on the cell netlists; open until extraction
    * - 4
      - I2·R1 = VT within 2 % fails on a correct design. The diode-side pair device sat
        at VDS = VGS and the MN6 side at 0.18 V (1.4 mV offset), and the emitter-form IS
@@ -117,16 +122,24 @@ here on the output branch alone.
      - minor
      - Characterisation writes tables (VEB over current and temperature, Ron over VGS
        and corners) and sizing interpolates. The sized Q3 law is rerun after sizing.
-     - Characterisation tcltest cases against a hand log formula. The PNP VEB table
-       and its interpolation are in place; the Ron table is not.
-     - open
+     - Characterisation tcltest cases against a hand log formula. The PNP VEB table,
+       the resistor, MOS and switch Ron tables and their lookups are in place, each with
+       tcltest cases; ``pirefsizer size`` interpolates them. The sized Q3 law is rerun by
+       the trim bench over -40 to 85 C and stays within 0.36 mV of the sizing's curve
+       (*Sizing of the resistors and the trim*, "Q3 law").
+     - closed
    * - 10
      - The R3-width fault at 0.69 um halves to 0.345 um, below Magic's 0.35 um minimum
        for this resistor, so the faulted layout cannot be built.
      - minor
      - R3 is drawn 1.41 um wide or wider, so that the halved width (0.69 um) exists.
-     - Build of the fault entry.
-     - open
+     - Build of the fault entry. The sizing draws R1 and R3 units 1.41 um wide and
+       refuses a narrower R3; ``r_array`` is drawn and signed off at that width. The
+       fault patch itself is not written yet, and the array generator cannot build it
+       yet: it draws one width for every unit and only 1.41, 2.85 and 5.73 um, because
+       its pad wiring does not fit the narrower kit widths. The faulted R3 at 0.69 um
+       beside R1 at 1.41 um needs both changed.
+     - fix in the sizing; open until the fault entry is built
    * - 11
      - VREF has about 8.35 MΩ of output resistance and no rated load. A 1 GΩ meter
        reads 0.83 % (10 mV) low, so ``calibrate`` would add 10 mV of PTAT voltage and
@@ -228,7 +241,12 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
      - Select a tap with switches that carry no DC current, or size and place them by Ron
        at fs_cold and 1.8 V. Taken up with the trim cell.
      - ``line_regulation`` at fs_cold with the code at both ends, and the Ron tables.
-     - open
+       The 456 kΩ was for a body on VSS. With each switch in its own isolated p-well and
+       its body on its source, the Ron tables and the trim bench give at most 5.97 kΩ at
+       fs_cold and 1.8 V (23.1 % of the LSB), and code 63 moves Vref by 1.51 mV between
+       1.8 and 3.3 V, some 0.09 %/V (*Sizing of the resistors and the trim*). The line
+       bench on the whole block is still to come.
+     - run on the cell netlists; open until the line bench
    * - 15
      - RB shorted (VB at 0) passes every binding row: the tail falls to 25 to 38 mV, line
        regulation stays at 0.060 to 0.077 %/V, TC at 20 to 32 ppm/C.
@@ -243,7 +261,9 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
        35100 um² before wells, heads and dummies.
      - serious
      - Redo the area table with the devices of finding 13 before layout.
-     - ``vref.area_um2``.
+     - ``vref.area_um2``. The first cells are drawn and signed off: ``r_array`` takes
+       16469 um², ``trim`` 1961 um² and ``pnp_array`` 781 um² (*Sizing of the resistors
+       and the trim*, "Cells").
      - open
    * - 17
      - At sf_cold and 1.8 V QA's base-collector junction is already forward biased by
@@ -265,8 +285,12 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
        needs R3 from +2.6 to +8.4 % over the samples.
      - minor
      - The trim range spans at least x1.015 to x1.093.
-     - ``spread_untrimmed`` and the trim range in sizing.
-     - open
+     - ``spread_untrimmed`` and the trim range in sizing. The sizing now covers both
+       resistor laws at the five corners widened by 3 sigma of a 0.75 % spread; the
+       drawn window runs from a gain of 20.8 to 25.5, which holds the review's R3 of +2.6
+       to +8.4 % on 7.9 MΩ (gains 23.5 to 24.9). The ``spread_untrimmed`` bench is still
+       to come.
+     - trim range in place; open until the tc bench
    * - 20
      - During start-up the tail node floats above VDD while both NPNs are off (2.62 V at
        sf_cold, 1.8 V), pushed by MNT's gate-drain charge.
@@ -282,8 +306,12 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
      - Recorded as a kit hazard. The resistor characterisation must fit TC1 against the
        model card's value by hand, and the headroom and current figures are to be
        checked with -2.47e-3/K applied by hand.
-     - The characterisation test of the resistor.
-     - open
+     - The characterisation test of the resistor. ``pirefsizer characterise`` now fits
+       TC1 and TC2 at tt, ``ll`` and ``hh`` and compares TC1 with the card's, read from the
+       kit: about 0 against -2.47e-3/K at tt, so the comparison disagrees and says so. The
+       sizing takes both laws into the trim range (*Sizing of the resistors and the
+       trim*, "Device data"). The row stays on the open list.
+     - open (simulator)
 
 The reviewer also found to hold: supply current 281.2 nA at ff_hot, 3.3 V and 27 C; TC
 after trim 12.8 to 19.3 ppm/C at the five corners; line regulation 0.058 to 0.081 %/V;

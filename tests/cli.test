@@ -20,11 +20,16 @@ proc pirefsizer {args} {
 
 test cli-1.1 {no arguments print the usage and exit 1} -body {
     pirefsizer
-} -result {1 {pirefsizer: usage: pirefsizer characterise|emit|layout|all SPEC, or pirefsizer study core SPEC ?CANDIDATE ...?}}
+} -result {1 {pirefsizer: usage: pirefsizer characterise|size|emit|layout|all SPEC, pirefsizer bench trim SPEC, or pirefsizer study core SPEC ?CANDIDATE ...?}}
 
 test cli-1.2 {an unknown step exits 1} -body {
-    lindex [pirefsizer size [file join $cli_cases valid.spec]] 0
+    lindex [pirefsizer route [file join $cli_cases valid.spec]] 0
 } -result 1
+
+test cli-1.5 {an unknown bench exits 1 with the usage} -body {
+    lassign [pirefsizer bench noise [file join $cli_cases valid.spec]] status output
+    list $status [string match "pirefsizer: usage: *" $output]
+} -result {1 1}
 
 test cli-1.3 {a kit that is not installed stops the tool with one line naming the key} -body {
     lassign [pirefsizer characterise [file join $cli_cases kit_missing.spec]] status output

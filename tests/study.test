@@ -118,6 +118,7 @@ proc study_core {scale} {
 # LOCKED CORNERS
 test study-1.1 {the locked limits file holds the five signoff corners} -body {
     set corners [::pirefsizer::study::corners [file join $study_root signoff vref.limits.toml]]
+    set found {}
     dict for {name corner} $corners {
         lappend found [list $name [dict get $corner process] [dict get $corner res] \
             [dict get $corner cap] [dict get $corner temp]]

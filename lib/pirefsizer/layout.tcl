@@ -92,39 +92,30 @@ proc ::pirefsizer::layout::check_centroid {path ratio} {
 }
 
 # MAGIC RUN
-proc ::pirefsizer::layout::reason {log} {
+proc ::pirefsizer::layout::reason {log name} {
     if {[catch {open $log r} channel]} {
         return ""
     }
     set text [read $channel]
     close $channel
-    if {[regexp -line {^pnp_array: (.*)$} $text -> message]} {
+    if {[regexp -line "^$name: (.*)\$" $text -> message]} {
         return " ($message)"
     }
     return ""
 }
 
-proc ::pirefsizer::layout::main {spec} {
-    variable generator
+# Runs one generator in batch Magic from the folder WORK. The generator
+# defines NAME::main, which takes the parameter dict and writes the cell.
+proc ::pirefsizer::layout::magic {spec name generator parameters work} {
     set kit [dict get $spec kit]
-    set ratio [dict get $spec emitter_ratio]
-    set folder [::pirefsizer::builddir $spec]
-    set work [file join $folder layout]
     file mkdir $work
-
-    set gds [file join $folder pnp_array.gds]
-    set mag [file join $folder pnp_array.mag]
-    set units [file join $work pnp_array.units]
-    set log [file join $work magic.log]
-    file delete $gds $mag $units [file join $work pnp_array.mag]
-
-    set parameters [dict create ratio $ratio gds $gds units $units]
-    set script [file join $work pnp_array_run.tcl]
+    set log [file join $work $name.magic.log]
+    set script [file join $work ${name}_run.tcl]
     set channel [open $script w]
     puts -nonewline $channel [string map [list @WORK@ [list $work] @GENERATOR@ [list $generator] \
-            @PARAMETERS@ [list $parameters]] {cd @WORK@
-if {[catch {source @GENERATOR@; pnp_array::main @PARAMETERS@} message]} {
-    puts stderr "pnp_array: $message"
+            @NAME@ $name @PARAMETERS@ [list $parameters]] {cd @WORK@
+if {[catch {source @GENERATOR@; @NAME@::main @PARAMETERS@} message]} {
+    puts stderr "@NAME@: $message"
     exit 1
 }
 quit -noprompt
@@ -134,8 +125,24 @@ quit -noprompt
     set rcfile [file join $::env(PDK_ROOT) $kit libs.tech magic $kit.magicrc]
     set command [list magic -dnull -noconsole -rcfile $rcfile $script]
     if {[catch {exec {*}$command < /dev/null >& $log}]} {
-        error "magic failed on pnp_array[reason $log], see $log"
+        error "magic failed on $name[reason $log $name], see $log"
     }
+    return $log
+}
+
+proc ::pirefsizer::layout::main {spec} {
+    variable generator
+    set ratio [dict get $spec emitter_ratio]
+    set folder [::pirefsizer::builddir $spec]
+    set work [file join $folder layout]
+
+    set gds [file join $folder pnp_array.gds]
+    set mag [file join $folder pnp_array.mag]
+    set units [file join $work pnp_array.units]
+    file delete $gds $mag $units [file join $work pnp_array.mag]
+
+    set parameters [dict create ratio $ratio gds $gds units $units]
+    set log [magic $spec pnp_array $generator $parameters $work]
     if {![file exists $gds]} {
         error "magic wrote no GDS for pnp_array, see $log"
     }

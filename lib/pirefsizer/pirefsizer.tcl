@@ -16,13 +16,14 @@ proc ::pirefsizer::contents {path what} {
     return $text
 }
 
-foreach module {spec run characterise schematic layout measure study} {
+foreach module {spec run characterise sizing schematic layout r_array trim bench measure study} {
     source [file join $::pirefsizer::libdir $module.tcl]
 }
 
 # COMMAND LINE
 proc ::pirefsizer::usage {} {
-    return "usage: pirefsizer characterise|emit|layout|all SPEC, or pirefsizer study core SPEC ?CANDIDATE ...?"
+    return "usage: pirefsizer characterise|size|emit|layout|all SPEC,\
+        pirefsizer bench trim SPEC, or pirefsizer study core SPEC ?CANDIDATE ...?"
 }
 
 proc ::pirefsizer::builddir {spec} {
@@ -31,10 +32,31 @@ proc ::pirefsizer::builddir {spec} {
     return $dir
 }
 
+proc ::pirefsizer::emit {spec} {
+    set sizing [sizing::load [file join [builddir $spec] sizing.tcl]]
+    schematic::main $spec
+    r_array::schematic $spec [dict get $sizing r_array]
+    trim::schematic $spec [dict get $sizing trim_cell]
+}
+
+proc ::pirefsizer::draw {spec} {
+    set sizing [sizing::load [file join [builddir $spec] sizing.tcl]]
+    layout::main $spec
+    r_array::layout $spec [dict get $sizing r_array]
+    trim::layout $spec [dict get $sizing trim_cell]
+}
+
 proc ::pirefsizer::main {argv} {
     if {[lindex $argv 0] eq "study" && [llength $argv] >= 3} {
         set spec [spec::read [lindex $argv 2]]
         return [study::main $spec [lindex $argv 1] [lrange $argv 3 end]]
+    }
+    if {[lindex $argv 0] eq "bench" && [llength $argv] == 3} {
+        set spec [spec::read [lindex $argv 2]]
+        switch -- [lindex $argv 1] {
+            trim    { return [bench::trim $spec] }
+            default { error [usage] }
+        }
     }
     if {[llength $argv] != 2} {
         error [usage]
@@ -43,12 +65,15 @@ proc ::pirefsizer::main {argv} {
     set spec [spec::read $path]
     switch -- $step {
         characterise { characterise::main $spec }
-        emit         { schematic::main $spec }
-        layout       { layout::main $spec }
+        size         { sizing::main $spec }
+        emit         { emit $spec }
+        layout       { draw $spec }
         all {
             characterise::main $spec
-            schematic::main $spec
-            layout::main $spec
+            sizing::main $spec
+            emit $spec
+            draw $spec
+            bench::trim $spec
         }
         default { error [usage] }
     }

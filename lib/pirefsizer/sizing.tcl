@@ -1,0 +1,566 @@
+namespace eval ::pirefsizer::sizing {
+    variable current 50e-9          ;# I2 at tt and 27 C
+    variable output_ratio 1.5       ;# m = I3/I2, output leg of 6 units against 4
+    variable width 1.41             ;# um, R1 and R3 units
+    variable least_width 1.41       ;# a halved R3 must still be a drawn width
+    variable grid 0.005             ;# um
+    variable shortest 5.0           ;# um, shortest unit the array generator draws
+    variable longest 200.0          ;# um
+
+    # Untrimmed sigma/mean of Vref that the trim must cover at 3 sigma: above
+    # the 0.70 % that the review of the changed core measured on 30 samples.
+    variable mismatch_sigma 0.0075
+
+    # Half an LSB left by the calibration tilts Vref by this much at most
+    # (per kelvin, of Vref); the box TC grows by about half of it.
+    variable tilt_budget 3e-6
+
+    # A switch's Ron at 1.8 V and -40 C, at the highest segment node, takes
+    # at most this share of one LSB.
+    variable ron_share 0.25
+    variable switch_length 0.5
+    variable switch_gate 1.8
+    variable finger_width 10.0      ;# um, widest finger of a switch
+    variable ron_corners {ss fs}
+
+    # The sink: a bias unit pair of 2 against the leg's 4 units feeds the
+    # reference, so the NMOS ratio carries (1 - K/e) / 0.5.
+    variable sink_share 0.5
+    variable sink_units 24
+    variable ratio_tolerance 0.002  ;# drawn I1/I2 against K/e
+
+    # A hand figure that is off by this much points at a broken table or a
+    # swapped sign, never at the curvature it leaves out.
+    variable hand_tolerance 0.15
+
+    variable sizing {}
+}
+
+# UNITS
+proc ::pirefsizer::sizing::thermal_voltage {celsius} {
+    return [::pirefsizer::characterise::thermal_voltage $celsius]
+}
+
+proc ::pirefsizer::sizing::positive {caller name value} {
+    if {![::pirefsizer::run::number $value] || $value <= 0} {
+        error "$caller: $name is \"$value\", not a positive number"
+    }
+    return $value
+}
+
+proc ::pirefsizer::sizing::snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# R1
+# The peaking condition I2*R1 = VT at 27 C.
+proc ::pirefsizer::sizing::r1 {current} {
+    positive r1 current $current
+    return [expr {[thermal_voltage 27] / $current}]
+}
+
+# The emitter-form IS ratio K' puts I2*R1 at VT*(1 + ln(K'/K)) at the peak.
+proc ::pirefsizer::sizing::peak_factor {dveb units} {
+    positive peak_factor dVEB $dveb
+    if {![string is integer -strict $units] || $units < 2} {
+        error "peak_factor: units is \"$units\", not an integer of 2 or more"
+    }
+    set ratio [expr {exp($dveb / [thermal_voltage 27])}]
+    return [expr {1.0 + log($ratio / $units)}]
+}
+
+# RESISTOR LAW
+# law: dict r27 (ohms per um at 27 C), end27 (ohms), tc1, tc2, tnom.
+proc ::pirefsizer::sizing::law_factor {law temperature} {
+    foreach name {tc1 tc2 tnom} {
+        if {![dict exists $law $name] || ![string is double -strict [dict get $law $name]]} {
+            error "law_factor: the resistor law has no number for $name"
+        }
+    }
+    set tc1 [dict get $law tc1]
+    set tc2 [dict get $law tc2]
+    set tnom [dict get $law tnom]
+    set at [expr {$temperature - $tnom}]
+    set reference [expr {27.0 - $tnom}]
+    set value [expr {(1.0 + $tc1 * $at + $tc2 * $at * $at) \
+        / (1.0 + $tc1 * $reference + $tc2 * $reference * $reference)}]
+    if {$value <= 0} {
+        error "law_factor: the resistor law gives $value at $temperature C"
+    }
+    return $value
+}
+
+# Drawn length of one unit of OHMS at 27 C, on the grid.
+proc ::pirefsizer::sizing::unit_length {ohms law} {
+    variable shortest
+    variable longest
+    positive unit_length ohms $ohms
+    foreach name {r27 end27} {
+        if {![dict exists $law $name] || ![string is double -strict [dict get $law $name]]} {
+            error "unit_length: the resistor law has no number for $name"
+        }
+    }
+    set slope [positive unit_length r27 [dict get $law r27]]
+    set length [snap [expr {($ohms - [dict get $law end27]) / $slope}]]
+    if {$length < $shortest || $length > $longest} {
+        error [format "unit_length: %.0f ohm needs %.3f um, outside %g to %g um" \
+            $ohms $length $shortest $longest]
+    }
+    return $length
+}
+
+proc ::pirefsizer::sizing::unit_ohms {length law} {
+    return [expr {[dict get $law r27] * $length + [dict get $law end27]}]
+}
+
+# OUTPUT CURVE
+# VEB of Q3 (one unit) at a corner, as a command prefix for curve.
+proc ::pirefsizer::sizing::emitter {corner current temperature} {
+    return [::pirefsizer::characterise::veb_at $current $temperature $corner]
+}
+
+# Vref(T) = VEB3(I3(T), T) + G*x*VT(T), with I3(T) = m*x*VT(T)/R1(T).
+# veb is a command prefix that takes current and temperature.
+proc ::pirefsizer::sizing::curve {veb temps r1 law ratio factor gain} {
+    set vrefs {}
+    set ptats {}
+    foreach temperature $temps {
+        set vt [thermal_voltage $temperature]
+        set resistance [expr {$r1 * [law_factor $law $temperature]}]
+        set current [expr {$ratio * $factor * $vt / $resistance}]
+        set emitter [{*}$veb $current $temperature]
+        set ptat [expr {$gain * $factor * $vt}]
+        lappend vrefs [expr {$emitter + $ptat}]
+        lappend ptats $ptat
+    }
+    return [list $vrefs $ptats]
+}
+
+# Gain of least box TC, from a first guess that puts Vref near 1.2 V.
+proc ::pirefsizer::sizing::best_gain {veb temps r1 law ratio factor} {
+    set vt [thermal_voltage 27]
+    set current [expr {$ratio * $factor * $vt / $r1}]
+    set guess [expr {(1.2 - [{*}$veb $current 27]) / ($factor * $vt)}]
+    positive best_gain "first gain" $guess
+    lassign [curve $veb $temps $r1 $law $ratio $factor $guess] vrefs ptats
+    lassign [::pirefsizer::measure::best_scale $temps $vrefs $ptats] scale tc
+    set gain [expr {$guess * $scale}]
+    lassign [curve $veb $temps $r1 $law $ratio $factor $gain] vrefs ptats
+    set index [lsearch -exact -real $temps 27]
+    if {$index < 0} {
+        error "best_gain: the temperatures hold no 27 C point"
+    }
+    return [dict create gain $gain box_tc $tc target [lindex $vrefs $index] \
+        vrefs $vrefs]
+}
+
+# First-order hand figure: the PTAT slope cancels VEB3's slope at 27 C.
+proc ::pirefsizer::sizing::hand_gain {veb r1 law ratio factor} {
+    set slopes {}
+    foreach temperature {17.0 37.0} {
+        set vt [thermal_voltage $temperature]
+        set current [expr {$ratio * $factor * $vt / ($r1 * [law_factor $law $temperature])}]
+        lappend slopes [{*}$veb $current $temperature]
+    }
+    lassign $slopes cold hot
+    set slope [expr {($hot - $cold) / 20.0}]
+    set ptat [expr {[thermal_voltage 28] - [thermal_voltage 27]}]
+    return [expr {-$slope / ($factor * $ptat)}]
+}
+
+proc ::pirefsizer::sizing::hand_check {what value hand} {
+    variable hand_tolerance
+    set excess [expr {$value / $hand - 1.0}]
+    if {abs($excess) > $hand_tolerance} {
+        error [format "hand check: %s %.4g is %+.1f %% from the hand figure %.4g,\
+            outside %.0f %%" $what $value [expr {$excess * 100}] $hand \
+            [expr {$hand_tolerance * 100}]]
+    }
+    return [format %.5f $excess]
+}
+
+# Gain that puts Vref at the target at 27 C.
+proc ::pirefsizer::sizing::gain_for {target emitter factor} {
+    set ptat [expr {$target - $emitter}]
+    positive gain_for "PTAT part" $ptat
+    return [expr {$ptat / ($factor * [thermal_voltage 27])}]
+}
+
+# TRIM RANGE AND LSB
+# needs: the gains the trim must reach, over corners and laws.
+proc ::pirefsizer::sizing::trim_range {needs sigma ptat vref} {
+    if {[llength $needs] == 0} {
+        error "trim_range: no gain to reach"
+    }
+    foreach need $needs {
+        positive trim_range gain $need
+    }
+    positive trim_range "PTAT part" $ptat
+    positive trim_range Vref $vref
+    if {![string is double -strict $sigma] || $sigma < 0} {
+        error "trim_range: sigma is \"$sigma\", not a number of 0 or more"
+    }
+    set low [tcl::mathfunc::min {*}$needs]
+    set high [tcl::mathfunc::max {*}$needs]
+    # 3 sigma of Vref moves the gain by 3*sigma*Vref/PTAT of itself.
+    set margin [expr {3.0 * $sigma * $vref / $ptat}]
+    return [list [expr {$low * (1.0 - $margin)}] [expr {$high * (1.0 + $margin)}]]
+}
+
+# Largest LSB, as a fraction of the gain, whose half leaves at most the
+# tilt budget (per kelvin, of Vref). A gain error d moves Vref by d*PTAT at
+# 27 C, and that error grows in proportion to absolute temperature.
+proc ::pirefsizer::sizing::lsb_limit {budget ptat vref} {
+    positive lsb_limit budget $budget
+    positive lsb_limit "PTAT part" $ptat
+    positive lsb_limit Vref $vref
+    return [expr {2.0 * $budget * 300.15 * $vref / $ptat}]
+}
+
+# Units of R1 and of the LSB. R1 is n units, R3 is G*n/m units, the LSB is
+# one unit. The fewest units that meet the LSB limit are taken (the least
+# area), and the segments must then span the range.
+proc ::pirefsizer::sizing::trim_units {range ratio bits lsb_limit} {
+    lassign $range low high
+    positive trim_units "low gain" $low
+    positive trim_units "high gain" $high
+    if {$high <= $low} {
+        error "trim_units: the range $low to $high is empty"
+    }
+    if {![string is integer -strict $bits] || $bits < 1} {
+        error "trim_units: trim_bits is \"$bits\", not a positive integer"
+    }
+    set steps [expr {(1 << $bits) - 1}]
+    set needed [expr {int(ceil($ratio / ($low * $lsb_limit)))}]
+    set fits [expr {int(floor($steps * $ratio / ($high - $low)))}]
+    if {$needed > $fits} {
+        error [format "trim_units: trim_bits %d cannot span gains %.3f to %.3f\
+            (%.2f %%) with an LSB of %.3f %% or less; %d steps are needed" \
+            $bits $low $high [expr {($high / $low - 1.0) * 100}] \
+            [expr {$lsb_limit * 100}] \
+            [expr {int(ceil(($high - $low) / ($low * $lsb_limit)))}]]
+    }
+    set r1_units $needed
+
+    # The segments' window is centred on the range, so what the LSB limit
+    # leaves over is margin at both ends.
+    set from [expr {$low * $r1_units / $ratio}]
+    set to [expr {$high * $r1_units / $ratio}]
+    set fixed [expr {int(round(($from + $to - $steps) / 2.0))}]
+    if {$fixed > $from || $fixed + $steps < $to} {
+        error [format "trim_units: %d fixed and %d segment units miss %.2f to %.2f units" \
+            $fixed $steps $from $to]
+    }
+    return [dict create r1_units $r1_units fixed $fixed steps $steps \
+        lsb [expr {$ratio / double($r1_units)}]]
+}
+
+# SWITCHES
+# ron is a command prefix taking channel, gate, corner, temperature, width
+# and length. Fingers share the width equally and are at most finger_width.
+proc ::pirefsizer::sizing::switch_width {ron channel corners temperature limit} {
+    variable switch_length
+    variable switch_gate
+    variable finger_width
+    positive switch_width limit $limit
+    set worst 0.0
+    set where {}
+    foreach corner $corners {
+        set value [{*}$ron $channel $switch_gate $corner $temperature 1.0 $switch_length]
+        positive switch_width "Ron at $corner" $value
+        if {$value > $worst} {
+            set worst $value
+            set where $corner
+        }
+    }
+    # width from the worst Ron of a 1 um device, rounded up to 0.5 um
+    set width [expr {ceil(double($worst) / $limit / 0.5) * 0.5}]
+    set fingers [expr {int(ceil($width / $finger_width))}]
+    set width [expr {ceil($width / $fingers / 0.5) * 0.5 * $fingers}]
+    return [dict create w $width l $switch_length fingers $fingers \
+        ron [expr {double($worst) / $width}] corner $where]
+}
+
+# SINK RATIO
+# The NMOS sink against its reference, numerator/denominator, as the pair
+# of fewest units whose I1/I2 lies nearest K/e and within the tolerance.
+proc ::pirefsizer::sizing::sink_fingers {units share most tolerance} {
+    if {![string is integer -strict $units] || $units < 2} {
+        error "sink_fingers: units is \"$units\", not an integer of 2 or more"
+    }
+    set target [expr {$units / exp(1.0)}]
+    set wanted [expr {(1.0 - $target) / $share}]
+    set best {}
+    for {set denominator 1} {$denominator <= $most} {incr denominator} {
+        set numerator [expr {round($wanted * $denominator)}]
+        if {$numerator < 1} {
+            continue
+        }
+        set ratio [expr {1.0 - $share * $numerator / double($denominator)}]
+        set error [expr {$ratio / $target - 1.0}]
+        if {abs($error) <= $tolerance} {
+            set best [dict create numerator $numerator denominator $denominator \
+                ratio $ratio error $error]
+            break
+        }
+    }
+    if {$best eq {}} {
+        error "sink_fingers: no ratio of $most units or fewer holds I1/I2 within\
+            [expr {$tolerance * 100}] % of K/e"
+    }
+    return $best
+}
+
+# CORNERS
+# The locked corners, with the resistor section of the characterisation.
+proc ::pirefsizer::sizing::corners {spec} {
+    set limits [file join [pwd] signoff [dict get $spec block].limits.toml]
+    set corners [dict create]
+    dict for {name corner} [::pirefsizer::study::corners $limits] {
+        set section [dict get {nom tt high hh low ll} [dict get $corner res]]
+        dict set corners $name [dict create process [dict get $corner process] \
+            res $section temp [dict get $corner temp]]
+    }
+    return $corners
+}
+
+# Resistance of a drawn unit at a resistor section, against tt, at 27 C.
+proc ::pirefsizer::sizing::res_factor {width length section} {
+    set nominal [::pirefsizer::characterise::resistance $width $length tt 27]
+    set value [::pirefsizer::characterise::resistance $width $length $section 27]
+    return [expr {$value / $nominal}]
+}
+
+# SEGMENTS
+# Segment k is 2^k units; a closed switch leaves its Ron in place.
+proc ::pirefsizer::sizing::gain_at {code fixed unit rons r1 ratio} {
+    set ohms [expr {$fixed * $unit}]
+    set bit 0
+    foreach ron $rons {
+        if {($code >> $bit) & 1} {
+            set ohms [expr {$ohms + $ron}]
+        } else {
+            set ohms [expr {$ohms + (1 << $bit) * $unit}]
+        }
+        incr bit
+    }
+    return [expr {$ratio * $ohms / $r1}]
+}
+
+# Voltage of node N(k) with every switch open, from Q3's emitter up.
+proc ::pirefsizer::sizing::segment_nodes {emitter current unit bits} {
+    set nodes [list $emitter]
+    set voltage $emitter
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set voltage [expr {$voltage + $current * (1 << $bit) * $unit}]
+        lappend nodes $voltage
+    }
+    return $nodes
+}
+
+# MAIN
+proc ::pirefsizer::sizing::main {spec} {
+    variable current
+    variable output_ratio
+    variable width
+    variable least_width
+    variable mismatch_sigma
+    variable tilt_budget
+    variable ron_share
+    variable ron_corners
+    variable switch_gate
+    variable sink_share
+    variable sink_units
+    variable ratio_tolerance
+    variable sizing
+
+    if {$width < $least_width} {
+        error "size: R3 is $width um wide, below $least_width um"
+    }
+    set folder [::pirefsizer::builddir $spec]
+    set devices_path [file join $folder devices.tcl]
+    if {![file exists $devices_path]} {
+        error "size: no $devices_path, run pirefsizer characterise first"
+    }
+    set devices [::pirefsizer::characterise::load $devices_path]
+    set units [dict get $spec emitter_ratio]
+    set bits [dict get $spec trim_bits]
+    set temps [::pirefsizer::characterise::table_temperatures $spec]
+    set veb [list ::pirefsizer::sizing::emitter tt]
+    set vt [thermal_voltage 27]
+
+    # R1 and the peak
+    set factor [peak_factor [dict get $devices pnp ratio tt 27 dveb] $units]
+    set r1 [r1 $current]
+
+    # least box TC, simulated resistor law and the model card's
+    set laws [dict create sim [::pirefsizer::characterise::resistor_law $width tt]]
+    dict set laws card [dict merge [dict get $laws sim] \
+        [::pirefsizer::characterise::card_law tt]]
+    set gains [dict create]
+    dict for {name law} $laws {
+        set best [best_gain $veb $temps $r1 $law $output_ratio $factor]
+        set hand [hand_gain $veb $r1 $law $output_ratio $factor]
+        dict set best hand $hand
+        dict set best hand_excess [hand_check "gain ($name law)" [dict get $best gain] $hand]
+        dict set gains $name $best
+    }
+    set gain [dict get $gains sim gain]
+    set target [dict get $gains sim target]
+    set ptat [expr {$gain * $factor * $vt}]
+
+    # gains the trim must reach: every corner, both laws
+    set corners [corners $spec]
+    set needs {}
+    set reach [dict create]
+    dict for {name law} $laws {
+        set goal [dict get $gains $name target]
+        dict for {corner data} $corners {
+            set scale [res_factor $width 20.0 [dict get $data res]]
+            set i3 [expr {$output_ratio * $factor * $vt / ($r1 * $scale)}]
+            set emitter [::pirefsizer::characterise::veb_at $i3 27 [dict get $data process]]
+            set need [gain_for $goal $emitter $factor]
+            dict set reach $name $corner [format %.5f $need]
+            lappend needs $need
+        }
+    }
+    set range [trim_range $needs $mismatch_sigma $ptat $target]
+    set limit [lsb_limit $tilt_budget $ptat $target]
+    set plan [trim_units $range $output_ratio $bits $limit]
+    set r1_units [dict get $plan r1_units]
+    set fixed [dict get $plan fixed]
+
+    # unit and drawn resistors
+    set law [dict get $laws sim]
+    set length [unit_length [expr {$r1 / $r1_units}] $law]
+    set unit [unit_ohms $length $law]
+    set r1_drawn [expr {$r1_units * $unit}]
+
+    # switches: each sized at its own source node at the coldest point,
+    # with every switch below it open, so the node is as high as it gets
+    set cold [lindex $temps 0]
+    set sources [dict create]
+    foreach corner $ron_corners {
+        set section [expr {$corner eq "ss" ? "hh" : "tt"}]
+        set scale [res_factor $width $length $section]
+        set i3 [expr {$output_ratio * $factor * [thermal_voltage $cold] \
+            / ($r1_drawn * $scale)}]
+        set emitter [::pirefsizer::characterise::veb_at $i3 $cold $corner]
+        dict set sources $corner [segment_nodes $emitter $i3 [expr {$unit * $scale}] $bits]
+    }
+    set switches {}
+    set highest 0.0
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set channel 0.0
+        foreach corner $ron_corners {
+            set channel [expr {max($channel, [lindex [dict get $sources $corner] $bit])}]
+        }
+        set highest [expr {max($highest, $channel)}]
+        set switch [switch_width [list ::pirefsizer::characterise::ron_at] $channel \
+            $ron_corners $cold [expr {$ron_share * $unit}]]
+        dict set switch channel [format %.4f $channel]
+        lappend switches $switch
+    }
+
+    # Ron of each switch at tt, 27 C and its own node, taken into the steps
+    set i3 [expr {$output_ratio * $factor * $vt / $r1_drawn}]
+    set emitter [::pirefsizer::characterise::veb_at $i3 27 tt]
+    set nodes [segment_nodes $emitter $i3 $unit $bits]
+    set rons {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set switch [lindex $switches $bit]
+        lappend rons [::pirefsizer::characterise::ron_at [lindex $nodes $bit] \
+            $switch_gate tt 27 [dict get $switch w] [dict get $switch l]]
+    }
+    set top_code [expr {(1 << $bits) - 1}]
+    set open [gain_at 0 $fixed $unit $rons $r1_drawn $output_ratio]
+    set closed [gain_at $top_code $fixed $unit $rons $r1_drawn $output_ratio]
+    lassign $range low high
+    if {$open < $high || $closed > $low} {
+        error [format "size: the segments reach gains %.3f to %.3f, not %.3f to %.3f" \
+            $closed $open $low $high]
+    }
+    set steps [lmap ron $rons bit [lrange {0 1 2 3 4 5 6 7 8 9} 0 [expr {$bits - 1}]] {
+        expr {$output_ratio * ((1 << $bit) * $unit - $ron) / $r1_drawn}
+    }]
+    set sink [sink_fingers $units $sink_share $sink_units $ratio_tolerance]
+
+    # views
+    set strings [list \
+        [dict create name R1 top T bottom E1 units $r1_units] \
+        [dict create name R3 top VREF bottom N$bits units $fixed]]
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set bottom [expr {$bit == 0 ? "E3" : "N$bit"}]
+        lappend strings [dict create name S$bit top N[expr {$bit + 1}] \
+            bottom $bottom units [expr {1 << $bit}]]
+    }
+    set cells [lmap switch $switches {
+        dict create w [dict get $switch w] l [dict get $switch l] \
+            fingers [dict get $switch fingers]
+    }]
+
+    set sizing [dict create \
+        design [dict create current $current output_ratio $output_ratio \
+            peak_factor [format %.6f $factor] width $width] \
+        r1 [dict create ohms [format %.1f $r1] units $r1_units \
+            drawn [format %.1f $r1_drawn]] \
+        gain [dict create sim [dict remove [dict get $gains sim] vrefs] \
+            card [dict remove [dict get $gains card] vrefs]] \
+        trim [dict create bits $bits range $range lsb_limit $limit \
+            lsb [expr {$output_ratio * $unit / $r1_drawn / $gain}] \
+            reach $reach sigma $mismatch_sigma tilt_budget $tilt_budget \
+            open $open closed $closed steps $steps rons $rons nodes $nodes \
+            highest_node $highest switches $switches share $ron_share] \
+        sink $sink \
+        r_array [dict create name r_array width $width length $length \
+            unit_ohms [format %.1f $unit] strings $strings] \
+        trim_cell [dict create name trim bits $bits switches $cells]]
+    set path [file join $folder sizing.tcl]
+    write $path $spec $devices_path $sizing
+    puts [format "size: R1 %d units of %.2f um (%.1f kohm), R3 %d + %d units, gain %.3f,\
+        trim %.3f to %.3f, LSB %.3f %%, switches %s um wide, %s" $r1_units $length \
+        [expr {$r1_drawn / 1e3}] $fixed [dict get $plan steps] $gain $low $high \
+        [expr {100.0 * $output_ratio * $unit / $r1_drawn / $gain}] \
+        [join [lmap switch $switches {dict get $switch w}] /] $path]
+    return $path
+}
+
+# SIZING FILE
+proc ::pirefsizer::sizing::write {path spec devices data} {
+    set source [expr {[dict exists $spec path] ? [dict get $spec path] : "spec"}]
+    set lines [list "# Generated by pirefsizer size from $source and $devices"]
+    dict for {name value} $data {
+        lappend lines "$name \{"
+        dict for {key entry} $value {
+            lappend lines "    [list $key $entry]"
+        }
+        lappend lines "\}"
+    }
+    set channel [open $path.new w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.new $path
+}
+
+proc ::pirefsizer::sizing::load {path} {
+    variable sizing
+    set text [::pirefsizer::contents $path sizing]
+    set body {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            lappend body $line
+        }
+    }
+    set data [join $body \n]
+    if {[catch {dict size $data}]} {
+        error "sizing $path: not a Tcl dict"
+    }
+    foreach name {design r1 gain trim sink r_array trim_cell} {
+        if {![dict exists $data $name]} {
+            error "sizing $path: no $name entry"
+        }
+    }
+    set sizing $data
+    return $data
+}

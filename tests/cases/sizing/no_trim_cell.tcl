@@ -1,0 +1,7 @@
+# A sizing file with every entry but the trim cell.
+design {current 5e-08}
+r1 {ohms 517298.5}
+gain {sim {gain 23.5}}
+trim {bits 6}
+sink {numerator 9 denominator 17}
+r_array {name r_array}

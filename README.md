@@ -21,7 +21,7 @@ and prints the open items.
 | Tool | Used for |
 |---|---|
 | tclsh 8.6 with tcltest | the tool and its tests |
-| ngspice | characterisation benches |
+| ngspice | characterisation and the benches |
 | xschem | schematic netlists |
 | Magic | layout and GDS, with the kit's device generators |
 | `signoff` | sign-off: DRC, LVS, extraction, the specification table, faults |
@@ -35,9 +35,11 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 
 | Step | Command | Writes |
 |---|---|---|
-| characterise | `pirefsizer characterise SPEC` | `build/NAME/devices.tcl` (PNP IS ratio, VEB table) |
-| emit | `pirefsizer emit SPEC` | xschem schematic and netlist of `pnp_array` |
-| layout | `pirefsizer layout SPEC` | Magic cell and GDS of `pnp_array`, centroid check |
+| characterise | `pirefsizer characterise SPEC` | `build/NAME/devices.tcl`: PNP IS ratio and VEB table, `res_xhigh_po` sheet, heads and TC, MOS VGS and VSG tables, trim switch Ron |
+| size | `pirefsizer size SPEC` | `build/NAME/sizing.tcl`: R1, the gain m·R3/R1, the trim range, LSB and segments, switch widths, the sink ratio |
+| emit | `pirefsizer emit SPEC` | xschem schematics and netlists of `pnp_array`, `r_array` and `trim` |
+| layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array` and `trim`, centroid checks |
+| bench | `pirefsizer bench trim SPEC` | `build/NAME/trim_bench.md`: switch Ron against the LSB at ss_cold and fs_cold, and the sized Q3 law over temperature |
 | study | `pirefsizer study core SPEC ?CANDIDATE ...?` | `build/NAME/study_core/report.md`, the core study's figures |
 
 `make study-core` runs the core study (about 170 ngspice runs, some ten minutes on eight
@@ -45,8 +47,11 @@ cores) and copies its figures to `doc/core_study_figures.md`. It is not part of 
 CI, but its measurement code is in the test suite. The decision it supports is in
 `doc/core_study.md`.
 
-`make views` copies the generated schematic and netlist into `designs/vref/`, where they
-are committed. The sign-off compares the committed copies with a fresh build.
+`make` runs characterise, size, emit, layout and bench in that order; each step reads
+only what the step before it wrote. `make views` copies the generated schematics and
+netlists into `designs/vref/`, where they are committed, and the trim bench figures into
+`doc/trim_bench_figures.md`. The sign-off compares the committed views with a fresh build.
+The sizing and its reasons are in `doc/sizing.md`.
 
 ## Spec file
 

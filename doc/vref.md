@@ -16,6 +16,13 @@ The specification table is `signoff/vref.limits.toml` in the project.
 | VREF | output | reference, filtered by an on-chip `cap_mim_m3_1`; rated load below |
 | TRIM[n-1:0] | input | R3 trim code, VDD-level logic, n from the spec file |
 
+## Trim
+
+R3 ends at Q3's emitter in six binary segments of 1 to 32 units (one unit, 25.87 kΩ, is
+the LSB: 0.319 % of the gain m·R3/R1). TRIM[k] high closes the switch across segment k and
+shorts it, so code 0 gives the highest Vref and code 63 the lowest. The default spec names
+six bits. How the range and LSB were chosen is in *Sizing of the resistors and the trim*.
+
 ## Rated load
 
 VREF is the top of R3 and has an output resistance of about 8.4 MΩ (R3 plus VT/I3). It
@@ -31,7 +38,7 @@ buffer, or be corrected for the stated resistance of the meter.
 | Cell | Contents | State |
 |---|---|---|
 | `pnp_array` | Q1 (K units) and Q2 (one unit) of `pnp_05v5_W3p40L3p40` in a common-centroid array with a ring of dummies and a substrate guard ring | drawn, in sign-off |
-| resistor array | interdigitated R1 and R3 segments with dummies | not built |
-| trim switches | `nfet_g5v0d10v5` switches, each in its own isolated p-well | not built |
+| `r_array` | R1 (20 units) and R3 (277 fixed units and six binary trim segments of 1 to 32 units) of `res_xhigh_po`, 1.41 x 17.48 um, interdigitated in 5 rows with R1's and R3's centroids on one point, dummies at every row end and a substrate guard ring | drawn, in sign-off |
+| `trim` | six `nfet_g5v0d10v5` switches (8.5 to 20 um wide, 0.5 um long), each in its own deep n-well and isolated p-well with its body on its source | drawn, in sign-off |
 | core | raised-base core: Q1 and Q2 bases on VB, NPN pair on E2 and T, degenerated PMOS legs, sink | chosen by the core study (*Core study*), not drawn |
 | start-up and filter | start-up circuit and `cap_mim_m3_1` | not built |
