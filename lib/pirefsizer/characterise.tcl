@@ -1311,18 +1311,7 @@ proc ::pirefsizer::characterise::check_switch {path data} {
 
 proc ::pirefsizer::characterise::load {path} {
     variable devices
-    set text [::pirefsizer::contents $path devices]
-
-    set body {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] ne "#"} {
-            lappend body $line
-        }
-    }
-    set data [join $body \n]
-    if {[catch {dict size $data}]} {
-        error "devices $path: not a Tcl dict"
-    }
+    set data [::pirefsizer::dict_file $path devices]
     foreach name {key pnp} {
         if {![dict exists $data $name]} {
             error "devices $path: no $name entry"

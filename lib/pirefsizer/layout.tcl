@@ -18,8 +18,8 @@ proc ::pirefsizer::layout::grid {ratio} {
 }
 
 # CENTROID CHECK
-# Reads lines of "ROLE X Y" (role Q1, Q2 or dummy, centres in um).
-proc ::pirefsizer::layout::read_units {path} {
+# Reads lines of "ROLE X Y" (centres in um); roles must match the pattern.
+proc ::pirefsizer::layout::read_units {path {roles {^(Q1|Q2|dummy)$}}} {
     set text [::pirefsizer::contents $path "unit positions"]
 
     set units {}
@@ -33,7 +33,7 @@ proc ::pirefsizer::layout::read_units {path} {
             error "unit positions $path line $number: expected a role and two coordinates"
         }
         lassign $line role x y
-        if {$role ni {Q1 Q2 dummy}} {
+        if {![regexp $roles $role]} {
             error "unit positions $path line $number: role '$role' is unknown"
         }
         if {![string is double -strict $x] || ![string is double -strict $y]} {

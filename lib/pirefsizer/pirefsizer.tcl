@@ -16,6 +16,21 @@ proc ::pirefsizer::contents {path what} {
     return $text
 }
 
+# A file the tool wrote as one Tcl dict, with comment lines.
+proc ::pirefsizer::dict_file {path what} {
+    set body {}
+    foreach line [split [contents $path $what] \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            lappend body $line
+        }
+    }
+    set data [join $body \n]
+    if {[catch {dict size $data}]} {
+        error "$what $path: not a Tcl dict"
+    }
+    return $data
+}
+
 foreach module {spec run characterise sizing schematic layout r_array trim bench measure study} {
     source [file join $::pirefsizer::libdir $module.tcl]
 }

@@ -35,8 +35,7 @@ proc ::pirefsizer::r_array::parameters {overrides} {
 
 # Returns the plan with the unit list added under units.
 proc ::pirefsizer::r_array::plan {overrides} {
-    set parameters [parameters $overrides]
-    set plan [generator plan $parameters]
+    set plan [generator plan [parameters $overrides]]
     dict set plan units [generator unit_list $plan]
     return $plan
 }
@@ -53,30 +52,7 @@ proc ::pirefsizer::r_array::expected {plan} {
 # CENTROID CHECK
 # Reads lines of "ROLE X Y" (role R1, R3, S0 to S7 or dummy, centres in um).
 proc ::pirefsizer::r_array::read_positions {path} {
-    set text [::pirefsizer::contents $path "unit positions"]
-    set units {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![string is list $line] || [llength $line] != 3} {
-            error "unit positions $path line $number: expected a role and two coordinates"
-        }
-        lassign $line role x y
-        if {![regexp {^(R1|R3|S[0-7]|dummy)$} $role]} {
-            error "unit positions $path line $number: role '$role' is unknown"
-        }
-        if {![string is double -strict $x] || ![string is double -strict $y]} {
-            error "unit positions $path line $number: '$x $y' are not coordinates"
-        }
-        lappend units [list $role $x $y]
-    }
-    if {$units eq {}} {
-        error "unit positions $path: no units"
-    }
-    return $units
+    return [::pirefsizer::layout::read_units $path {^(R1|R3|S[0-7]|dummy)$}]
 }
 
 # Rounds before formatting, so that a rounding error never prints as -0.0000.

@@ -545,17 +545,7 @@ proc ::pirefsizer::sizing::write {path spec devices data} {
 
 proc ::pirefsizer::sizing::load {path} {
     variable sizing
-    set text [::pirefsizer::contents $path sizing]
-    set body {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] ne "#"} {
-            lappend body $line
-        }
-    }
-    set data [join $body \n]
-    if {[catch {dict size $data}]} {
-        error "sizing $path: not a Tcl dict"
-    }
+    set data [::pirefsizer::dict_file $path sizing]
     foreach name {design r1 gain trim sink r_array trim_cell} {
         if {![dict exists $data $name]} {
             error "sizing $path: no $name entry"

@@ -7,8 +7,8 @@ an `nfet_g5v0d10v5` switch in its own isolated p-well. One unit is the LSB: 0.31
 the gain m·R3/R1, which the code moves from 20.8 to 25.5 around the sized 23.51. The trim
 therefore has six bits, one more than the first spec file named.
 
-Every figure below was made by `make characterise size bench` on 2026-12-22 from
-`specs/vref.spec`, unless a line names another run. The sizing writes
+Every figure below was made by `make` (characterise, size, emit, layout and bench) on
+2026-12-22 from `specs/vref.spec`, unless a line names another run. The sizing writes
 `build/vref/sizing.tcl`, and the bench figures are generated into *Trim bench figures*
 (`doc/trim_bench_figures.md`).
 
@@ -87,10 +87,10 @@ times the PTAT part (0.614 V) at 27 C, and that error grows with absolute temper
 it tilts Vref. We hold the tilt at half an LSB to 3 ppm/K of Vref, which adds about
 1.5 ppm/C to the box TC. That limits the LSB to 0.360 % of the gain. Five bits would need
 40 steps, so the spec file now names six. The sizing takes the fewest units per R1 that
-meet the limit (20), which gives an LSB of one unit, 0.319 % of the gain, and a tilt of at
-most 2.7 ppm/K. The 63 segment units span 20 % of the gain, so the window is centred on the
-needed range with about 3 % spare at each end: code 0 gives 25.50 and code 63 gives 20.8
-plus the closed switches' Ron.
+meet the limit (20), which gives an LSB of one unit: 0.319 % of the sized gain and 0.347 %
+at the low end of the range, a tilt of at most 2.9 ppm/K. The 63 segment units span 20 %
+of the gain, so the window is centred on the needed range with about 3.5 % spare at each
+end: code 0 gives 25.50 and code 63 gives 20.78 plus the closed switches' Ron.
 
 With a switch closed, its Ron stays in series, so each step is 2^k units less the Ron of
 switch k at tt, 27 C and its own node. Those Ron values (0.53 to 1.05 kΩ) are in the
@@ -106,9 +106,10 @@ hazard of finding 3, so every switch is sized at its own source node with all sw
 below it open, the highest that node gets, at ss_cold and fs_cold.
 
 We hold every switch's Ron at 1.8 V, -40 C and that node to 25 % of the LSB (6.47 kΩ).
-At code 63 the closed switches then add at most about 6 x 25 % of an LSB. Between 1.8 and
-3.3 V that moves Vref by about 0.9 mV, some 0.05 %/V of the 1.5 %/V line-regulation row,
-and the spread of Ron from -40 to 85 C leaves some 2 ppm/C on the extreme code.
+At code 63 the closed switches then add at most 6 x 25 % of an LSB in series, and far
+less at 3.3 V. The trim bench below measures what that moves between supplies. What the
+spread of Ron over temperature adds to the TC at the extreme codes is not measured yet;
+the tc bench of the whole block will show it.
 
 | Bit | Segment (units) | Source node, worst (V) | W/L (um), fingers | Ron at the node, fs, -40 C (kΩ) | Ron at tt, 27 C (kΩ) |
 |---|---|---|---|---|---|
