@@ -54,6 +54,15 @@ foreach {name key} {
     key_missing          trim_bits
     key_unknown          emitter_area
     key_twice            trim_bits
+    current_nan          current_max
+    current_nan_upper    current_max
+    current_infinite     current_max
+    current_hex          current_max
+    ratio_hex            emitter_ratio
+    ratio_octal          emitter_ratio
+    trim_hex             trim_bits
+    vdd_nan              vdd
+    temperature_nan      temperature
 } {
     test spec-2.$name "$name stops with one line naming $key" -body {
         set message [spec_error $name]
@@ -64,6 +73,14 @@ foreach {name key} {
 test spec-2.kit_message {the made-up kit is reported as not installed} -body {
     spec_error kit_missing
 } -match glob -result {*'nokit' is not installed under*}
+
+test spec-2.nan_message {NaN is not a number} -body {
+    spec_error current_nan
+} -match glob -result {*key current_max: 'nan' is not a decimal number}
+
+test spec-2.hex_message {a hexadecimal integer is refused before any use} -body {
+    spec_error ratio_hex
+} -match glob -result {*key emitter_ratio: '0x2' is not a decimal integer}
 
 # BROKEN INPUT
 test spec-3.1 {a garbled line stops the reader at that line} -body {

@@ -4,7 +4,6 @@ namespace eval ::pirefsizer::characterise {
     variable current 50e-9          ;# design emitter current of Q2
     variable currents {1e-9 2e-9 5e-9 1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1e-5}
     variable temperature_step 5
-    variable benches 2              ;# raise when a bench changes, to void old results
 
     # The emitter-current form puts dVEB about 1.5 % above VT*ln(K) at tt
     # and 27 C. A 3 % band passes that with margin and still catches a
@@ -1148,14 +1147,75 @@ proc ::pirefsizer::characterise::ron_at {channel gate corner temperature width l
 }
 
 # DEVICES FILE
-proc ::pirefsizer::characterise::key {spec} {
-    variable benches
+# REUSE KEY
+# Stored results are reused only for the same spec, the same text of every
+# bench deck and the same contents of every file the kit library reads, so
+# a changed bench or kit reruns without any version number to raise.
+proc ::pirefsizer::characterise::digest {text} {
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+proc ::pirefsizer::characterise::library_files {path} {
+    set files {}
+    set queue [list [file normalize $path]]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue file]
+        if {$file in $files} {
+            continue
+        }
+        lappend files $file
+        foreach line [split [::pirefsizer::contents $file "kit library"] \n] {
+            set words [regexp -all -inline {\S+} $line]
+            set command [string tolower [lindex $words 0]]
+            # a .lib line with one word opens a section, with two it reads a file
+            if {$command eq ".include" || ($command eq ".lib" && [llength $words] == 3)} {
+                set name [string trim [lindex $words 1] {"'}]
+                set target [file normalize [file join [file dirname $file] $name]]
+                if {![file readable $target]} {
+                    error "kit library $file: cannot read $name, which it reads"
+                }
+                lappend queue $target
+            }
+        }
+    }
+    return [lsort $files]
+}
+
+proc ::pirefsizer::characterise::library_digest {library} {
+    set text {}
+    foreach file [library_files $library] {
+        append text $file \n [::pirefsizer::contents $file "kit library"] \n
+    }
+    return [digest $text]
+}
+
+proc ::pirefsizer::characterise::decks_digest {jobs} {
+    set text {}
+    foreach name [lsort [dict keys $jobs]] {
+        append text $name \n [dict get $jobs $name deck] \n
+    }
+    return [digest $text]
+}
+
+proc ::pirefsizer::characterise::key {spec jobs} {
     set contents [dict remove $spec path]
     set sorted {}
     foreach name [lsort [dict keys $contents]] {
         lappend sorted $name [dict get $contents $name]
     }
-    return [dict create spec $sorted library [library $spec] benches $benches]
+    set library [library $spec]
+    return [dict create spec $sorted library $library \
+        models [library_digest $library] decks [decks_digest $jobs]]
+}
+
+# The stored devices file when its key matches, else nothing.
+proc ::pirefsizer::characterise::current {path key} {
+    if {[file exists $path] && ![catch {load $path} data]
+            && [same_key [dict get $data key] $key]
+            && [dict exists $data pnp ratio tt 27 dveb]} {
+        return $data
+    }
+    return {}
 }
 
 proc ::pirefsizer::characterise::same_key {stored wanted} {
@@ -1542,6 +1602,36 @@ proc ::pirefsizer::characterise::report {data checks} {
         [dict get $checks switch expected]]
 }
 
+# Every bench of the step, with its run folder named but not yet made.
+proc ::pirefsizer::characterise::jobs {spec} {
+    variable corners
+    variable current
+    variable currents
+    variable resistor_corners
+    set library [library $spec]
+    set emitter_units [dict get $spec emitter_ratio]
+    set ratio_temperatures [ratio_temperatures $spec]
+    set table_temperatures [table_temperatures $spec]
+    set runs [file join [::pirefsizer::builddir $spec] runs]
+
+    set jobs [dict create]
+    foreach corner $corners {
+        dict set jobs ratio_$corner [ratio_job [file join $runs pnp_ratio_$corner] \
+            $library $corner $emitter_units $current $ratio_temperatures]
+        dict set jobs veb_$corner [veb_job [file join $runs pnp_veb_$corner] \
+            $library $corner $currents $table_temperatures]
+        dict set jobs mos_$corner [mos_job [file join $runs mos_$corner] \
+            $library $corner $currents $ratio_temperatures]
+        dict set jobs switch_$corner [switch_job [file join $runs switch_$corner] \
+            $library $corner $ratio_temperatures]
+    }
+    foreach corner $resistor_corners {
+        dict set jobs res_$corner [resistor_job [file join $runs res_$corner] \
+            $library $corner $table_temperatures]
+    }
+    return $jobs
+}
+
 # MAIN
 proc ::pirefsizer::characterise::main {spec} {
     variable device
@@ -1562,12 +1652,12 @@ proc ::pirefsizer::characterise::main {spec} {
         error "characterise: cannot read the kit library $library"
     }
     set emitter_units [dict get $spec emitter_ratio]
-    set key [key $spec]
+    set jobs [jobs $spec]
+    set key [key $spec $jobs]
     set path [file join [::pirefsizer::builddir $spec] devices.tcl]
 
-    if {[file exists $path] && ![catch {load $path} data]
-            && [same_key [dict get $data key] $key]
-            && [dict exists $data pnp ratio tt 27 dveb]} {
+    set data [current $path $key]
+    if {$data ne {}} {
         set found [checks $data $emitter_units]
         puts [tc_line [dict get $found tc]]
         puts "characterise: $path is current, runs skipped"
@@ -1582,25 +1672,8 @@ proc ::pirefsizer::characterise::main {spec} {
 
     set ratio_temperatures [ratio_temperatures $spec]
     set table_temperatures [table_temperatures $spec]
-    set jobs [dict create]
-    foreach corner $corners {
-        dict set jobs ratio_$corner [ratio_job \
-            [::pirefsizer::run::folder $spec pnp_ratio_$corner] \
-            $library $corner $emitter_units $current $ratio_temperatures]
-        dict set jobs veb_$corner [veb_job \
-            [::pirefsizer::run::folder $spec pnp_veb_$corner] \
-            $library $corner $currents $table_temperatures]
-        dict set jobs mos_$corner [mos_job \
-            [::pirefsizer::run::folder $spec mos_$corner] \
-            $library $corner $currents $ratio_temperatures]
-        dict set jobs switch_$corner [switch_job \
-            [::pirefsizer::run::folder $spec switch_$corner] \
-            $library $corner $ratio_temperatures]
-    }
-    foreach corner $resistor_corners {
-        dict set jobs res_$corner [resistor_job \
-            [::pirefsizer::run::folder $spec res_$corner] \
-            $library $corner $table_temperatures]
+    dict for {name job} $jobs {
+        ::pirefsizer::run::folder $spec [file tail [dict get $job folder]]
     }
     set results [::pirefsizer::run::batch $jobs]
 

@@ -47,6 +47,16 @@ proc ::pirefsizer::spec::parse {text {path spec}} {
     return $spec
 }
 
+# Decimal only. Tcl also reads NaN, Inf, hexadecimal and leading-zero
+# octal as numbers, and every comparison with NaN is false.
+proc ::pirefsizer::spec::decimal {value} {
+    return [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+proc ::pirefsizer::spec::whole {value} {
+    return [regexp {^[-+]?(0|[1-9][0-9]*)$} $value]
+}
+
 proc ::pirefsizer::spec::check {path key kind low high value} {
     set where "spec $path: key $key"
     switch -- $kind {
@@ -59,16 +69,16 @@ proc ::pirefsizer::spec::check {path key kind low high value} {
             check_kit $where $value
         }
         number {
-            if {![string is double -strict $value]} {
-                error "$where: '$value' is not a number"
+            if {![decimal $value]} {
+                error "$where: '$value' is not a decimal number"
             }
             if {$value < $low || $value > $high} {
                 error "$where: $value is outside $low to $high"
             }
         }
         integer {
-            if {![string is integer -strict $value]} {
-                error "$where: '$value' is not an integer"
+            if {![whole $value]} {
+                error "$where: '$value' is not a decimal integer"
             }
             if {$value < $low || $value > $high} {
                 error "$where: $value is outside $low to $high"
@@ -79,8 +89,8 @@ proc ::pirefsizer::spec::check {path key kind low high value} {
                 error "$where: expected two numbers, the low end first"
             }
             foreach end $value {
-                if {![string is double -strict $end]} {
-                    error "$where: '$end' is not a number"
+                if {![decimal $end]} {
+                    error "$where: '$end' is not a decimal number"
                 }
             }
             lassign $value first last

@@ -1,7 +1,6 @@
 key {
     spec {block vref emitter_ratio 2}
     library /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
-    benches 1
 }
 pnp {
     device sky130_fd_pr__pnp_05v5_W3p40L3p40

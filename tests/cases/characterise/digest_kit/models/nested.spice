@@ -1,0 +1,2 @@
+* Read by devices.spice only
+.param width = 1.41
