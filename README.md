@@ -48,7 +48,9 @@ CI, but its measurement code is in the test suite. The decision it supports is i
 `doc/core_study.md`.
 
 `make` runs characterise, size, emit, layout and bench in that order; each step reads
-only what the step before it wrote. `make views` copies the generated schematics and
+only what the step before it wrote. Characterisation reuses `devices.tcl` while the spec,
+the text of every bench deck it writes and the contents of every file the kit library
+reads are all unchanged; any change to one of them reruns every bench. `make views` copies the generated schematics and
 netlists into `designs/vref/`, where they are committed, and the trim bench figures into
 `doc/trim_bench_figures.md`. The sign-off compares the committed views with a fresh build.
 The sizing and its reasons are in `doc/sizing.md`.
@@ -57,6 +59,8 @@ The sizing and its reasons are in `doc/sizing.md`.
 
 A spec file holds one key and one value a line, and is read as data. Every key is
 required, and a value outside its range stops the tool with a line naming the key.
+Numbers are decimal (`300e-9`, `1.8`) and integers are decimal without leading zeros;
+NaN, Inf, hexadecimal and octal values are refused.
 
 | Key | Value | Range |
 |---|---|---|
