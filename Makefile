@@ -3,9 +3,9 @@ BLOCK ?= vref
 PIREFSIZER = tclsh bin/pirefsizer
 BUILD = build/$(BLOCK)
 
-.PHONY: all characterise size emit layout bench views test signoff study-core clean
+.PHONY: all characterise size emit check layout bench views test signoff study-core clean
 
-all: characterise size emit layout bench
+all: characterise size emit check layout bench
 
 characterise:
 	$(PIREFSIZER) characterise $(SPEC)
@@ -15,6 +15,9 @@ size:
 
 emit:
 	$(PIREFSIZER) emit $(SPEC)
+
+check:
+	$(PIREFSIZER) check $(SPEC)
 
 layout:
 	$(PIREFSIZER) layout $(SPEC)
@@ -27,6 +30,8 @@ views: all
 	cp $(BUILD)/pnp_array.sch $(BUILD)/pnp_array.spice designs/$(BLOCK)/
 	cp $(BUILD)/r_array.sch $(BUILD)/r_array.spice designs/$(BLOCK)/
 	cp $(BUILD)/trim.sch $(BUILD)/trim.spice designs/$(BLOCK)/
+	cp $(BUILD)/vref.sch $(BUILD)/vref.spice designs/$(BLOCK)/
+	cp $(BUILD)/pnp_array.sym $(BUILD)/r_array.sym $(BUILD)/trim.sym designs/$(BLOCK)/
 	cp $(BUILD)/trim_bench.md doc/trim_bench_figures.md
 
 test:

@@ -94,7 +94,13 @@ here on the output branch alone.
        high-gain element, at reltol 1e-6 and abstol 1e-15. The ideal elements live in
        this bench only.
      - ``pirefsizer check``, with the hand calculation of x·e^(1-x) at 0.95 and 1.05.
-     - open
+       Run (*vref*, "Schematic"): with the drawn Q1 (8 units), Q2 (4) and R1 at tt and
+       27 C, I1 is 37.4758, 37.5591 and 37.5485 nA at 0.95, 1.00 and 1.05 of VT/R1, so
+       both ends are lower. The hand dips are 0.129 % and 0.121 % (x·e^(1-x) is 0.998708
+       at 0.95, so the 0.12 % above is slightly low); the bench's are 0.222 % and 0.028 %,
+       because the kit PNP's base current moves the peak to about 1.019 of VT/R1. Their sum
+       is 0.999 times the hand sum. Other corners are not run.
+     - run at tt; open until the other corners
    * - 7
      - Calibrating inside each run trims at that run's supply. A part trimmed at 1.8 V
        and run at 3.3 V gains about 50 ppm/C of tilt at 1.0 %/V line regulation, which
@@ -230,8 +236,11 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
      - Larger PNP units: Q2 of 4 units and Q1 of 8 gave at most 35.1 ppm/C on the same
        samples. The error-class text and the area table change with it. The study's own
        seeds 1 to 30 all hold (worst 48.4), so its claim stands only for those seeds.
-     - ``spec:tc_mc``, and a mismatch run per device group in the offset budget.
-     - open
+     - ``spec:tc_mc``, and a mismatch run per device group in the offset budget. The
+       drawn ``pnp_array`` now has Q2 of 4 units and Q1 of 8 with the bases on VB, and
+       passes DRC, LVS and extraction (1458.8 um²). The TC of the whole schematic with it
+       is not measured yet.
+     - fix drawn; open until the tc bench
    * - 14
      - A trim switch at the Q3 end of R3 sits near 0.75 V at -40 C. An NMOS 5/0.5 switch
        with its gate at VDD read 456 kΩ at fs_cold and 1.8 V but 0.5 kΩ at 3.3 V, so one

@@ -6,12 +6,12 @@ namespace eval ::pirefsizer::layout {
 # PLACEMENT PLAN
 # The generator's own grid, read in a child interpreter so that the
 # schematic draws the same units without Magic.
-proc ::pirefsizer::layout::grid {ratio} {
+proc ::pirefsizer::layout::grid {ratio {units 4}} {
     variable generator
     set child [interp create]
     try {
         $child eval [list source $generator]
-        return [$child eval [list pnp_array::grid $ratio]]
+        return [$child eval [list pnp_array::grid $ratio $units]]
     } finally {
         interp delete $child
     }
@@ -65,20 +65,21 @@ proc ::pirefsizer::layout::centroid {units role} {
     return [list $count [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
 }
 
-# Returns the distance in um between the centroids of Q1 and Q2.
-proc ::pirefsizer::layout::check_centroid {path ratio} {
+# Q2 has UNITS units and Q1 RATIO times as many. Returns the distance in um
+# between the centroids of Q1 and Q2.
+proc ::pirefsizer::layout::check_centroid {path ratio units} {
     variable tolerance
-    set units [read_units $path]
+    set placed [read_units $path]
 
-    set q2 [centroid $units Q2]
-    set q1 [centroid $units Q1]
+    set q2 [centroid $placed Q2]
+    set q1 [centroid $placed Q1]
     set count_q2 [expr {$q2 eq {} ? 0 : [lindex $q2 0]}]
     set count_q1 [expr {$q1 eq {} ? 0 : [lindex $q1 0]}]
-    if {$count_q2 != 1} {
-        error "unit positions $path: Q2 has $count_q2 units, not 1"
+    if {$count_q2 != $units} {
+        error "unit positions $path: Q2 has $count_q2 units, not $units"
     }
-    if {$count_q1 != $ratio} {
-        error "unit positions $path: Q1 has $count_q1 units, not $ratio"
+    if {$count_q1 != $ratio * $units} {
+        error "unit positions $path: Q1 has $count_q1 units, not [expr {$ratio * $units}]"
     }
 
     lassign $q1 count x1 y1
@@ -130,7 +131,7 @@ quit -noprompt
     return $log
 }
 
-proc ::pirefsizer::layout::main {spec} {
+proc ::pirefsizer::layout::main {spec {units 4}} {
     variable generator
     set ratio [dict get $spec emitter_ratio]
     set folder [::pirefsizer::builddir $spec]
@@ -138,16 +139,16 @@ proc ::pirefsizer::layout::main {spec} {
 
     set gds [file join $folder pnp_array.gds]
     set mag [file join $folder pnp_array.mag]
-    set units [file join $work pnp_array.units]
-    file delete $gds $mag $units [file join $work pnp_array.mag]
+    set positions [file join $work pnp_array.units]
+    file delete $gds $mag $positions [file join $work pnp_array.mag]
 
-    set parameters [dict create ratio $ratio gds $gds units $units]
+    set parameters [dict create ratio $ratio units $units gds $gds positions $positions]
     set log [magic $spec pnp_array $generator $parameters $work]
     if {![file exists $gds]} {
         error "magic wrote no GDS for pnp_array, see $log"
     }
     file copy -force [file join $work pnp_array.mag] $mag
 
-    check_centroid $units $ratio
+    check_centroid $positions $ratio $units
     return $gds
 }

@@ -31,13 +31,13 @@ proc ::pirefsizer::dict_file {path what} {
     return $data
 }
 
-foreach module {spec run characterise sizing schematic layout r_array trim bench measure study} {
+foreach module {spec run characterise sizing schematic layout r_array trim bench vref check measure study} {
     source [file join $::pirefsizer::libdir $module.tcl]
 }
 
 # COMMAND LINE
 proc ::pirefsizer::usage {} {
-    return "usage: pirefsizer characterise|size|emit|layout|all SPEC,\
+    return "usage: pirefsizer characterise|size|emit|check|layout|all SPEC,\
         pirefsizer bench trim SPEC, or pirefsizer study core SPEC ?CANDIDATE ...?"
 }
 
@@ -47,16 +47,23 @@ proc ::pirefsizer::builddir {spec} {
     return $dir
 }
 
+# The cells' symbols are written from their netlists, after them. An old
+# symbol beside a changed schematic stops xschem, so it goes first.
 proc ::pirefsizer::emit {spec} {
-    set sizing [sizing::load [file join [builddir $spec] sizing.tcl]]
-    schematic::main $spec
+    set folder [builddir $spec]
+    set sizing [sizing::load [file join $folder sizing.tcl]]
+    foreach cell {pnp_array r_array trim} {
+        file delete [file join $folder $cell.sym]
+    }
+    schematic::main $spec [dict get $sizing core devices Q2 units]
     r_array::schematic $spec [dict get $sizing r_array]
     trim::schematic $spec [dict get $sizing trim_cell]
+    vref::schematic $spec $sizing
 }
 
 proc ::pirefsizer::draw {spec} {
     set sizing [sizing::load [file join [builddir $spec] sizing.tcl]]
-    layout::main $spec
+    layout::main $spec [dict get $sizing core devices Q2 units]
     r_array::layout $spec [dict get $sizing r_array]
     trim::layout $spec [dict get $sizing trim_cell]
 }
@@ -82,11 +89,13 @@ proc ::pirefsizer::main {argv} {
         characterise { characterise::main $spec }
         size         { sizing::main $spec }
         emit         { emit $spec }
+        check        { check::main $spec }
         layout       { draw $spec }
         all {
             characterise::main $spec
             sizing::main $spec
             emit $spec
+            check::main $spec
             draw $spec
             bench::trim $spec
         }

@@ -33,6 +33,21 @@ namespace eval ::pirefsizer::sizing {
     # swapped sign, never at the curvature it leaves out.
     variable hand_tolerance 0.15
 
+    # The chosen core (core study, raised_base): unit devices, unit counts
+    # and the drops across the degeneration resistors.
+    variable pmos_unit {w 40 l 5}
+    variable nmos_unit {w 3 l 16}
+    variable load_unit {w 60 l 15}
+    variable leg_units {MP2 4 MP1 4 MP3 6 MPB 2 MPT 1 MPV 1}
+    variable tail_units {MND 4 MNT 4}
+    variable leg_drop 0.25          ;# V across a leg's source resistor
+    variable sink_drop 0.1          ;# V across the sink's and reference's resistors
+    variable load_drop 0.103        ;# V across each load resistor at half the tail
+    variable base_ohms 8e6          ;# RB, holds VB with one bias unit
+    variable degeneration_width 0.35
+    variable longest_piece 100.0    ;# um, a long resistor is drawn in equal pieces
+    variable q2_units 4             ;# finding 13: 4 and 8 units bound the PNP IS term
+
     variable sizing {}
 }
 
@@ -359,6 +374,80 @@ proc ::pirefsizer::sizing::segment_nodes {emitter current unit bits} {
     return $nodes
 }
 
+# CORE
+# A resistor of OHMS at WIDTH in equal pieces no longer than longest_piece.
+# law: dict r27 end27 of that width.
+proc ::pirefsizer::sizing::pieces {ohms law} {
+    variable longest_piece
+    variable grid
+    positive pieces ohms $ohms
+    set slope [positive pieces r27 [dict get $law r27]]
+    set end [dict get $law end27]
+    set count 1
+    while {1} {
+        set length [snap [expr {($ohms / $count - $end) / $slope}]]
+        if {$length <= $longest_piece} {
+            break
+        }
+        incr count
+    }
+    if {$length < 5.0} {
+        error [format "pieces: %.0f ohm needs %.3f um pieces, too short to draw" $ohms $length]
+    }
+    return [dict create pieces $count length $length \
+        ohms [format %.1f [expr {$count * ($slope * $length + $end)}]]]
+}
+
+# The core's devices: unit counts, the current of one PMOS unit, and every
+# degeneration resistor from its drop at that current.
+proc ::pirefsizer::sizing::core {current law sink units} {
+    variable pmos_unit
+    variable nmos_unit
+    variable load_unit
+    variable leg_units
+    variable tail_units
+    variable leg_drop
+    variable sink_drop
+    variable load_drop
+    variable base_ohms
+    variable q2_units
+    variable degeneration_width
+    set unit [expr {double($current) / [dict get $leg_units MP2]}]
+    set reference [dict get $sink denominator]
+    set sinking [dict get $sink numerator]
+    set bias [expr {[dict get $leg_units MPB] + [dict get $leg_units MPT] + [dict get $leg_units MPV]}]
+    set tail [expr {[dict get $leg_units MPT] * $unit}]
+    set wanted [dict create \
+        RS2 [expr {$leg_drop / ([dict get $leg_units MP2] * $unit)}] \
+        RS1 [expr {$leg_drop / ([dict get $leg_units MP1] * $unit)}] \
+        RS3 [expr {$leg_drop / ([dict get $leg_units MP3] * $unit)}] \
+        RSB [expr {$leg_drop / ($bias * $unit)}] \
+        RSR [expr {$sink_drop / ([dict get $leg_units MPB] * $unit)}] \
+        RSN [expr {$sink_drop * $reference / ($sinking * [dict get $leg_units MPB] * $unit)}] \
+        RLA [expr {$load_drop / ($tail / 2.0)}] \
+        RLB [expr {$load_drop / ($tail / 2.0)}] \
+        RB $base_ohms]
+    set resistors [dict map {name ohms} $wanted {pieces $ohms $law}]
+    set devices [dict create]
+    dict for {name count} $leg_units {
+        dict set devices $name [dict merge $pmos_unit [list units $count]]
+    }
+    dict set devices MNS [dict merge $nmos_unit [list units $sinking]]
+    dict set devices MNR [dict merge $nmos_unit [list units $reference]]
+    dict for {name count} $tail_units {
+        dict set devices $name [dict merge $nmos_unit [list units $count]]
+    }
+    dict set devices MLA [dict merge $load_unit {units 1}]
+    dict set devices MLB [dict merge $load_unit {units 1}]
+    dict set devices QA {units 1}
+    dict set devices QB {units 1}
+    dict set devices Q2 [list units $q2_units]
+    dict set devices Q1 [list units [expr {$units * $q2_units}]]
+    dict set devices Q3 {units 1}
+    return [dict create unit_current $unit width $degeneration_width devices $devices \
+        resistors $resistors]
+}
+
 # MAIN
 proc ::pirefsizer::sizing::main {spec} {
     variable current
@@ -373,6 +462,7 @@ proc ::pirefsizer::sizing::main {spec} {
     variable sink_share
     variable sink_units
     variable ratio_tolerance
+    variable degeneration_width
     variable sizing
 
     if {$width < $least_width} {
@@ -485,6 +575,8 @@ proc ::pirefsizer::sizing::main {spec} {
         expr {$output_ratio * ((1 << $bit) * $unit - $ron) / $r1_drawn}
     }]
     set sink [sink_fingers $units $sink_share $sink_units $ratio_tolerance]
+    set narrow [::pirefsizer::characterise::resistor_law $degeneration_width tt]
+    set core [core $current $narrow $sink $units]
 
     # views
     set strings [list \
@@ -513,11 +605,13 @@ proc ::pirefsizer::sizing::main {spec} {
             open $open closed $closed steps $steps rons $rons nodes $nodes \
             highest_node $highest switches $switches share $ron_share] \
         sink $sink \
+        core $core \
         r_array [dict create name r_array width $width length $length \
             unit_ohms [format %.1f $unit] strings $strings] \
         trim_cell [dict create name trim bits $bits switches $cells]]
     set path [file join $folder sizing.tcl]
     write $path $spec $devices_path $sizing
+    puts "size: 0 simulations; every figure is taken from the characterisation tables"
     puts [format "size: R1 %d units of %.2f um (%.1f kohm), R3 %d + %d units, gain %.3f,\
         trim %.3f to %.3f, LSB %.3f %%, switches %s um wide, %s" $r1_units $length \
         [expr {$r1_drawn / 1e3}] $fixed [dict get $plan steps] $gain $low $high \
@@ -546,7 +640,7 @@ proc ::pirefsizer::sizing::write {path spec devices data} {
 proc ::pirefsizer::sizing::load {path} {
     variable sizing
     set data [::pirefsizer::dict_file $path sizing]
-    foreach name {design r1 gain trim sink r_array trim_cell} {
+    foreach name {design r1 gain trim sink core r_array trim_cell} {
         if {![dict exists $data $name]} {
             error "sizing $path: no $name entry"
         }

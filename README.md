@@ -36,8 +36,9 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | Step | Command | Writes |
 |---|---|---|
 | characterise | `pirefsizer characterise SPEC` | `build/NAME/devices.tcl`: PNP IS ratio and VEB table, `res_xhigh_po` sheet, heads and TC, MOS VGS and VSG tables, trim switch Ron |
-| size | `pirefsizer size SPEC` | `build/NAME/sizing.tcl`: R1, the gain m·R3/R1, the trim range, LSB and segments, switch widths, the sink ratio |
-| emit | `pirefsizer emit SPEC` | xschem schematics and netlists of `pnp_array`, `r_array` and `trim` |
+| size | `pirefsizer size SPEC` | `build/NAME/sizing.tcl`: R1, the gain m·R3/R1, the trim range, LSB and segments, switch widths, the sink ratio, the core's devices and degeneration resistors |
+| emit | `pirefsizer emit SPEC` | xschem schematics and netlists of `pnp_array`, `r_array` and `trim`, their symbols, and the `vref` schematic with the sized core |
+| check | `pirefsizer check SPEC` | the invariants written so far (the drawn mirror ratio and the peak bench); exits non-zero when one fails |
 | layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array` and `trim`, centroid checks |
 | bench | `pirefsizer bench trim SPEC` | `build/NAME/trim_bench.md`: switch Ron against the LSB at ss_cold and fs_cold, and the sized Q3 law over temperature |
 | study | `pirefsizer study core SPEC ?CANDIDATE ...?` | `build/NAME/study_core/report.md`, the core study's figures |
@@ -47,7 +48,7 @@ cores) and copies its figures to `doc/core_study_figures.md`. It is not part of 
 CI, but its measurement code is in the test suite. The decision it supports is in
 `doc/core_study.md`.
 
-`make` runs characterise, size, emit, layout and bench in that order; each step reads
+`make` runs characterise, size, emit, check, layout and bench in that order; each step reads
 only what the step before it wrote. Characterisation reuses `devices.tcl` while the spec,
 the text of every bench deck it writes and the contents of every file the kit library
 reads are all unchanged; any change to one of them reruns every bench. `make views` copies the generated schematics and

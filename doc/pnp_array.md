@@ -1,45 +1,55 @@
 # PNP array and its characterisation
 
 Q1 and Q2 of the peaking cell sit together in `pnp_array`, a common-centroid array of the
-kit's `pnp_05v5_W3p40L3p40`. Q2 is one unit at the centre and Q1 is K units placed so
-that their centroid falls on Q2's. The collector of every unit is the substrate.
+kit's `pnp_05v5_W3p40L3p40`. Q2 is U units and Q1 is K·U units, placed so that their
+centroids fall on one point. The sizing takes U = 4, so with K = 2 Q1 has 8 units: the
+review of the changed core found that the kit's PNP IS mismatch is not proportional to
+temperature, and that 4 and 8 units bring the worst of its samples from 62 to 35 ppm/C
+(design review, finding 13). The bases of the active units go to VB, which the core holds
+about 0.16 V above VSS. The collector of every unit is the substrate.
 
 ## Ports
 
 | Port | Description |
 |---|---|
-| E1 | emitters of Q1, K units in parallel |
-| E2 | emitter of Q2 |
-| VSS | bases, collectors (substrate) and the guard ring |
+| E1 | emitters of Q1, K·U units in parallel |
+| E2 | emitters of Q2, U units in parallel |
+| VB | bases of Q1 and Q2 |
+| VSS | collectors (substrate), the dummies and the guard ring |
 
 ## Layout
 
 The units are placed by Magic's device generator at a pitch of 6.44 um, where the
 collector rings of neighbouring units abut and are shared. At the cell's own 6.70 um the
 rings sit 0.26 um apart, which breaks the diffusion spacing rule, and at 6.71 um the p+
-implant leaves a gap. A full ring of dummy units surrounds the active ones. The emitter,
-base and collector of each dummy are tied to VSS on local interconnect, so LVS drops
-them as shorted. A p+ substrate tap ring on VSS surrounds the whole array. There is no
-n-well ring, because the collector is the substrate and the cell has no supply for one.
-Each row of units carries two metal2 tracks, E1 and E2, and each active emitter reaches
-its own track through via1.
+implant leaves a gap. The active units fill the smallest block that holds them
+symmetrically, Q2 on the innermost pairs and Q1 around them, and a full ring of dummy
+units surrounds the block. When U and K are both odd, three units of each group form a
+triangle, and a few dummies stay inside the block. The emitter, base and collector of
+each dummy are tied to VSS on local interconnect, so LVS drops them as shorted. A p+
+substrate tap ring on VSS surrounds the whole array. There is no n-well ring, because the
+collector is the substrate and the cell has no supply for one.
 
-| K | Active block | Array with dummies |
-|---|---|---|
-| 2 | 3 x 1 (Q1, Q2, Q1) | 5 x 3 |
-| 3 to 6, 8 | 3 x 3 | 5 x 5 |
-| 7 | 5 x 3 | 7 x 5 |
+Each row of units carries two metal2 tracks, E1 and E2, and each active emitter reaches its
+own track through via1; E1 joins on a spine over the left dummy column and E2 on one over
+the right. Each active base ring takes contacts to a metal1 track across its row, the
+tracks join on a metal1 spine between the two middle columns, and VB leaves on metal2 at
+the bottom edge.
 
-For K = 2 the cell measures 34.86 x 21.98 um inside its guard ring, and `signoff run`
-reports 780.5 um² with the implant border. The centroid check reads the centres of the
-placed instances back from Magic and fails when the two centroids lie more than 5 nm
-apart, or when the unit counts do not give K.
+For U = 4 and K = 2 the grid is 6 x 5 units (12 active, 18 dummies) and measures
+41.30 x 34.86 um inside its guard ring; `signoff run` reports 1458.8 um² with the implant
+border. The placement keeps the centroids of Q1 and Q2 on one point, which cancels linear
+gradients; Q2 sits clustered at the centre, so the arrangement is not a dispersed
+interleave. The centroid check reads the centres of the placed instances back from Magic
+and fails when the two centroids lie more than 5 nm apart, or when the unit counts are
+not U and K·U.
 
 ## Characterisation
 
-`pirefsizer characterise specs/vref.spec` runs the benches on the kit's combined library
-(ten ngspice runs) and writes `build/vref/devices.tcl`. The figures below come from that
-run, for K = 2 at 50 nA in each emitter.
+`pirefsizer characterise specs/vref.spec` runs the PNP benches on the kit's combined
+library and writes `build/vref/devices.tcl`. The figures below come from that run, for K
+units against one unit (K = 2) at 50 nA in each emitter. The bench has not been changed
+to the drawn U = 4, where each unit carries a quarter of that current.
 
 | Corner | ΔVEB, -40 C | ΔVEB, 27 C | ΔVEB, 85 C | VEB at 50 nA, -40 C | 27 C | 85 C |
 |---|---|---|---|---|---|---|

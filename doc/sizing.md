@@ -184,6 +184,28 @@ the leg's four. The fewest NMOS units that hold the drawn I1/I2 within 0.2 % of 
 against 17: I1/I2 = 0.73529 against 2/e = 0.73576, 0.063 % low. This is the ratio the
 core study drew.
 
+## Core devices
+
+The core is the raised-base core of the core study, with its unit devices and counts: PMOS
+units of 40/5, NMOS units of 3/16, loads of 60/15, legs of 4, 4 and 6 units, bias units
+of 2, 1 and 1, the tail of 4 against a diode of 4, and the sink of 9 against 17 above. One
+PMOS unit carries I2/4 = 12.5 nA. Every degeneration resistor follows from its drop at
+that current, and is drawn 0.35 um wide in equal pieces of at most 100 um from the
+characterised resistance per um:
+
+| Resistor | Drop | Value (MΩ) | Pieces x length (um) |
+|---|---|---|---|
+| RS2, RS1 (legs of 4) | 0.25 V at 50 nA | 5.00 | 7 x 96.87 |
+| RS3 (output leg of 6) | 0.25 V at 75 nA | 3.33 | 5 x 90.415 |
+| RSB (4 bias units) | 0.25 V at 50 nA | 5.00 | 7 x 96.87 |
+| RSR (reference) | 0.1 V at 25 nA | 4.00 | 6 x 90.415 |
+| RSN (sink) | 0.1 V at 13.2 nA | 7.56 | 11 x 93.15 |
+| RLA, RLB (loads) | 0.103 V at 6.25 nA | 16.48 | 23 x 97.17 |
+| RB (holds VB) | | 8.00 | 11 x 98.63 |
+
+Q2 is 4 units and Q1 8, after finding 13 of the design review. The sizing runs no
+simulation of its own; it prints that count.
+
 ## Checks
 
 | Figure | Check | Result |

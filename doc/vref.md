@@ -23,6 +23,32 @@ the LSB: 0.319 % of the gain m·R3/R1). TRIM[k] high closes the switch across se
 shorts it, so code 0 gives the highest Vref and code 63 the lowest. The default spec names
 six bits. How the range and LSB were chosen is in *Sizing of the resistors and the trim*.
 
+## Schematic
+
+`pirefsizer emit` writes `vref.sch` with the kit's symbols and netlists it with xschem. It
+holds the three cells as instances of symbols the tool writes from their netlists
+(`pnp_array`, `r_array`, `trim`), Q3, and the raised-base core with the sized devices: one
+symbol per MOS unit, and every degeneration resistor as equal pieces of `res_xhigh_po`
+0.35 um wide, no longer than 100 um each. The start-up circuit and the output filter are
+not in it yet, so the schematic rows are not measured yet.
+
+`pirefsizer check` runs the invariants written so far (`make` runs it):
+
+| Invariant | Result on the default spec (`make`, 2026-12-22) |
+|---|---|
+| mirror ratio I1/I2 = K/e as drawn, from the netlist, within 0.2 % | 0.73529 against 0.73576 (MPB 2 against MP1 4, MNS 9 against MNR 17, Q1 8 against Q2 4), -0.063 % |
+| I1 at the peak: I2 at 0.95, 1.00 and 1.05 of VT/R1 with an ideal sink holding V(T) = V(E2), tt, 27 C | I1 37.4758, 37.5591, 37.5485 nA; dips 0.222 % and 0.028 % against the hand figures 1 - x·e^(1-x) of 0.129 % and 0.121 %; their sum 0.999 times the hand sum |
+| I2·R1 = VT within 3 % at the five corners, closed loop | not written yet |
+| start-up from zero at every corner, 1.8 and 3.3 V, ramps of 10 us and 1 ms | not written yet; no start-up circuit |
+
+The peak of I1 lies at about 1.019 of VT/R1 rather than at VT/R1 (a parabola through the
+three points). Small runs with a plain PNP model of IS and BF only put it at 1.001, and
+adding the model's recombination base current moves it to 1.011, so the kit PNP's base
+current moves the peak. The check therefore takes each dip within 0.1 to 1.9 times its
+hand figure, which still fails a dip of the wrong sign or of twice the hand figure, and
+holds the sum of the two dips within 5 % of the hand sum, which hardly moves with the
+peak's position.
+
 ## Rated load
 
 VREF is the top of R3 and has an output resistance of about 8.4 MΩ (R3 plus VT/I3). It
@@ -37,8 +63,8 @@ buffer, or be corrected for the stated resistance of the meter.
 
 | Cell | Contents | State |
 |---|---|---|
-| `pnp_array` | Q1 (K units) and Q2 (one unit) of `pnp_05v5_W3p40L3p40` in a common-centroid array with a ring of dummies and a substrate guard ring | drawn, in sign-off |
+| `pnp_array` | Q1 (8 units) and Q2 (4 units) of `pnp_05v5_W3p40L3p40` in a common-centroid array, bases on VB, with a ring of dummies and a substrate guard ring | drawn, in sign-off |
 | `r_array` | R1 (20 units) and R3 (277 fixed units and six binary trim segments of 1 to 32 units) of `res_xhigh_po`, 1.41 x 17.48 um, interdigitated in 5 rows with R1's and R3's centroids on one point, dummies at every row end and a substrate guard ring | drawn, in sign-off |
 | `trim` | six `nfet_g5v0d10v5` switches (8.5 to 20 um wide, 0.5 um long), each in its own deep n-well and isolated p-well with its body on its source | drawn, in sign-off |
-| core | raised-base core: Q1 and Q2 bases on VB, NPN pair on E2 and T, degenerated PMOS legs, sink | chosen by the core study (*Core study*), not drawn |
+| core | raised-base core: Q1 and Q2 bases on VB, NPN pair on E2 and T, degenerated PMOS legs, sink | in the `vref` schematic with the sized devices; not drawn |
 | start-up and filter | start-up circuit and `cap_mim_m3_1` | not built |
