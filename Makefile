@@ -3,7 +3,7 @@ BLOCK ?= vref
 PIREFSIZER = tclsh bin/pirefsizer
 BUILD = build/$(BLOCK)
 
-.PHONY: all characterise size emit check layout bench views test signoff study-core clean
+.PHONY: all characterise size emit check layout bench views test signoff study-core study-startup clean
 
 all: characterise size emit check layout bench
 
@@ -42,6 +42,12 @@ test:
 study-core:
 	$(PIREFSIZER) study core $(SPEC)
 	cp $(BUILD)/study_core/report.md doc/core_study_figures.md
+
+# The start-up and filter study on the core study's netlist: about 30 ngspice runs,
+# not part of CI; its generated figures are committed beside its record.
+study-startup:
+	$(PIREFSIZER) study startup $(SPEC)
+	cp $(BUILD)/study_startup/report.md doc/startup_study_figures.md
 
 signoff: all
 	signoff run signoff/$(BLOCK).toml

@@ -70,7 +70,11 @@ here on the output branch alone.
        its budget: IS ratio term, systematic offset ≤ 0.26 mV, ratio rounding 0.2 %.
      - ``pirefsizer check`` at five corners, with a tcltest case just past the
        tolerance. The IS ratio term is now measured by ``pirefsizer characterise``.
-     - open
+       Run (*vref*, "Schematic"): on the emitted raised-base schematic I2·R1/VT is
+       1.0098 to 1.0107 at the five process corners (27 C, 1.8 V), V(T) - V(E2) -0.19
+       to -0.25 mV. The matched-cascode fix belongs to the common-gate core, which was
+       not chosen.
+     - run on the schematic; open until extraction
    * - 5
      - The MN6-short fault is caught by a hair at most. With finding 1 fixed, line
        regulation with MN6 shorted was 1.12 (tt), 1.43 (ss_cold), 1.23 (fs_cold), 1.55
@@ -224,7 +228,12 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
      - The start-up must keep PG from falling far below E2 and let go in steps, or CB is
        pre-biased, or the load is made smaller. To be designed with the start-up circuit.
      - ``startup.settle_us`` at five corners with the real start-up, and a limit on how
-       far PG may fall below E2.
+       far PG may fall below E2. Run (*Start-up and output filter study*): a one-shot
+       start-up of kit devices starts every corner, supply and ramp, but settling with
+       the 1 pF filter and the 2 pF load is 467 to 718.6 us; PG still falls 0.43 to
+       0.75 V below E2. The core's loop itself settles with a time constant of 87 to
+       133 us, and ten recorded attempts on the start-up did not reach the row. A faster
+       core loop is needed, which goes back through the core study's TC and mismatch runs.
      - open
    * - 13
      - One of 30 other tt_mm samples fails the TC row (the reviewer's seed 114: 61.3 ppm/C
@@ -305,8 +314,10 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
        sf_cold, 1.8 V), pushed by MNT's gate-drain charge.
      - minor
      - Hold the tail during start-up or add capacitance there.
-     - The node-within-supplies check on the start-up transient.
-     - open
+     - The node-within-supplies check on the start-up transient. Run (*Start-up and
+       output filter study*): MS4 holds the tail while the start-up acts; TL never rises
+       above VDD and falls at most 3.6 mV below VSS.
+     - fixed on the schematic; open until extraction
    * - 21
      - This ngspice applies no temperature coefficient to the kit's ``res_xhigh_po`` (a
        behavioural resistor), so every simulated current is purely PTAT and a fitted TC1

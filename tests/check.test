@@ -364,4 +364,73 @@ test check-9.7 {a unit without W fails} -body {
     mirror_error no_width {"XMNR_3 NB NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 L=16 W=3" "XMNR_3 NB NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 L=16"}
 } -result {mirror ratio: XMNR_3 has no W}
 
+# I2*R1 IN THE CLOSED LOOP
+test check-10.1 {I2*R1/VT from the voltage across R1} -body {
+    set vt [::pirefsizer::characterise::thermal_voltage 27]
+    format %.4f [::pirefsizer::check::loop_ratio [dict create t [expr {0.7 + 1.01 * $vt}] e1 0.7] 27]
+} -result 1.0100
+
+test check-10.2 {a missing node fails} -body {
+    ::pirefsizer::check::loop_ratio {t 0.73} 27
+} -returnCodes error -result {I2*R1 check: no number for V(E1)}
+
+test check-10.3 {the worst corner is found in either order} -body {
+    list [::pirefsizer::check::loop_check {tt 1.010 ss_cold 1.025 ff_hot 0.990} 0.03] \
+        [::pirefsizer::check::loop_check {ff_hot 0.990 ss_cold 1.025 tt 1.010} 0.03]
+} -result {{ss_cold 1.025} {ss_cold 1.025}}
+
+test check-10.4 {just past 3 % above fails} -body {
+    ::pirefsizer::check::loop_check {tt 1.010 fs_cold 1.0301} 0.03
+} -returnCodes error -result {I2*R1 check: I2*R1/VT is 1.0301 at fs_cold, outside 1 +- 0.03}
+
+test check-10.5 {just past 3 % below fails} -body {
+    ::pirefsizer::check::loop_check {tt 1.010 sf_cold 0.9699} 0.03
+} -returnCodes error -result {I2*R1 check: I2*R1/VT is 0.9699 at sf_cold, outside 1 +- 0.03}
+
+test check-10.6 {just inside on both sides passes} -body {
+    ::pirefsizer::check::loop_check {ss_cold 1.0299 ff_hot 0.9701} 0.03
+} -result {ss_cold 1.0299}
+
+test check-10.7 {a garbled figure and no corner fail} -body {
+    list [catch {::pirefsizer::check::loop_check {tt nan} 0.03} message] $message \
+        [catch {::pirefsizer::check::loop_check {} 0.03} message] $message
+} -result {1 {I2*R1 check: tt gives "nan", not a number} 1 {I2*R1 check: no corner}}
+
+# START-UP FROM ZERO
+proc started_case {args} {
+    set values [dict merge {vout 1.2150 vlate 1.2150 t 0.7330 e2 0.7332} $args]
+    return [::pirefsizer::check::started $values 1.2153]
+}
+
+test check-11.1 {a running core has started} -body {
+    started_case
+} -result {}
+
+test check-11.2 {the zero state: E2 down, Vref far from the running value} -body {
+    started_case vout 0.0012 vlate 0.0012 t 0.0001 e2 0.0001
+} -result {{E2 is at 0.000 V} {Vref is 0.0012 V against 1.2153 V running}}
+
+test check-11.3 {V(T) - V(E2) just past 20 mV fails, in either sign} -body {
+    list [started_case t 0.7533] [started_case t 0.7131]
+} -result {{{V(T) - V(E2) is 20.1 mV}} {{V(T) - V(E2) is -20.1 mV}}}
+
+test check-11.4 {Vref just past 2 % of the running value fails, above or below} -body {
+    list [started_case vout 1.2397 vlate 1.2397] [started_case vout 1.1908 vlate 1.1908] \
+        [started_case vout 1.2395 vlate 1.2395]
+} -result {{{Vref is 1.2397 V against 1.2153 V running}} {{Vref is 1.1908 V against 1.2153 V running}} {}}
+
+# 0.05 % of 1.2153 V is 0.608 mV
+test check-11.5 {Vref still moving by just past 0.05 % in the last 100 us fails} -body {
+    list [started_case vlate 1.2143] [started_case vlate 1.2144]
+} -result {{{Vref still moves 0.70 mV in the last 100 us}} {}}
+
+test check-11.6 {E2 just below 0.3 V fails} -body {
+    started_case e2 0.2999 t 0.2999
+} -result {{E2 is at 0.300 V}}
+
+test check-11.7 {a missing value or a garbled reference fails} -body {
+    list [catch {::pirefsizer::check::started {vout 1.2 vlate 1.2 t 0.7} 1.2} message] $message \
+        [catch {::pirefsizer::check::started {vout 1.2 vlate 1.2 t 0.7 e2 0.7} nan} message] $message
+} -result {1 {start-up check: no number for e2} 1 {start-up check: the reference Vref is "nan"}}
+
 cleanupTests

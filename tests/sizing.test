@@ -295,16 +295,17 @@ test sizing-7.4 {a written sizing file loads back with its generated header} -se
 # CORE
 set narrow [list r27 7375.9 end27 -212.8 tc1 0 tc2 0 tnom 27]
 
-test sizing-9.1 {a 5 Mohm resistor in pieces of at most 100 um, against the hand length} -body {
-    # 5 Mohm over 7375.9 ohm/um is 677.9 um: 7 pieces of 96.87 um
-    set result [::pirefsizer::sizing::pieces 5e6 $narrow]
+test sizing-9.1 {a 60 Mohm resistor in pieces of at most 5000 um, against the hand length} -body {
+    # 30 Mohm a piece, less the -212.8 ohm ends, over 7375.9 ohm/um is 4067.33 um
+    set result [::pirefsizer::sizing::pieces 60e6 $narrow]
     list [dict get $result pieces] [dict get $result length] \
-        [expr {abs([dict get $result ohms] / 5e6 - 1) < 2e-4}]
-} -result {7 96.87 1}
+        [expr {abs([dict get $result ohms] / 60e6 - 1) < 2e-4}]
+} -result {2 4067.33 1}
 
-test sizing-9.2 {a resistor of one short piece} -body {
-    dict get [::pirefsizer::sizing::pieces 5e5 $narrow] pieces
-} -result 1
+test sizing-9.2 {the 16.5 Mohm load is one piece} -body {
+    set result [::pirefsizer::sizing::pieces 16.5e6 $narrow]
+    list [dict get $result pieces] [dict get $result length]
+} -result {1 2237.045}
 
 test sizing-9.3 {a resistor too small to draw fails} -body {
     ::pirefsizer::sizing::pieces 3e4 $narrow
@@ -316,7 +317,7 @@ test sizing-9.4 {the core study's resistors from the drops at 12.5 nA a unit} -b
         format %.2f [expr {[dict get $resistor ohms] / 1e6}]
     }]
     list [format %.3g [dict get $core unit_current]] $ohms
-} -result {1.25e-08 {RS2 5.00 RS1 5.00 RS3 3.33 RSB 5.00 RSR 4.00 RSN 7.56 RLA 16.48 RLB 16.48 RB 8.00}}
+} -result {1.25e-08 {RS2 5.00 RS1 5.00 RS3 3.33 RSB 5.00 RSR 4.00 RSN 7.56 RLA 16.48 RLB 16.48 RB 8.00 RSU 2.00}}
 
 test sizing-9.5 {Q1 is K times Q2's units, the sink and reference follow the ratio} -body {
     set core [::pirefsizer::sizing::core 50e-9 $narrow {numerator 9 denominator 17} 3]

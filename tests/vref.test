@@ -11,9 +11,13 @@ proc vref_sizing {} {
         devices {MP2 {w 40 l 5 units 4} MP1 {w 40 l 5 units 4} MP3 {w 40 l 5 units 6}
             MPB {w 40 l 5 units 2} MPT {w 40 l 5 units 1} MPV {w 40 l 5 units 1}
             MNS {w 3 l 16 units 9} MNR {w 3 l 16 units 17} MND {w 3 l 16 units 4}
-            MNT {w 3 l 16 units 4} MLA {w 60 l 15 units 1} MLB {w 60 l 15 units 1}} \
+            MNT {w 3 l 16 units 4} MLA {w 60 l 15 units 1} MLB {w 60 l 15 units 1}
+            MCX {w 20 l 10 units 1} MNX {w 3 l 16 units 1} MS1 {w 1 l 1 units 1}
+            MS4 {w 0.42 l 20 units 1}} \
         resistors [dict create RS2 $resistor RS1 $resistor RS3 $resistor RSB $resistor \
-            RSR $resistor RSN $resistor RLA $resistor RLB $resistor RB {pieces 1 length 80.0 ohms 6e5}]]
+            RSR $resistor RSN $resistor RLA $resistor RLB $resistor RB {pieces 1 length 80.0 ohms 6e5} \
+            RSU $resistor] \
+        filter {w 22 l 22}]
     return [dict create core $core trim {bits 2}]
 }
 
@@ -43,7 +47,7 @@ test vref-1.4 {the core: every unit and piece, counted by group} -body {
         dict incr counts $group
     }
     set counts
-} -result {MP2 4 MP1 4 MP3 6 RS2 2 RS1 2 RS3 2 MPB 2 MPT 1 MPV 1 RSB 2 MNS 9 MNR 17 RSN 2 RSR 2 RB 1 MND 4 MNT 4 QA 1 QB 1 MLA 1 MLB 1 RLA 2 RLB 2 Q3 1}
+} -result {MP2 4 MP1 4 MP3 6 RS2 2 RS1 2 RS3 2 MPB 2 MPT 1 MPV 1 RSB 2 MNS 9 MNR 17 RSN 2 RSR 2 RB 1 MND 4 MNT 4 QA 1 QB 1 MLA 1 MLB 1 RLA 2 RLB 2 Q3 1 MCX 1 MNX 1 MS1 1 MS4 1 RSU 2 CF 1}
 
 test vref-1.5 {the trim cell's segment pins run from E3 up, the array's from the top down} -body {
     lmap cell [::pirefsizer::vref::cells [vref_sizing]] {list [dict get $cell name] [dict keys [dict get $cell pins]]}
@@ -102,13 +106,13 @@ proc vref_lines {sizing} {
     return $lines
 }
 
-# 74 core devices (the group counts of vref-1.4) and three cells
+# 81 devices (the group counts of vref-1.4) and three cells
 test vref-3.1 {a netlist with every device of the sizing passes} -body {
     set path [vref_netlist good [vref_lines [vref_sizing]]]
     set count [::pirefsizer::vref::check_netlist $path [vref_sizing]]
     file delete $path
     set count
-} -result 77
+} -result 84
 
 test vref-3.2 {a missing unit fails} -body {
     set lines [lsearch -all -inline -not -glob [vref_lines [vref_sizing]] {XMNR_17 *}]

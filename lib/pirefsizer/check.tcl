@@ -5,6 +5,14 @@ namespace eval ::pirefsizer::check {
     variable node_range {0.0 2.0}   ;# V, every node of the peak bench
     variable offset_limit 1e-6      ;# V, V(T) - V(E2) left by the ideal sink
     variable mirror_tolerance 0.002 ;# drawn I1/I2 against K/e
+    variable loop_tolerance 0.03    ;# I2*R1 against VT: IS ratio, offset and rounding
+    variable loop_ramp 100u
+    variable loop_stop 3m
+    variable start_ramps {10u 3m 1m 4m}    ;# ramp, then where the run ends
+    variable start_band 0.02        ;# Vref against the running core at 1.8 V
+    variable start_offset 20e-3     ;# V(T) - V(E2) of a closed loop, V
+    variable start_emitter 0.3      ;# E2 of a running core is near 0.7 V
+    variable start_stillness 5e-4   ;# Vref over the last 100 us
 
     # Each dip against 1 - x*e^(1-x). The kit's PNP puts the peak of the
     # emitter current about 2 % above I2*R1 = VT, mostly through its
@@ -424,8 +432,6 @@ proc ::pirefsizer::check::mirror {top arrays tolerance} {
 }
 
 # MAIN
-# The invariants written so far; the closed-loop I2*R1 at the five corners
-# and start-up from zero wait for the start-up circuit (see the open list).
 proc ::pirefsizer::check::main {spec} {
     variable mirror_tolerance
     set folder [::pirefsizer::builddir $spec]
@@ -440,6 +446,218 @@ proc ::pirefsizer::check::main {spec} {
         [dict get $ratio drawn] [dict get $ratio target] [expr {[dict get $ratio error] * 100}] \
         [expr {$mirror_tolerance * 100}]]
     set peak [peak $spec]
-    puts "check: the peak bench and the mirror ratio hold"
-    return [dict create mirror $ratio peak $peak]
+    set loop [loop $spec]
+    set start [startup $spec [dict get $loop vrefs]]
+    puts "check: the four invariants hold"
+    return [dict create mirror $ratio peak $peak loop $loop startup $start]
+}
+
+# I2*R1 IN THE CLOSED LOOP
+# The emitted vref at a corner and 27 C, from a supply ramp, read at the
+# end of the transient (an operating point of this core can land on a
+# spurious solution). The trim code is the middle one.
+proc ::pirefsizer::check::loop_deck {sizing models netlist corner supply} {
+    variable loop_ramp
+    variable loop_stop
+    set bits [dict get $sizing trim bits]
+    set code [expr {1 << ($bits - 1)}]
+    set ports [::pirefsizer::bench::ports $netlist vref]
+    set nodes [dict create VDD vdd VSS 0 VREF vref]
+    set lines [list $models ".include $netlist"]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set nodes TRIM$bit trim$bit
+        lappend lines "VTRIM$bit trim$bit 0 pwl 0 0 $loop_ramp [expr {($code >> $bit) & 1 ? $supply : 0}]"
+    }
+    lappend lines [::pirefsizer::bench::instance v vref $ports $nodes]
+    lappend lines "VDD vdd 0 pwl 0 0 $loop_ramp $supply"
+    set control [list "option temp=27" "option method=gear" \
+        "tran 2u $loop_stop 0 10u uic"]
+    set names {}
+    foreach node {t e1 e2 vb} {
+        lappend control "meas tran $node find v(xv.$node) at=$loop_stop"
+        lappend names $node
+    }
+    lappend control "meas tran vout find v(vref) at=$loop_stop"
+    lappend names vout
+    set title "I2*R1 in the closed loop, [dict get $corner name], $supply V"
+    return [dict create names $names deck [::pirefsizer::run::deck $title \
+        [join $lines \n] [join $control \n]]]
+}
+
+# I2*R1/VT from the voltage across R1.
+proc ::pirefsizer::check::loop_ratio {values temperature} {
+    foreach name {t e1} {
+        if {![dict exists $values $name] || ![::pirefsizer::run::number [dict get $values $name]]} {
+            error "I2*R1 check: no number for V([string toupper $name])"
+        }
+    }
+    set across [expr {[dict get $values t] - [dict get $values e1]}]
+    return [expr {$across / [::pirefsizer::characterise::thermal_voltage $temperature]}]
+}
+
+# ratios: corner name to I2*R1/VT. Fails on the worst corner past the
+# tolerance and returns the worst.
+proc ::pirefsizer::check::loop_check {ratios tolerance} {
+    if {[dict size $ratios] == 0} {
+        error "I2*R1 check: no corner"
+    }
+    set worst {}
+    dict for {corner ratio} $ratios {
+        if {![::pirefsizer::run::number $ratio]} {
+            error "I2*R1 check: $corner gives \"$ratio\", not a number"
+        }
+        if {$worst eq {} || abs($ratio - 1.0) > abs([lindex $worst 1] - 1.0)} {
+            set worst [list $corner $ratio]
+        }
+    }
+    lassign $worst corner ratio
+    if {abs($ratio - 1.0) > $tolerance} {
+        error [format "I2*R1 check: I2*R1/VT is %.4f at %s, outside 1 +- %.2f" \
+            $ratio $corner $tolerance]
+    }
+    return $worst
+}
+
+proc ::pirefsizer::check::loop {spec} {
+    variable loop_tolerance
+    set folder [::pirefsizer::builddir $spec]
+    set sizing [::pirefsizer::sizing::load [file join $folder sizing.tcl]]
+    set netlist [file join $folder vref.spice]
+    if {![file exists $netlist]} {
+        error "I2*R1 check: no $netlist, run pirefsizer emit first"
+    }
+    set library [::pirefsizer::spec::library [dict get $spec kit]]
+    set limits [file join [pwd] signoff [dict get $spec block].limits.toml]
+    set corners [::pirefsizer::study::corners $limits]
+    set supply [lindex [dict get $spec vdd] 0]
+
+    set jobs [dict create]
+    dict for {name corner} $corners {
+        set corner [dict merge $corner [list name $name]]
+        set models [::pirefsizer::study::models $library [dict get $corner process] \
+            [dict get $corner res] [dict get $corner cap] 0]
+        set job [loop_deck $sizing $models $netlist $corner $supply]
+        dict set job folder [::pirefsizer::run::folder $spec loop_$name]
+        dict set jobs $name $job
+    }
+    set results [::pirefsizer::run::batch $jobs]
+
+    set ratios [dict create]
+    set vrefs [dict create]
+    dict for {name values} $results {
+        dict for {node value} $values {
+            if {$value < -0.05 || $value > $supply + 0.05} {
+                error [format "I2*R1 check: %s at %s is %.4g V, outside the supplies" \
+                    $node $name $value]
+            }
+        }
+        if {[dict get $values e2] < 0.3} {
+            error [format "I2*R1 check: the core at %s did not start (E2 at %.3f V)" \
+                $name [dict get $values e2]]
+        }
+        dict set ratios $name [loop_ratio $values 27]
+        dict set vrefs $name [dict get $values vout]
+        puts [format "I2*R1 check: %s, I2*R1/VT %.4f, V(T) - V(E2) %+.3f mV, Vref %.4f V" $name \
+            [dict get $ratios $name] [expr {([dict get $values t] - [dict get $values e2]) * 1e3}] \
+            [dict get $values vout]]
+    }
+    return [dict create worst [loop_check $ratios $loop_tolerance] ratios $ratios vrefs $vrefs]
+}
+
+# START-UP FROM ZERO
+# The emitted vref from zero supply with a ramp, at the corner's
+# temperature, read at the end and 100 us before it.
+proc ::pirefsizer::check::startup_deck {sizing models netlist corner supply ramp stop} {
+    set bits [dict get $sizing trim bits]
+    set code [expr {1 << ($bits - 1)}]
+    set ports [::pirefsizer::bench::ports $netlist vref]
+    set nodes [dict create VDD vdd VSS 0 VREF vref]
+    set lines [list $models ".include $netlist"]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set nodes TRIM$bit trim$bit
+        lappend lines "VTRIM$bit trim$bit 0 pwl 0 0 $ramp [expr {($code >> $bit) & 1 ? $supply : 0}]"
+    }
+    lappend lines [::pirefsizer::bench::instance v vref $ports $nodes]
+    lappend lines "VDD vdd 0 pwl 0 0 $ramp $supply"
+    set late [format %.6g [expr {[string map {u e-6 m e-3} $stop] - 100e-6}]]
+    # A measure named like a node hides that node from the measures after it.
+    set control [list "option temp=[dict get $corner temp]" "option method=gear" \
+        "tran 2u $stop 0 10u uic" \
+        "meas tran vout find v(vref) at=$stop" "meas tran vlate find v(vref) at=$late" \
+        "meas tran t find v(xv.t) at=$stop" "meas tran e2 find v(xv.e2) at=$stop"]
+    set title "Start-up from zero, [dict get $corner name], $supply V, ramp $ramp"
+    return [dict create names {vout vlate t e2} deck [::pirefsizer::run::deck $title \
+        [join $lines \n] [join $control \n]]]
+}
+
+# Started: the loop's inputs together, E2 up, Vref still over the last
+# 100 us and within the band of the running core's Vref at that process
+# corner and 27 C; the band holds the TC over the corner's temperature.
+proc ::pirefsizer::check::started {values reference} {
+    variable start_band
+    variable start_offset
+    variable start_emitter
+    variable start_stillness
+    foreach name {vout vlate t e2} {
+        if {![dict exists $values $name] || ![::pirefsizer::run::number [dict get $values $name]]} {
+            error "start-up check: no number for $name"
+        }
+    }
+    if {![::pirefsizer::run::number $reference] || $reference <= 0} {
+        error "start-up check: the reference Vref is \"$reference\""
+    }
+    dict with values {}
+    set reasons {}
+    if {abs($t - $e2) > $start_offset} {
+        lappend reasons [format "V(T) - V(E2) is %.1f mV" [expr {($t - $e2) * 1e3}]]
+    }
+    if {$e2 < $start_emitter} {
+        lappend reasons [format "E2 is at %.3f V" $e2]
+    }
+    if {abs($vout - $vlate) > $start_stillness * $reference} {
+        lappend reasons [format "Vref still moves %.2f mV in the last 100 us" \
+            [expr {($vout - $vlate) * 1e3}]]
+    }
+    if {abs($vout / $reference - 1.0) > $start_band} {
+        lappend reasons [format "Vref is %.4f V against %.4f V running" $vout $reference]
+    }
+    return $reasons
+}
+
+proc ::pirefsizer::check::startup {spec references} {
+    variable start_ramps
+    set folder [::pirefsizer::builddir $spec]
+    set sizing [::pirefsizer::sizing::load [file join $folder sizing.tcl]]
+    set netlist [file join $folder vref.spice]
+    set library [::pirefsizer::spec::library [dict get $spec kit]]
+    set limits [file join [pwd] signoff [dict get $spec block].limits.toml]
+    set corners [::pirefsizer::study::corners $limits]
+
+    set jobs [dict create]
+    dict for {name corner} $corners {
+        set corner [dict merge $corner [list name $name]]
+        set models [::pirefsizer::study::models $library [dict get $corner process] \
+            [dict get $corner res] [dict get $corner cap] 0]
+        foreach supply [dict get $spec vdd] {
+            foreach {ramp stop} $start_ramps {
+                set job [startup_deck $sizing $models $netlist $corner $supply $ramp $stop]
+                dict set job folder [::pirefsizer::run::folder $spec start_${name}_${supply}_$ramp]
+                dict set jobs [list $name $supply $ramp] $job
+            }
+        }
+    }
+    set results [::pirefsizer::run::batch $jobs]
+    set failures {}
+    dict for {key values} $results {
+        lassign $key name supply ramp
+        set reasons [started $values [dict get $references $name]]
+        if {$reasons ne {}} {
+            lappend failures "$name, $supply V, ramp $ramp: [join $reasons {, }]"
+        }
+    }
+    if {$failures ne {}} {
+        error "start-up check: not started at [join $failures {; }]"
+    }
+    puts "start-up check: started at [dict size $results] corners, supplies and ramps"
+    return [dict size $results]
 }

@@ -31,14 +31,15 @@ proc ::pirefsizer::dict_file {path what} {
     return $data
 }
 
-foreach module {spec run characterise sizing schematic layout r_array trim bench vref check measure study} {
+foreach module {spec run characterise sizing schematic layout r_array trim bench vref check measure study startup_study} {
     source [file join $::pirefsizer::libdir $module.tcl]
 }
 
 # COMMAND LINE
 proc ::pirefsizer::usage {} {
     return "usage: pirefsizer characterise|size|emit|check|layout|all SPEC,\
-        pirefsizer bench trim SPEC, or pirefsizer study core SPEC ?CANDIDATE ...?"
+        pirefsizer bench trim SPEC, pirefsizer study startup SPEC,\
+        or pirefsizer study core SPEC ?CANDIDATE ...?"
 }
 
 proc ::pirefsizer::builddir {spec} {
@@ -69,6 +70,9 @@ proc ::pirefsizer::draw {spec} {
 }
 
 proc ::pirefsizer::main {argv} {
+    if {[lindex $argv 0] eq "study" && [llength $argv] == 3 && [lindex $argv 1] eq "startup"} {
+        return [startup_study::main [spec::read [lindex $argv 2]]]
+    }
     if {[lindex $argv 0] eq "study" && [llength $argv] >= 3} {
         set spec [spec::read [lindex $argv 2]]
         return [study::main $spec [lindex $argv 1] [lrange $argv 3 end]]

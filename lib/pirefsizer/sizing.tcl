@@ -45,8 +45,23 @@ namespace eval ::pirefsizer::sizing {
     variable load_drop 0.103        ;# V across each load resistor at half the tail
     variable base_ohms 8e6          ;# RB, holds VB with one bias unit
     variable degeneration_width 0.35
-    variable longest_piece 100.0    ;# um, a long resistor is drawn in equal pieces
+    # A long resistor is drawn in equal pieces no longer than this (um). The
+    # loads as 23 pieces of 97 um let a start-up transient at ss_cold settle
+    # on a spurious state of the kit's behavioural body (a piece node at
+    # -128 V, 2 mA into a source junction); as one device they start.
+    variable longest_piece 5000.0
     variable q2_units 4             ;# finding 13: 4 and 8 units bound the PNP IS term
+
+    # Start-up and output filter from the start-up study: a one-shot kick
+    # coupled from the supply ramp by MCX, released by MNX once NB rises.
+    variable startup {
+        MCX {kind pfet w 20 l 10 units 1}
+        MNX {kind nfet w 3 l 16 units 1}
+        MS1 {kind nfet w 1 l 1 units 1}
+        MS4 {kind nfet w 0.42 l 20 units 1}
+    }
+    variable startup_ohms 2e6       ;# RSU, sets the kick from PG
+    variable filter {w 22 l 22}     ;# um, cap_mim_m3_1 on VREF, about 1 pF
 
     variable sizing {}
 }
@@ -412,6 +427,9 @@ proc ::pirefsizer::sizing::core {current law sink units} {
     variable base_ohms
     variable q2_units
     variable degeneration_width
+    variable startup
+    variable startup_ohms
+    variable filter
     set unit [expr {double($current) / [dict get $leg_units MP2]}]
     set reference [dict get $sink denominator]
     set sinking [dict get $sink numerator]
@@ -426,7 +444,8 @@ proc ::pirefsizer::sizing::core {current law sink units} {
         RSN [expr {$sink_drop * $reference / ($sinking * [dict get $leg_units MPB] * $unit)}] \
         RLA [expr {$load_drop / ($tail / 2.0)}] \
         RLB [expr {$load_drop / ($tail / 2.0)}] \
-        RB $base_ohms]
+        RB $base_ohms \
+        RSU $startup_ohms]
     set resistors [dict map {name ohms} $wanted {pieces $ohms $law}]
     set devices [dict create]
     dict for {name count} $leg_units {
@@ -444,8 +463,11 @@ proc ::pirefsizer::sizing::core {current law sink units} {
     dict set devices Q2 [list units $q2_units]
     dict set devices Q1 [list units [expr {$units * $q2_units}]]
     dict set devices Q3 {units 1}
+    dict for {name device} $startup {
+        dict set devices $name [dict remove $device kind]
+    }
     return [dict create unit_current $unit width $degeneration_width devices $devices \
-        resistors $resistors]
+        resistors $resistors filter $filter]
 }
 
 # MAIN

@@ -42,32 +42,32 @@ proc ::pirefsizer::startup_study::times {caller times values} {
 # the band over the last quiet window, or it is still moving and has no final
 # value ("never"). Otherwise the settling time is where it last enters the
 # band, interpolated between the two points around that crossing.
-proc ::pirefsizer::startup_study::settle_time {times values {band ""} {window ""}} {
+proc ::pirefsizer::startup_study::settle_time {times values {width ""} {window ""}} {
+    variable band
     variable quiet
     variable stillness
-    if {$band eq ""} {
-        variable band
-        set band $band
+    if {$width eq ""} {
+        set width $band
     }
     if {$window eq ""} {
         set window $quiet
     }
     lassign [times settle_time $times $values] times values
     set final [lindex $values end]
-    set limit [expr {$band * abs($final)}]
+    set limit [expr {$width * abs($final)}]
     if {$limit <= 0} {
         error "settle_time: the final value is $final, so the band is empty"
     }
     set end [lindex $times end]
     if {$end - [lindex $times 0] < $window} {
-        error "settle_time: the waveform spans [expr {$end - [lindex $times 0]}] s,\
-            less than the quiet window of $window s"
+        error "settle_time: the waveform spans [format %g [expr {$end - [lindex $times 0]}]] s,\
+            less than the quiet window of [format %g $window] s"
     }
     set outside -1
     set index 0
     foreach time $times value $values {
         set error [expr {abs($value - $final)}]
-        if {$time >= $end - $window && $error > $stillness * $limit} {
+        if {$end - $time <= $window * (1 + 1e-9) && $error > $stillness * $limit} {
             return never
         }
         if {$error > $limit} {
@@ -83,6 +83,13 @@ proc ::pirefsizer::startup_study::settle_time {times values {band ""} {window ""
     set start [lindex $times $outside]
     set step [expr {[lindex $times $outside+1] - $start}]
     return [expr {$start + $step * ($before - $limit) / ($before - $after)}]
+}
+
+# Settling of Vref in a table written by wrdata.
+proc ::pirefsizer::startup_study::table_settle {path} {
+    set table [::pirefsizer::measure::read_table $path]
+    return [settle_time [::pirefsizer::measure::column $table time] \
+        [::pirefsizer::measure::column $table v(vref)]]
 }
 
 # The slowest of several settling times, "never" above any number.
@@ -150,9 +157,8 @@ proc ::pirefsizer::startup_study::excursion {table} {
 
 # DECKS
 proc ::pirefsizer::startup_study::description {name} {
-    set candidate [::pirefsizer::study::candidate \
+    return [::pirefsizer::study::candidate \
         [file join $::pirefsizer::root study startup $name.tcl]]
-    return $candidate
 }
 
 # The start-up's sizes come on top of the core's, and the device wrappers are
@@ -161,8 +167,9 @@ proc ::pirefsizer::startup_study::netlist {candidate core models supply ramp} {
     variable scale
     variable load
     variable options
-    set merged [dict replace $candidate params \
-        [dict merge [dict get $core params] [dict get $candidate params]]]
+    set merged [dict replace $candidate \
+        params [dict merge [dict get $core params] [dict get $candidate params]] \
+        devices [dict merge [dict get $core devices] [dict get $candidate devices]]]
     set text [::pirefsizer::study::netlist_text $candidate]
     set deck [::pirefsizer::study::netlist $merged $models $text scale $scale startup 0]
     set own [file join [file dirname [dict get $candidate path]] devices.sp]
@@ -306,9 +313,8 @@ proc ::pirefsizer::startup_study::figures {jobs results corners} {
                     idd [expr {-[dict get $run idd_end]}] \
                     excursion [excursion $table]]
                 if {$ramp eq "10u"} {
-                    dict set entry settle [settle_time \
-                        [::pirefsizer::measure::column $table time] \
-                        [::pirefsizer::measure::column $table v(vref)]]
+                    dict set entry settle [table_settle \
+                        [file join [dict get $jobs $name folder] wave.txt]]
                 }
                 dict set figures $corner $supply $ramp $entry
             }
@@ -401,7 +407,7 @@ proc ::pirefsizer::startup_study::report {candidate figures corners} {
                 [microseconds [dict get $fast settle]] \
                 "[expr {[dict get $fast started] ? {yes} : {NO}}] / [expr {[dict get $slow started] ? {yes} : {NO}}]" \
                 [format %.5f [dict get $fast reference]] \
-                [format %.0f [expr {$above * 1e3}]] [format %.0f [expr {$below * 1e3}]] \
+                [format %.1f [expr {$above * 1e3}]] [format %.1f [expr {$below * 1e3}]] \
                 [format %.3f $floor] \
                 "[format %.2f [expr {[dict get $fast startup_current] * 1e12}]] / [format %.2f [expr {[dict get $slow startup_current] * 1e12}]]" \
                 [format %.1f [expr {[dict get $fast idd] * 1e9}]]]]

@@ -102,6 +102,19 @@ proc ::pirefsizer::vref::core {sizing} {
 
     # Q3
     lappend list [bipolar Q3 pnp [dict create collector VSS base VSS emitter E3]]
+
+    # start-up: MCX couples X to the supply ramp, MS1 and RSU pull PG, MS4
+    # holds the tail, MNX on the sink reference's gate lets X go
+    lappend list {*}[units MCX pfet X VDD X X [dict get $devices MCX]]
+    lappend list {*}[units MNX nfet X NB VSS VSS [dict get $devices MNX]]
+    lappend list {*}[units MS1 nfet PG X SU VSS [dict get $devices MS1]]
+    lappend list {*}[units MS4 nfet TL X VSS VSS [dict get $devices MS4]]
+    lappend list {*}[resistor RSU SU VSS [dict get $resistors RSU] $width]
+
+    # output filter
+    set filter [dict get $core filter]
+    lappend list [dict create name CF kind cap pins {c0 VREF c1 VSS} \
+        params [list W [dict get $filter w] L [dict get $filter l] MF 1]]
     return $list
 }
 
@@ -237,7 +250,11 @@ proc ::pirefsizer::vref::text {spec sizing folder} {
         foreach {key value} [dict get $device params] {
             lappend attributes $key=$value
         }
-        lappend attributes [expr {$kind in {npn pnp} ? "m=1" : "mult=1"}]
+        switch -- $kind {
+            npn - pnp { lappend attributes m=1 }
+            cap       {}
+            default   { lappend attributes mult=1 }
+        }
         set symbol [::pirefsizer::vref::symbol_path $kind]
         lappend lines {*}[placed $symbol [dict get $device name] $x $y [join $attributes \n] \
             [dict get $kinds $kind] [dict get $device pins]]

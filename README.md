@@ -38,12 +38,15 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | characterise | `pirefsizer characterise SPEC` | `build/NAME/devices.tcl`: PNP IS ratio and VEB table, `res_xhigh_po` sheet, heads and TC, MOS VGS and VSG tables, trim switch Ron |
 | size | `pirefsizer size SPEC` | `build/NAME/sizing.tcl`: R1, the gain m·R3/R1, the trim range, LSB and segments, switch widths, the sink ratio, the core's devices and degeneration resistors |
 | emit | `pirefsizer emit SPEC` | xschem schematics and netlists of `pnp_array`, `r_array` and `trim`, their symbols, and the `vref` schematic with the sized core |
-| check | `pirefsizer check SPEC` | the invariants written so far (the drawn mirror ratio and the peak bench); exits non-zero when one fails |
+| check | `pirefsizer check SPEC` | the four invariants on the emitted schematic: the drawn mirror ratio, the peak bench, I2·R1 = VT at five corners and start-up from zero; exits non-zero when one fails |
 | layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array` and `trim`, centroid checks |
 | bench | `pirefsizer bench trim SPEC` | `build/NAME/trim_bench.md`: switch Ron against the LSB at ss_cold and fs_cold, and the sized Q3 law over temperature |
 | study | `pirefsizer study core SPEC ?CANDIDATE ...?` | `build/NAME/study_core/report.md`, the core study's figures |
+| study | `pirefsizer study startup SPEC` | `build/NAME/study_startup/report.md`, the start-up and filter study's figures |
 
-`make study-core` runs the core study (about 170 ngspice runs, some ten minutes on eight
+`make study-startup` runs the start-up and filter study (31 ngspice runs, some ten
+seconds) and copies its figures to `doc/startup_study_figures.md`; its record is
+`doc/startup_study.md`. `make study-core` runs the core study (about 170 ngspice runs, some ten minutes on eight
 cores) and copies its figures to `doc/core_study_figures.md`. It is not part of `make` or
 CI, but its measurement code is in the test suite. The decision it supports is in
 `doc/core_study.md`.

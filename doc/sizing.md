@@ -190,21 +190,30 @@ The core is the raised-base core of the core study, with its unit devices and co
 units of 40/5, NMOS units of 3/16, loads of 60/15, legs of 4, 4 and 6 units, bias units
 of 2, 1 and 1, the tail of 4 against a diode of 4, and the sink of 9 against 17 above. One
 PMOS unit carries I2/4 = 12.5 nA. Every degeneration resistor follows from its drop at
-that current, and is drawn 0.35 um wide in equal pieces of at most 100 um from the
-characterised resistance per um:
+that current, and is drawn 0.35 um wide from the characterised resistance per um:
 
-| Resistor | Drop | Value (MΩ) | Pieces x length (um) |
+| Resistor | Drop | Value (MΩ) | Drawn length (um) |
 |---|---|---|---|
-| RS2, RS1 (legs of 4) | 0.25 V at 50 nA | 5.00 | 7 x 96.87 |
-| RS3 (output leg of 6) | 0.25 V at 75 nA | 3.33 | 5 x 90.415 |
-| RSB (4 bias units) | 0.25 V at 50 nA | 5.00 | 7 x 96.87 |
-| RSR (reference) | 0.1 V at 25 nA | 4.00 | 6 x 90.415 |
-| RSN (sink) | 0.1 V at 13.2 nA | 7.56 | 11 x 93.15 |
-| RLA, RLB (loads) | 0.103 V at 6.25 nA | 16.48 | 23 x 97.17 |
-| RB (holds VB) | | 8.00 | 11 x 98.63 |
+| RS2, RS1 (legs of 4) | 0.25 V at 50 nA | 5.00 | 677.91 |
+| RS3 (output leg of 6) | 0.25 V at 75 nA | 3.33 | 451.95 |
+| RSB (4 bias units) | 0.25 V at 50 nA | 5.00 | 677.91 |
+| RSR (reference) | 0.1 V at 25 nA | 4.00 | 542.335 |
+| RSN (sink) | 0.1 V at 13.2 nA | 7.56 | 1024.38 |
+| RLA, RLB (loads) | 0.103 V at 6.25 nA | 16.48 | 2234.32 |
+| RB (holds VB) | | 8.00 | 1084.635 |
+| RSU (start-up) | | 2.00 | 271.18 |
 
-Q2 is 4 units and Q1 8, after finding 13 of the design review. The sizing runs no
-simulation of its own; it prints that count.
+Each is one device in the schematic. The sizing would split a resistor above 5000 um into
+equal pieces, and it first drew them in pieces of at most 100 um. With the loads as 23
+pieces, the start-up check found the core at ss_cold, 1.8 V and a 10 us ramp on a spurious
+state of the kit's behavioural resistor body: a node inside RLA at -128 V and 1.95 mA into
+MLA's source junction. As single devices every corner starts. The layout will fold these
+resistors, and the extracted netlist must be checked for the same hazard.
+
+Q2 is 4 units and Q1 8, after finding 13 of the design review. The start-up (MCX 20/10,
+MNX 3/16, MS1 1/1, MS4 0.42/20 and RSU) and the 22 x 22 um `cap_mim_m3_1` filter (about
+1 pF) come from the start-up study (*Start-up and output filter study*). The sizing runs
+no simulation of its own; it prints that count.
 
 ## Checks
 

@@ -27,19 +27,29 @@ six bits. How the range and LSB were chosen is in *Sizing of the resistors and t
 
 `pirefsizer emit` writes `vref.sch` with the kit's symbols and netlists it with xschem. It
 holds the three cells as instances of symbols the tool writes from their netlists
-(`pnp_array`, `r_array`, `trim`), Q3, and the raised-base core with the sized devices: one
-symbol per MOS unit, and every degeneration resistor as equal pieces of `res_xhigh_po`
-0.35 um wide, no longer than 100 um each. The start-up circuit and the output filter are
-not in it yet, so the schematic rows are not measured yet.
+(`pnp_array`, `r_array`, `trim`), Q3, the raised-base core with the sized devices (one
+symbol per MOS unit, every degeneration resistor one `res_xhigh_po` 0.35 um wide), the
+start-up circuit and the 1 pF `cap_mim_m3_1` output filter (*Start-up and output filter
+study*). The benches of the specification rows are not written for it yet.
 
-`pirefsizer check` runs the invariants written so far (`make` runs it):
+`pirefsizer check` runs four invariants on the emitted netlist and stops at the first that
+fails; `make` runs it. The figures below are from `make` on the default spec on 2026-12-22.
 
-| Invariant | Result on the default spec (`make`, 2026-12-22) |
+| Invariant | Result |
 |---|---|
 | mirror ratio I1/I2 = K/e as drawn, from the netlist, within 0.2 % | 0.73529 against 0.73576 (MPB 2 against MP1 4, MNS 9 against MNR 17, Q1 8 against Q2 4), -0.063 % |
 | I1 at the peak: I2 at 0.95, 1.00 and 1.05 of VT/R1 with an ideal sink holding V(T) = V(E2), tt, 27 C | I1 37.4758, 37.5591, 37.5485 nA; dips 0.222 % and 0.028 % against the hand figures 1 - x·e^(1-x) of 0.129 % and 0.121 %; their sum 0.999 times the hand sum |
-| I2·R1 = VT within 3 % at the five corners, closed loop | not written yet |
-| start-up from zero at every corner, 1.8 and 3.3 V, ramps of 10 us and 1 ms | not written yet; no start-up circuit |
+| I2·R1 = VT within 3 %, closed loop from a 100 us ramp, five process corners, 27 C, 1.8 V, mid code | 1.0098 (fs) to 1.0107 (sf); V(T) - V(E2) -0.19 to -0.25 mV; Vref 1.2139 to 1.2164 V |
+| start-up from zero, five corners at their temperatures, 1.8 and 3.3 V, ramps of 10 us and 1 ms | started in all 20 runs: loop inputs within 20 mV, E2 above 0.3 V, Vref still over the last 100 us and within 2 % of the running value |
+
+Settling is not met. The start-up study measured it on the core study's netlist with this
+start-up, the filter and the rated 2 pF: 467 to 718.6 us from a 10 us ramp over the five
+corners and both supplies, against the 500 us row (*Start-up and output filter study*).
+The core's own loop settles with a time constant of 87 to 133 us, so the start-up is not
+what limits it. The emitted schematic has not been measured for settling.
+
+The I2·R1 figure carries the emitter-form IS ratio (x = 1.0104 from the characterisation),
+so it sits about 1 % above VT at every corner.
 
 The peak of I1 lies at about 1.019 of VT/R1 rather than at VT/R1 (a parabola through the
 three points). Small runs with a plain PNP model of IS and BF only put it at 1.001, and
@@ -67,4 +77,4 @@ buffer, or be corrected for the stated resistance of the meter.
 | `r_array` | R1 (20 units) and R3 (277 fixed units and six binary trim segments of 1 to 32 units) of `res_xhigh_po`, 1.41 x 17.48 um, interdigitated in 5 rows with R1's and R3's centroids on one point, dummies at every row end and a substrate guard ring | drawn, in sign-off |
 | `trim` | six `nfet_g5v0d10v5` switches (8.5 to 20 um wide, 0.5 um long), each in its own deep n-well and isolated p-well with its body on its source | drawn, in sign-off |
 | core | raised-base core: Q1 and Q2 bases on VB, NPN pair on E2 and T, degenerated PMOS legs, sink | in the `vref` schematic with the sized devices; not drawn |
-| start-up and filter | start-up circuit and `cap_mim_m3_1` | not built |
+| start-up and filter | one-shot start-up (MCX, MNX, MS1, MS4, RSU) and a 22 x 22 um `cap_mim_m3_1` | in the `vref` schematic; not drawn |
