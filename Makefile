@@ -3,7 +3,7 @@ BLOCK ?= vref
 PIREFSIZER = tclsh bin/pirefsizer
 BUILD = build/$(BLOCK)
 
-.PHONY: all characterise size emit check layout bench views test signoff study-core study-startup clean
+.PHONY: all characterise size emit check layout bench views test signoff rows study-core study-startup clean
 
 all: characterise size emit check layout bench
 
@@ -42,6 +42,13 @@ test:
 study-core:
 	$(PIREFSIZER) study core $(SPEC)
 	cp $(BUILD)/study_core/report.md doc/core_study_figures.md
+
+# Every row of the table on the emitted schematic: about 150 ngspice runs of
+# up to 22 points, some 20 minutes on eight cores, not part of CI. Its
+# generated figures are committed beside the block description.
+rows: emit
+	$(PIREFSIZER) bench rows $(SPEC)
+	cp $(BUILD)/rows/report.md doc/vref_rows_figures.md
 
 # The start-up and filter study on the core study's netlist: about 30 ngspice runs,
 # not part of CI; its generated figures are committed beside its record.

@@ -30,7 +30,9 @@ here on the output branch alone.
      - Core study: VDD sweep from 1.8 to 3.3 V at five corners and three temperatures,
        on the schematic. Run (*Core study*, "Results"): the chosen raised-base core
        reaches 0.078 %/V at worst, the common-gate core 0.342 %/V. The line bench on the
-       extracted netlist is still to come.
+       extracted netlist is still to come. Run on the emitted schematic (*vref*, "Rows on
+       the schematic"): 0.045 to 0.089 %/V at the five corners, 0.145 %/V at worst over
+       30 samples.
      - run on the schematic; open until extraction
    * - 2
      - MOS threshold mismatch gives a nearly constant error (about ΔVth/n) that the
@@ -44,7 +46,9 @@ here on the output branch alone.
        trim for every sample. Run (*Core study*, "Results"): the raised-base core holds
        all 60 sample and supply pairs, worst 48.4 ppm/C, with a MOS budget of 9.5 ppm/C
        of sigma; the common-gate core fails 13 of 60 (worst 143 ppm/C). The trim there
-       is emulated, so the tc_mc bench on the extracted netlist decides.
+       is emulated, so the tc_mc bench on the extracted netlist decides. Run on the emitted
+       schematic with the real trim and calibration (*vref*, "Rows on the schematic"):
+       37.7 ppm/C at worst over seeds 1 to 30, none above 50.
      - run on the schematic; open until extraction
    * - 3
      - Trim switches in weak inversion at 1.8 V and -40 C. An nfet 20/0.5 with its body
@@ -114,8 +118,13 @@ here on the output branch alone.
        own supply and temperatures with that one code.
      - tc and line benches; the calibration tcltest case. The core study already reads
        its emulated trim once at 1.8 V and 27 C and keeps it at 3.3 V (worst 48.4 ppm/C
-       at 3.3 V for the chosen core). The benches and ``calibrate`` are still to come.
-     - open
+       at 3.3 V for the chosen core). Run on the emitted schematic (*vref*, "Rows on the
+       schematic"): every part is read once at 27 C and 1.8 V, keeps its code at 3.3 V and
+       at every temperature, and reaches at most 25.2 ppm/C at the corners and 37.7 ppm/C
+       over 30 samples; at sample 1 the code picked from the reading is the one a sweep of
+       all 64 codes puts nearest the target. The ``calibrate`` command itself is not
+       written yet.
+     - run on the schematic; open until the calibrate command and extraction
    * - 8
      - At the low-resistance corner the sheet resistance falls from 2000 to 1700 Ω/sq,
        so every current rises by 17.6 % (not 15 %), to 241 nA before any supply
@@ -125,7 +134,9 @@ here on the output branch alone.
        dependence.
      - op bench, supply_current row at ff_hot. Core study: the chosen core draws 281.5 nA
        at ff_hot, 3.3 V and 27 C (239.0 nA at tt), with 0.07 %/V of line regulation, so
-       the supply dependence adds little. Start-up and trim are not in that figure.
+       the supply dependence adds little. Start-up and trim are not in that figure. Run
+       on the emitted schematic with the start-up and trim (*vref*, "Rows on the
+       schematic"): 282.8 nA at ff_hot, 3.3 V and 27 C.
      - run on the schematic; open until extraction
    * - 9
      - The VEB3 bench needs m, I2 and the switch sizes, which only sizing produces.
@@ -247,9 +258,10 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
        seeds 1 to 30 all hold (worst 48.4), so its claim stands only for those seeds.
      - ``spec:tc_mc``, and a mismatch run per device group in the offset budget. The
        drawn ``pnp_array`` now has Q2 of 4 units and Q1 of 8 with the bases on VB, and
-       passes DRC, LVS and extraction (1458.8 um²). The TC of the whole schematic with it
-       is not measured yet.
-     - fix drawn; open until the tc bench
+       passes DRC, LVS and extraction (1458.8 um²). On the emitted schematic with it the
+       worst of seeds 1 to 30 is 37.7 ppm/C (*vref*, "Rows on the schematic"). The
+       reviewer's seed 114 was not run.
+     - run on the schematic; open until the tc bench after extraction
    * - 14
      - A trim switch at the Q3 end of R3 sits near 0.75 V at -40 C. An NMOS 5/0.5 switch
        with its gate at VDD read 456 kΩ at fs_cold and 1.8 V but 0.5 kΩ at 3.3 V, so one
@@ -307,8 +319,10 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
        resistor laws at the five corners widened by 3 sigma of a 0.75 % spread; the
        drawn window runs from a gain of 20.8 to 25.5, which holds the review's R3 of +2.6
        to +8.4 % on 7.9 MΩ (gains 23.5 to 24.9). The ``spread_untrimmed`` bench is still
-       to come.
-     - trim range in place; open until the tc bench
+       to come. Run on the emitted schematic (*vref*, "Rows on the schematic"): the untrimmed
+       spread is 0.535 % over seeds 1 to 30, within the 0.667 % stretch row, and every
+       sample found its code inside the range (codes 7 to 22 of 0 to 63 at tt_mm).
+     - run on the schematic; open until extraction
    * - 20
      - During start-up the tail node floats above VDD while both NPNs are off (2.62 V at
        sf_cold, 1.8 V), pushed by MNT's gate-drain charge.

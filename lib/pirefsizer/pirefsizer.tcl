@@ -31,14 +31,14 @@ proc ::pirefsizer::dict_file {path what} {
     return $data
 }
 
-foreach module {spec run characterise sizing schematic layout r_array trim bench vref check measure study startup_study} {
+foreach module {spec run characterise sizing schematic layout r_array trim bench vref check measure study startup_study rows} {
     source [file join $::pirefsizer::libdir $module.tcl]
 }
 
 # COMMAND LINE
 proc ::pirefsizer::usage {} {
     return "usage: pirefsizer characterise|size|emit|check|layout|all SPEC,\
-        pirefsizer bench trim SPEC, pirefsizer study startup SPEC,\
+        pirefsizer bench trim|rows SPEC, pirefsizer study startup SPEC,\
         or pirefsizer study core SPEC ?CANDIDATE ...?"
 }
 
@@ -81,6 +81,7 @@ proc ::pirefsizer::main {argv} {
         set spec [spec::read [lindex $argv 2]]
         switch -- [lindex $argv 1] {
             trim    { return [bench::trim $spec] }
+            rows    { return [rows::main $spec] }
             default { error [usage] }
         }
     }

@@ -1,0 +1,102 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require pirefsizer
+
+set rows_vt27 [::pirefsizer::characterise::thermal_voltage 27]
+
+# Two bits, R3 of 100 fixed units of 10 kohm, Ron 0: R3 at codes 0 to 3 is
+# 103, 102, 101 and 100 units; the middle code is 2. Q3's VEB is 0.6 V.
+proc rows_sizing {} {
+    set gain 20.0
+    set target [expr {0.6 + $gain * $::rows_vt27}]
+    return [dict create trim {bits 2 rons {0.0 0.0}} \
+        r_array {unit_ohms 1e4 strings {{name R1 units 10} {name R3 units 100}}} \
+        gain [dict create sim [dict create gain $gain target $target]] \
+        design {peak_factor 1.0}]
+}
+
+# CALIBRATION
+test rows-1.1 {R3 at each code against the hand count} -body {
+    lmap code {0 1 2 3} {::pirefsizer::rows::r3_at [rows_sizing] $code}
+} -result {1030000.0 1020000.0 1010000.0 1000000.0}
+
+test rows-1.2 {a closed switch leaves its Ron} -body {
+    set sizing [dict replace [rows_sizing] trim {bits 2 rons {500.0 700.0}}]
+    ::pirefsizer::rows::r3_at $sizing 3
+} -result 1001200.0
+
+test rows-1.3 {a reading at the target keeps the middle code} -body {
+    set sizing [rows_sizing]
+    set target [dict get $sizing gain sim target]
+    lassign [::pirefsizer::rows::calibrate $sizing $target $target] code predicted
+    list $code [format %.6f [expr {$predicted - $target}]]
+} -result {2 0.000000}
+
+test rows-1.4 {a reading one step high picks the next code down, one step low the next up} -body {
+    set sizing [rows_sizing]
+    set target [dict get $sizing gain sim target]
+    set ptat [expr {$target - 0.6}]
+    # one unit of 101 moves the PTAT part by 1/101 of itself
+    set step [expr {$ptat / 101.0}]
+    list [lindex [::pirefsizer::rows::calibrate $sizing [expr {$target + $step}] $target] 0] \
+        [lindex [::pirefsizer::rows::calibrate $sizing [expr {$target - $step}] $target] 0]
+} -result {3 1}
+
+test rows-1.5 {just past half a step from the middle picks the neighbour, just inside does not} -body {
+    set sizing [rows_sizing]
+    set target [dict get $sizing gain sim target]
+    set step [expr {($target - 0.6) / 101.0}]
+    list [lindex [::pirefsizer::rows::calibrate $sizing [expr {$target + 0.52 * $step}] $target] 0] \
+        [lindex [::pirefsizer::rows::calibrate $sizing [expr {$target + 0.48 * $step}] $target] 0]
+} -result {3 2}
+
+test rows-1.6 {a garbled reading, a reading below Q3's VEB and a sizing without R3 fail} -body {
+    set sizing [rows_sizing]
+    list [catch {::pirefsizer::rows::calibrate $sizing nan 1.2} message] $message \
+        [catch {::pirefsizer::rows::calibrate $sizing 0.5 1.2} message] $message \
+        [catch {::pirefsizer::rows::calibrate [dict replace $sizing r_array {unit_ohms 1e4 strings {}}] 1.2 1.2} message] $message
+} -result {1 {calibrate: the reading is "nan"} 1 {calibrate: the reading 0.5 V lies below Q3's VEB of 0.6000 V} 1 {calibrate: the sizing names no R3 string}}
+
+# TARGET
+test rows-2.1 {a PTAT part twice what the VEB slope needs: the target halves it} -body {
+    # VEB falls 2 mV/K, the PTAT part rises 4 mV/K: scale 0.5
+    set temps {-40 27 85}
+    set emitters [lmap temp $temps {expr {0.6 - 2e-3 * ($temp - 27)}}]
+    set vrefs [lmap temp $temps emitter $emitters {expr {$emitter + 4e-3 * ($temp + 273.15)}}]
+    set goal [::pirefsizer::rows::target $temps $vrefs $emitters]
+    list [format %.4f [dict get $goal scale]] [format %.5f [dict get $goal target]] \
+        [expr {[dict get $goal tc] < 0.01}]
+} -result {0.5000 1.20030 1}
+
+test rows-2.2 {a sweep without 27 C fails} -body {
+    ::pirefsizer::rows::target {-40 85} {1.2 1.2} {0.7 0.5}
+} -returnCodes error -result {target: the sweep holds no 27 C point}
+
+# POINTS
+proc rows_values {args} {
+    return [dict merge {p0_out 1.2150 p0_late 1.2150 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7} $args]
+}
+
+test rows-3.1 {a running point gives Vref, Q3's emitter and the supply current} -body {
+    ::pirefsizer::rows::point [rows_values] 0 tt
+} -result {vref 1.2150 e3 0.61 idd 2.4e-7}
+
+test rows-3.2 {a core in its zero state fails} -body {
+    ::pirefsizer::rows::point [rows_values p0_e2 0.0001 p0_t 0.0001] 0 tt
+} -returnCodes error -result {rows: tt has not started (E2 0.000 V, V(T) - V(E2) 0.0 mV)}
+
+test rows-3.3 {the loop's inputs just past 20 mV apart fail} -body {
+    ::pirefsizer::rows::point [rows_values p0_t 0.7533] 0 tt
+} -returnCodes error -result {rows: tt has not started (E2 0.733 V, V(T) - V(E2) 20.1 mV)}
+
+test rows-3.4 {Vref still moving fails} -body {
+    ::pirefsizer::rows::point [rows_values p0_late 1.2142] 0 tt
+} -returnCodes error -result {rows: tt still moves 0.80 mV over the last 100 us}
+
+test rows-3.5 {a missing or garbled value fails} -body {
+    list [catch {::pirefsizer::rows::point [dict remove [rows_values] p0_idd] 0 tt} message] $message \
+        [catch {::pirefsizer::rows::point [rows_values p0_e3 x] 0 tt} message] $message
+} -result {1 {rows: tt has no idd} 1 {rows: tt gives "x" for e3}}
+
+cleanupTests

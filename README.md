@@ -41,9 +41,13 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | check | `pirefsizer check SPEC` | the four invariants on the emitted schematic: the drawn mirror ratio, the peak bench, I2·R1 = VT at five corners and start-up from zero; exits non-zero when one fails |
 | layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array` and `trim`, centroid checks |
 | bench | `pirefsizer bench trim SPEC` | `build/NAME/trim_bench.md`: switch Ron against the LSB at ss_cold and fs_cold, and the sized Q3 law over temperature |
+| bench | `pirefsizer bench rows SPEC` | `build/NAME/rows/report.md`: the TC, spread, supply current and line regulation rows on the emitted schematic at the five corners and over 30 mismatch samples, settling at the five corners, each part calibrated once at 27 C and 1.8 V, and the calibration against a sweep of every code |
 | study | `pirefsizer study core SPEC ?CANDIDATE ...?` | `build/NAME/study_core/report.md`, the core study's figures |
 | study | `pirefsizer study startup SPEC` | `build/NAME/study_startup/report.md`, the start-up and filter study's figures |
 
+`make rows` runs these schematic-level row benches (about 150 ngspice runs, some 20
+minutes on eight cores) and copies their figures to `doc/vref_rows_figures.md`; it is not
+part of `make` or CI, since its 30 samples alone take longer than CI allows on two cores.
 `make study-startup` runs the start-up and filter study (31 ngspice runs, some ten
 seconds) and copies its figures to `doc/startup_study_figures.md`; its record is
 `doc/startup_study.md`. `make study-core` runs the core study (about 170 ngspice runs, some ten minutes on eight

@@ -42,12 +42,6 @@ fails; `make` runs it. The figures below are from `make` on the default spec on 
 | I2·R1 = VT within 3 %, closed loop from a 100 us ramp, five process corners, 27 C, 1.8 V, mid code | 1.0098 (fs) to 1.0107 (sf); V(T) - V(E2) -0.19 to -0.25 mV; Vref 1.2139 to 1.2164 V |
 | start-up from zero, five corners at their temperatures, 1.8 and 3.3 V, ramps of 10 us and 1 ms | started in all 20 runs: loop inputs within 20 mV, E2 above 0.3 V, Vref still over the last 100 us and within 2 % of the running value |
 
-Settling is not met. The start-up study measured it on the core study's netlist with this
-start-up, the filter and the rated 2 pF: 467 to 718.6 us from a 10 us ramp over the five
-corners and both supplies, against the 500 us row (*Start-up and output filter study*).
-The core's own loop settles with a time constant of 87 to 133 us, so the start-up is not
-what limits it. The emitted schematic has not been measured for settling.
-
 The I2·R1 figure carries the emitter-form IS ratio (x = 1.0104 from the characterisation),
 so it sits about 1 % above VT at every corner.
 
@@ -58,6 +52,55 @@ current moves the peak. The check therefore takes each dip within 0.1 to 1.9 tim
 hand figure, which still fails a dip of the wrong sign or of twice the hand figure, and
 holds the sum of the two dips within 5 % of the hand sum, which hardly moves with the
 peak's position.
+
+## Rows on the schematic
+
+`make rows` (`pirefsizer bench rows`) measures the rows of the table on the emitted
+schematic; the figures below are from its run on 2026-12-23 (182 ngspice runs, 20.6 minutes
+on eight cores), generated in full into *Schematic row figures* (`doc/vref_rows_figures.md`).
+Every point is the end of a transient from a supply ramp with the rated 2 pF on VREF,
+checked to be a running, settled core. Each part is read once at 27 C and 1.8 V at the
+middle code, and the calibration picks its code from that one reading; the part keeps the
+code at every supply and temperature. The target is 1.24765 V, the Vref of least box TC of
+the nominal schematic. TC is the box TC over ten temperatures from -40 to 85 C; line
+regulation is the box figure over 1.8, 2.3, 2.8 and 3.3 V at the corner's temperature.
+
+| Corner | code | TC 1.8 / 3.3 V (ppm/C) | line regulation (%/V) | Idd 3.3 V, 27 C (nA) | settling 1.8 / 3.3 V (us) | trimmed Vref (V) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 12.5 / 10.1 | 0.068 | 240.0 | 563.6 / 615.7 | 1.24643 |
+| ss_cold | 16 | 18.2 / 15.2 | 0.059 | 208.7 | 651.9 / 718.2 | 1.24629 |
+| ff_hot | 16 | 9.0 / 8.0 | 0.089 | 282.8 | 466.2 / 516.3 | 1.24757 |
+| sf_cold | 15 | 19.5 / 25.2 | 0.045 | 240.4 | 576.5 / 593.8 | 1.24720 |
+| fs_cold | 16 | 17.1 / 14.5 | 0.049 | 239.8 | 543.0 / 638.4 | 1.24668 |
+
+| Row | Limit | Schematic figure | State |
+|---|---|---|---|
+| tc | 50 ppm/C | 25.2 ppm/C (sf_cold, 3.3 V) | met on the schematic |
+| tc_mc | 50 ppm/C, 30 samples | 37.7 ppm/C worst (tt_mm seeds 1 to 30, 3.3 V); none above 50 | met on the schematic |
+| spread | sigma/mean 0.1667 % | 0.044 % (30 samples) | met on the schematic |
+| supply_current | 300 nA | 282.8 nA (ff_hot) | met on the schematic |
+| supply_current_mc | 300 nA, 30 samples | 244.9 nA worst | met on the schematic |
+| line_regulation | 1.5 %/V | 0.089 %/V (ff_hot) | met on the schematic |
+| line_regulation_mc | 1.5 %/V, 30 samples | 0.145 %/V worst | met on the schematic |
+| settling | 500 us | 466.2 to 718.2 us; 9 of 10 corner and supply pairs over | missed |
+| settling_mc | 500 us, 30 samples at 1.8 V, 27 C | 547.9 to 579.5 us; every sample over | missed |
+| startup | every run | 20 of 20 (`pirefsizer check`) | met on the schematic |
+| spread_untrimmed (stretch) | sigma/mean 0.667 % | 0.535 % | met on the schematic |
+| psrr, noise (stretch) | | no bench yet | not measured |
+| area | 40000 um² | no layout of vref yet | not measured |
+
+Settling misses. The start-up study found why and recorded its attempts (*Start-up and
+output filter study*): once the start-up has kicked the core, the core's own loop settles
+with a time constant of 87 to 133 us, and none of ten start-up variants reached the row.
+A faster loop in the core is needed, which goes back through the core study.
+
+The calibration was compared with a sweep of every code at sample 1: the reading picks code
+19 (predicted 1.24776 V), and the sweep puts code 19 nearest the target (1.24753 V).
+
+Six of the 175 runs needed a slower ramp (300 us or 1 ms) before every point showed a
+running core; the kit's behavioural resistor body can leave a transient on a spurious
+state (a node at -160 V was seen), and the bench retries such a run at most three times.
+The rows are still to be measured after extraction, by the sign-off's own benches.
 
 ## Rated load
 
