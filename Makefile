@@ -48,7 +48,9 @@ study-core:
 # generated figures are committed beside the block description.
 rows: emit
 	$(PIREFSIZER) bench rows $(SPEC)
+	$(PIREFSIZER) bench psrr $(SPEC)
 	cp $(BUILD)/rows/report.md doc/vref_rows_figures.md
+	cp $(BUILD)/rows/psrr.md doc/vref_psrr_figures.md
 
 # The start-up and filter study on the core study's netlist: about 30 ngspice runs,
 # not part of CI; its generated figures are committed beside its record.

@@ -308,8 +308,10 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
        and 20 pF at the output reach 30 to 31 dB.
      - minor (stretch)
      - An output RC filter or more; the row is already pending.
-     - ``psrr.psrr_1k_db``.
-     - open
+     - ``psrr.psrr_1k_db``. Run on the emitted schematic with the 1 pF filter (*vref*,
+       "Rows on the schematic"): 19.3 to 20.1 dB at the five corners, as the review found.
+       A larger filter costs settling, which already misses.
+     - run on the schematic; open
    * - 19
      - The untrimmed spread sigma/mean is 0.70 % against the 0.667 % stretch row. The trim
        needs R3 from +2.6 to +8.4 % over the samples.

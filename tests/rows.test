@@ -99,4 +99,18 @@ test rows-3.5 {a missing or garbled value fails} -body {
         [catch {::pirefsizer::rows::point [rows_values p0_e3 x] 0 tt} message] $message
 } -result {1 {rows: tt has no idd} 1 {rows: tt gives "x" for e3}}
 
+# PSRR
+test rows-4.1 {2 mV peak-to-peak from a 10 mV ripple is 20 dB} -body {
+    format %.3f [::pirefsizer::rows::psrr_db 1.201 1.199 0.01]
+} -result 20.000
+
+test rows-4.2 {twice the swing loses 6 dB, the sense is right} -body {
+    format %.3f [expr {[::pirefsizer::rows::psrr_db 1.201 1.199 0.01] - [::pirefsizer::rows::psrr_db 1.202 1.198 0.01]}]
+} -result 6.021
+
+test rows-4.3 {a Vref that does not move and a garbled value fail} -body {
+    list [catch {::pirefsizer::rows::psrr_db 1.2 1.2 0.01} message] $message \
+        [catch {::pirefsizer::rows::psrr_db 1.2 x 0.01} message] $message
+} -result {1 {psrr: Vref does not move (peak-to-peak 0.0 V)} 1 {psrr: bottom is "x", not a number}}
+
 cleanupTests

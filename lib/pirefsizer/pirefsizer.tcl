@@ -38,7 +38,7 @@ foreach module {spec run characterise sizing schematic layout r_array trim bench
 # COMMAND LINE
 proc ::pirefsizer::usage {} {
     return "usage: pirefsizer characterise|size|emit|check|layout|all SPEC,\
-        pirefsizer bench trim|rows SPEC, pirefsizer study startup SPEC,\
+        pirefsizer bench trim|rows|psrr SPEC, pirefsizer study startup SPEC,\
         or pirefsizer study core SPEC ?CANDIDATE ...?"
 }
 
@@ -82,6 +82,7 @@ proc ::pirefsizer::main {argv} {
         switch -- [lindex $argv 1] {
             trim    { return [bench::trim $spec] }
             rows    { return [rows::main $spec] }
+            psrr    { return [rows::psrr $spec] }
             default { error [usage] }
         }
     }

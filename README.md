@@ -42,11 +42,13 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array` and `trim`, centroid checks |
 | bench | `pirefsizer bench trim SPEC` | `build/NAME/trim_bench.md`: switch Ron against the LSB at ss_cold and fs_cold, and the sized Q3 law over temperature |
 | bench | `pirefsizer bench rows SPEC` | `build/NAME/rows/report.md`: the TC, spread, supply current and line regulation rows on the emitted schematic at the five corners and over 30 mismatch samples, settling at the five corners, each part calibrated once at 27 C and 1.8 V, and the calibration against a sweep of every code |
+| bench | `pirefsizer bench psrr SPEC` | `build/NAME/rows/psrr.md`: PSRR at 1 kHz at the five corners |
 | study | `pirefsizer study core SPEC ?CANDIDATE ...?` | `build/NAME/study_core/report.md`, the core study's figures |
 | study | `pirefsizer study startup SPEC` | `build/NAME/study_startup/report.md`, the start-up and filter study's figures |
 
-`make rows` runs these schematic-level row benches (about 150 ngspice runs, some 20
-minutes on eight cores) and copies their figures to `doc/vref_rows_figures.md`; it is not
+`make rows` runs these schematic-level row benches and the PSRR bench (about 190 ngspice
+runs, some 21 minutes on eight cores) and copies their figures to `doc/vref_rows_figures.md`
+and `doc/vref_psrr_figures.md`; it is not
 part of `make` or CI, since its 30 samples alone take longer than CI allows on two cores.
 `make study-startup` runs the start-up and filter study (31 ngspice runs, some ten
 seconds) and copies its figures to `doc/startup_study_figures.md`; its record is

@@ -86,13 +86,19 @@ regulation is the box figure over 1.8, 2.3, 2.8 and 3.3 V at the corner's temper
 | settling_mc | 500 us, 30 samples at 1.8 V, 27 C | 547.9 to 579.5 us; every sample over | missed |
 | startup | every run | 20 of 20 (`pirefsizer check`) | met on the schematic |
 | spread_untrimmed (stretch) | sigma/mean 0.667 % | 0.535 % | met on the schematic |
-| psrr, noise (stretch) | | no bench yet | not measured |
+| psrr (stretch) | 40 dB at 1 kHz | 19.3 to 20.1 dB (`pirefsizer bench psrr`, middle code) | missed |
+| noise (stretch) | | no bench: an operating point of this core, which a noise analysis needs, lands on spurious solutions of the kit's resistor | not measured |
 | area | 40000 um² | no layout of vref yet | not measured |
 
 Settling misses. The start-up study found why and recorded its attempts (*Start-up and
 output filter study*): once the start-up has kicked the core, the core's own loop settles
 with a time constant of 87 to 133 us, and none of ten start-up variants reached the row.
 A faster loop in the core is needed, which goes back through the core study.
+
+PSRR comes from a 10 mV, 1 kHz ripple on the supply of the running core, at each corner's
+supply and temperature, generated into *PSRR figures* (`doc/vref_psrr_figures.md`); the
+review of the changed core found 19 to 21 dB in decks of its own (finding 18). The
+1 pF filter was kept small for settling, which is already missed.
 
 The calibration was compared with a sweep of every code at sample 1: the reading picks code
 19 (predicted 1.24776 V), and the sweep puts code 19 nearest the target (1.24753 V).
