@@ -410,3 +410,40 @@ proc ::pirefsizer::bench::report {sizing runs verdict limit table excess law} {
     }
     return [join $lines \n]\n
 }
+
+# BLOCK HARNESS
+# The emitted vref as instance Xv with its ports on vdd, 0 and vref, the
+# trim inputs following VDD at CODE, and optionally a load and a mismatch
+# seed. The caller adds the supply source on vdd.
+proc ::pirefsizer::bench::harness {sizing models netlist code {load ""} {seed ""}} {
+    set bits [dict get $sizing trim bits]
+    set ports [ports $netlist vref]
+    set nodes [dict create VDD vdd VSS 0 VREF vref]
+    set lines [list $models]
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
+    }
+    lappend lines ".include $netlist"
+    if {$load ne ""} {
+        lappend lines "CLOAD vref 0 $load"
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set nodes TRIM$bit trim$bit
+        lappend lines "ETRIM$bit trim$bit 0 vdd 0 [expr {($code >> $bit) & 1}]"
+    }
+    lappend lines [instance v vref $ports $nodes]
+    return $lines
+}
+
+# The locked corners, each with its name and the kit's models for it.
+proc ::pirefsizer::bench::corner_models {spec} {
+    set library [::pirefsizer::spec::library [dict get $spec kit]]
+    set limits [file join [pwd] signoff [dict get $spec block].limits.toml]
+    set corners [dict create]
+    dict for {name corner} [::pirefsizer::study::corners $limits] {
+        dict set corners $name [dict merge $corner [dict create name $name models \
+            [::pirefsizer::study::models $library [dict get $corner process] \
+                [dict get $corner res] [dict get $corner cap] 0]]]
+    }
+    return $corners
+}

@@ -459,16 +459,8 @@ proc ::pirefsizer::check::main {spec} {
 proc ::pirefsizer::check::loop_deck {sizing models netlist corner supply} {
     variable loop_ramp
     variable loop_stop
-    set bits [dict get $sizing trim bits]
-    set code [expr {1 << ($bits - 1)}]
-    set ports [::pirefsizer::bench::ports $netlist vref]
-    set nodes [dict create VDD vdd VSS 0 VREF vref]
-    set lines [list $models ".include $netlist"]
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        dict set nodes TRIM$bit trim$bit
-        lappend lines "VTRIM$bit trim$bit 0 pwl 0 0 $loop_ramp [expr {($code >> $bit) & 1 ? $supply : 0}]"
-    }
-    lappend lines [::pirefsizer::bench::instance v vref $ports $nodes]
+    set code [expr {1 << ([dict get $sizing trim bits] - 1)}]
+    set lines [::pirefsizer::bench::harness $sizing $models $netlist $code]
     lappend lines "VDD vdd 0 pwl 0 0 $loop_ramp $supply"
     set control [list "option temp=27" "option method=gear" \
         "tran 2u $loop_stop 0 10u uic"]
@@ -526,17 +518,11 @@ proc ::pirefsizer::check::loop {spec} {
     if {![file exists $netlist]} {
         error "I2*R1 check: no $netlist, run pirefsizer emit first"
     }
-    set library [::pirefsizer::spec::library [dict get $spec kit]]
-    set limits [file join [pwd] signoff [dict get $spec block].limits.toml]
-    set corners [::pirefsizer::study::corners $limits]
     set supply [lindex [dict get $spec vdd] 0]
 
     set jobs [dict create]
-    dict for {name corner} $corners {
-        set corner [dict merge $corner [list name $name]]
-        set models [::pirefsizer::study::models $library [dict get $corner process] \
-            [dict get $corner res] [dict get $corner cap] 0]
-        set job [loop_deck $sizing $models $netlist $corner $supply]
+    dict for {name corner} [::pirefsizer::bench::corner_models $spec] {
+        set job [loop_deck $sizing [dict get $corner models] $netlist $corner $supply]
         dict set job folder [::pirefsizer::run::folder $spec loop_$name]
         dict set jobs $name $job
     }
@@ -568,16 +554,8 @@ proc ::pirefsizer::check::loop {spec} {
 # The emitted vref from zero supply with a ramp, at the corner's
 # temperature, read at the end and 100 us before it.
 proc ::pirefsizer::check::startup_deck {sizing models netlist corner supply ramp stop} {
-    set bits [dict get $sizing trim bits]
-    set code [expr {1 << ($bits - 1)}]
-    set ports [::pirefsizer::bench::ports $netlist vref]
-    set nodes [dict create VDD vdd VSS 0 VREF vref]
-    set lines [list $models ".include $netlist"]
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        dict set nodes TRIM$bit trim$bit
-        lappend lines "VTRIM$bit trim$bit 0 pwl 0 0 $ramp [expr {($code >> $bit) & 1 ? $supply : 0}]"
-    }
-    lappend lines [::pirefsizer::bench::instance v vref $ports $nodes]
+    set code [expr {1 << ([dict get $sizing trim bits] - 1)}]
+    set lines [::pirefsizer::bench::harness $sizing $models $netlist $code]
     lappend lines "VDD vdd 0 pwl 0 0 $ramp $supply"
     set late [format %.6g [expr {[string map {u e-6 m e-3} $stop] - 100e-6}]]
     # A measure named like a node hides that node from the measures after it.
@@ -629,18 +607,13 @@ proc ::pirefsizer::check::startup {spec references} {
     set folder [::pirefsizer::builddir $spec]
     set sizing [::pirefsizer::sizing::load [file join $folder sizing.tcl]]
     set netlist [file join $folder vref.spice]
-    set library [::pirefsizer::spec::library [dict get $spec kit]]
-    set limits [file join [pwd] signoff [dict get $spec block].limits.toml]
-    set corners [::pirefsizer::study::corners $limits]
 
     set jobs [dict create]
-    dict for {name corner} $corners {
-        set corner [dict merge $corner [list name $name]]
-        set models [::pirefsizer::study::models $library [dict get $corner process] \
-            [dict get $corner res] [dict get $corner cap] 0]
+    dict for {name corner} [::pirefsizer::bench::corner_models $spec] {
         foreach supply [dict get $spec vdd] {
             foreach {ramp stop} $start_ramps {
-                set job [startup_deck $sizing $models $netlist $corner $supply $ramp $stop]
+                set job [startup_deck $sizing [dict get $corner models] $netlist $corner \
+                    $supply $ramp $stop]
                 dict set job folder [::pirefsizer::run::folder $spec start_${name}_${supply}_$ramp]
                 dict set jobs [list $name $supply $ramp] $job
             }

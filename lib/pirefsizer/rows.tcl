@@ -23,19 +23,7 @@ proc ::pirefsizer::rows::points_deck {sizing models netlist code points seed tit
     variable load
     lassign [lindex $attempts $attempt] ramp stop
     set late [format %.6g [expr {[string map {u e-6 m e-3} $stop] - 100e-6}]]
-    set bits [dict get $sizing trim bits]
-    set ports [::pirefsizer::bench::ports $netlist vref]
-    set nodes [dict create VDD vdd VSS 0 VREF vref]
-    set lines [list $models]
-    if {$seed ne ""} {
-        lappend lines ".option seed=$seed"
-    }
-    lappend lines ".include $netlist" "CLOAD vref 0 $load"
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        dict set nodes TRIM$bit trim$bit
-        lappend lines "ETRIM$bit trim$bit 0 vdd 0 [expr {($code >> $bit) & 1}]"
-    }
-    lappend lines [::pirefsizer::bench::instance v vref $ports $nodes]
+    set lines [::pirefsizer::bench::harness $sizing $models $netlist $code $load $seed]
     lappend lines "VDD vdd 0 pwl 0 0 $ramp 1"
 
     set control {}
@@ -151,19 +139,7 @@ proc ::pirefsizer::rows::target {temps vrefs emitters} {
 # From zero supply with a 10 us ramp and the rated load, Vref written out.
 proc ::pirefsizer::rows::settle_deck {sizing models netlist code temperature supply title {seed ""}} {
     variable load
-    set bits [dict get $sizing trim bits]
-    set ports [::pirefsizer::bench::ports $netlist vref]
-    set nodes [dict create VDD vdd VSS 0 VREF vref]
-    set lines [list $models]
-    if {$seed ne ""} {
-        lappend lines ".option seed=$seed"
-    }
-    lappend lines ".include $netlist" "CLOAD vref 0 $load"
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        dict set nodes TRIM$bit trim$bit
-        lappend lines "ETRIM$bit trim$bit 0 vdd 0 [expr {($code >> $bit) & 1}]"
-    }
-    lappend lines [::pirefsizer::bench::instance v vref $ports $nodes]
+    set lines [::pirefsizer::bench::harness $sizing $models $netlist $code $load $seed]
     lappend lines "VDD vdd 0 pwl 0 0 10u $supply"
     set control [list "option temp=$temperature" "option method=gear" \
         "tran 1u 2m 0 5u uic" "set wr_singlescale" "set wr_vecnames" \
@@ -253,8 +229,7 @@ proc ::pirefsizer::rows::main {spec} {
         error "rows: no $netlist, run pirefsizer emit first"
     }
     set library [::pirefsizer::spec::library [dict get $spec kit]]
-    set limits [file join [pwd] signoff [dict get $spec block].limits.toml]
-    set corners [::pirefsizer::study::corners $limits]
+    set corners [::pirefsizer::bench::corner_models $spec]
     set bits [dict get $sizing trim bits]
     set middle [expr {1 << ($bits - 1)}]
     set low [lindex $supplies 0]
@@ -282,9 +257,8 @@ proc ::pirefsizer::rows::main {spec} {
     # one reading at 27 C and 1.8 V for every corner and sample
     set parts [dict create]
     dict for {name corner} $corners {
-        dict set parts $name [dict create seed "" temp [dict get $corner temp] models \
-            [::pirefsizer::study::models $library [dict get $corner process] \
-                [dict get $corner res] [dict get $corner cap] 0]]
+        dict set parts $name [dict create seed "" temp [dict get $corner temp] \
+            models [dict get $corner models]]
     }
     foreach seed $seeds {
         dict set parts mc_$seed [dict create seed $seed temp 27 models $mismatch_models]
@@ -504,15 +478,7 @@ proc ::pirefsizer::rows::settle_text {value} {
 proc ::pirefsizer::rows::psrr_deck {sizing models netlist code temperature supply title} {
     variable load
     variable ripple
-    set bits [dict get $sizing trim bits]
-    set ports [::pirefsizer::bench::ports $netlist vref]
-    set nodes [dict create VDD vdd VSS 0 VREF vref]
-    set lines [list $models ".include $netlist" "CLOAD vref 0 $load"]
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        dict set nodes TRIM$bit trim$bit
-        lappend lines "ETRIM$bit trim$bit 0 vdd 0 [expr {($code >> $bit) & 1}]"
-    }
-    lappend lines [::pirefsizer::bench::instance v vref $ports $nodes]
+    set lines [::pirefsizer::bench::harness $sizing $models $netlist $code $load]
     lappend lines "VDD vdd ripple pwl 0 0 100u $supply" "VRIPPLE ripple 0 sin(0 $ripple 1k 3m)"
     set control [list "option temp=$temperature" "option method=gear" \
         "tran 2u 6m 0 5u uic" \
@@ -542,15 +508,10 @@ proc ::pirefsizer::rows::psrr {spec} {
     set folder [::pirefsizer::builddir $spec]
     set sizing [::pirefsizer::sizing::load [file join $folder sizing.tcl]]
     set netlist [file join $folder vref.spice]
-    set library [::pirefsizer::spec::library [dict get $spec kit]]
-    set limits [file join [pwd] signoff [dict get $spec block].limits.toml]
-    set corners [::pirefsizer::study::corners $limits]
     set middle [expr {1 << ([dict get $sizing trim bits] - 1)}]
     set jobs [dict create]
-    dict for {name corner} $corners {
-        set models [::pirefsizer::study::models $library [dict get $corner process] \
-            [dict get $corner res] [dict get $corner cap] 0]
-        set job [psrr_deck $sizing $models $netlist $middle [dict get $corner temp] \
+    dict for {name corner} [::pirefsizer::bench::corner_models $spec] {
+        set job [psrr_deck $sizing [dict get $corner models] $netlist $middle [dict get $corner temp] \
             [dict get $corner vdd] "PSRR, $name"]
         dict set job folder [::pirefsizer::run::folder $spec rows/psrr_$name]
         dict set jobs $name $job
