@@ -30,7 +30,9 @@ holds the three cells as instances of symbols the tool writes from their netlist
 (`pnp_array`, `r_array`, `trim`), Q3, the raised-base core with the sized devices (one
 symbol per MOS unit, every degeneration resistor one `res_xhigh_po` 0.35 um wide), the
 start-up circuit and the 1 pF `cap_mim_m3_1` output filter (*Start-up and output filter
-study*). The benches of the specification rows are not written for it yet.
+study*). Once the core runs, the start-up carries leakage only: 14.96 pA at most, at the
+ff corner, 3.3 V and 85 C, from the start-up study's ammeter on the core study's netlist
+with the same start-up.
 
 `pirefsizer check` runs four invariants on the emitted netlist and stops at the first that
 fails; `make` runs it. The figures below are from `make` on the default spec on 2026-12-22.
