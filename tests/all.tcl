@@ -3,8 +3,9 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+# One output file for each run, so two suites run at once never read each other's.
 file mkdir [file join $root build tests]
-set outfile [file join $root build tests output.txt]
+set outfile [file join $root build tests output-[pid].txt]
 file delete $outfile
 configure -testdir $here -singleproc 1 -outfile $outfile -errfile $outfile {*}$argv
 
