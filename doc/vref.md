@@ -58,7 +58,7 @@ peak's position.
 ## Rows on the schematic
 
 `make rows` (`pirefsizer bench rows`) measures the rows of the table on the emitted
-schematic; the figures below are from its run on 2026-12-23 (182 ngspice runs, 20.6 minutes
+schematic; the figures below are from its run that ended on 2026-12-23 (182 ngspice runs, 20.6 minutes
 on eight cores), generated in full into *Schematic row figures* (`doc/vref_rows_figures.md`).
 Every point is the end of a transient from a supply ramp with the rated 2 pF on VREF,
 checked to be a running, settled core. Each part is read once at 27 C and 1.8 V at the
