@@ -287,6 +287,32 @@ test study-3.15 {a resistor without a value fails at load} -body {
     study_refused res_no_r
 } -result {candidate PATH: device R1 has no r}
 
+test study-3.16 {the faster-loop candidate names every MOS instance of its netlist with its units, drain and source} -body {
+    set candidate [::pirefsizer::study::candidate [file join $study_root study core raised_fast.tcl]]
+    set found [dict create]
+    foreach line [split [::pirefsizer::study::netlist_text $candidate] \n] {
+        if {[regexp {^x\S+\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(pmv|nmv)\s.*dvt=\{(\w+)\}} $line -> drain source cell shift]} {
+            dict lappend found $shift [list [dict get {pmv pfet nmv nfet} $cell] $drain $source]
+        }
+    }
+    set named {}
+    set faults {}
+    dict for {name device} [dict get $candidate devices] {
+        if {[dict get $device kind] ni {pfet nfet}} {
+            continue
+        }
+        lappend named $name
+        set shift [dict get $device shift]
+        set wanted [lrepeat [dict get $device units] [list [dict get $device kind] \
+            [dict get $device drain] [dict get $device source]]]
+        if {![dict exists $found $shift] || [dict get $found $shift] ne $wanted} {
+            lappend faults $name
+        }
+        dict unset found $shift
+    }
+    list [dict get $candidate name] $named $faults [dict keys $found]
+} -result {raised_fast {MP2 MP1 MP3 MPB MPT MPV MNS MNR MND MNT MLA MLB} {} {}}
+
 # SIZES
 test study-4.1 {a number} -body {
     ::pirefsizer::study::value [study_candidate good] 2.5
@@ -602,7 +628,7 @@ test study-12.1 {an unknown study fails before anything runs} -setup study_stub_
 test study-12.2 {an unknown candidate fails before anything runs} -setup study_stub_batch -body {
     list [catch {::pirefsizer::study::main $study_spec core {raised_base raised_npm}} message] \
         $message $::study_batches
-} -cleanup study_restore_batch -result {1 {study: no candidate "raised_npm"; the candidates are common_gate, raised_npn, raised_base} 0}
+} -cleanup study_restore_batch -result {1 {study: no candidate "raised_npm"; the candidates are common_gate, raised_npn, raised_base, raised_fast} 0}
 
 test study-12.3 {a chosen candidate leaves the list of candidates as it was} -setup {
     study_stub_batch
@@ -613,7 +639,7 @@ test study-12.3 {a chosen candidate leaves the list of candidates as it was} -se
 } -cleanup {
     set ::pirefsizer::study::candidates $saved
     study_restore_batch
-} -result {common_gate raised_npn raised_base}
+} -result {common_gate raised_npn raised_base raised_fast}
 
 
 test study-10.7 {the drawn current: 20 nA at 2 ms on the rise and at 3.1 ms on the fall, none at 0.5 and 3.5 ms} -body {

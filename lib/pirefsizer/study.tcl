@@ -1,5 +1,5 @@
 namespace eval ::pirefsizer::study {
-    variable candidates {common_gate raised_npn raised_base}
+    variable candidates {common_gate raised_npn raised_base raised_fast}
     variable temperatures {-40 27 85}
     variable supplies {1.8 3.3}
     variable seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
