@@ -3,7 +3,7 @@ BLOCK ?= vref
 PIREFSIZER = tclsh bin/pirefsizer
 BUILD = build/$(BLOCK)
 
-.PHONY: all characterise size emit check layout bench views test signoff rows study-core study-startup clean
+.PHONY: all characterise size emit check layout bench views test signoff rows loop smallsignal study-core study-startup clean
 
 all: characterise size emit check layout bench
 
@@ -49,8 +49,24 @@ study-core:
 rows: emit
 	$(PIREFSIZER) bench rows $(SPEC)
 	$(PIREFSIZER) bench psrr $(SPEC)
+	$(PIREFSIZER) bench loop $(SPEC)
+	$(PIREFSIZER) bench smallsignal $(SPEC)
 	cp $(BUILD)/rows/report.md doc/vref_rows_figures.md
 	cp $(BUILD)/rows/psrr.md doc/vref_psrr_figures.md
+	cp $(BUILD)/rows/loop.md doc/vref_loop_figures.md
+	cp $(BUILD)/rows/smallsignal.md doc/vref_smallsignal_figures.md
+
+# Loop gain at the five corners and both supplies: 20 ngspice runs, under a
+# minute on eight cores, not part of CI.
+loop: emit
+	$(PIREFSIZER) bench loop $(SPEC)
+	cp $(BUILD)/rows/loop.md doc/vref_loop_figures.md
+
+# AC PSRR and output noise at the five corners: 22 ngspice runs, about a
+# minute on eight cores, not part of CI.
+smallsignal: emit
+	$(PIREFSIZER) bench smallsignal $(SPEC)
+	cp $(BUILD)/rows/smallsignal.md doc/vref_smallsignal_figures.md
 
 # The start-up and filter study on the core study's netlist: about 30 ngspice runs,
 # not part of CI; its generated figures are committed beside its record.

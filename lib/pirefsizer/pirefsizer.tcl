@@ -31,14 +31,14 @@ proc ::pirefsizer::dict_file {path what} {
     return $data
 }
 
-foreach module {spec run characterise sizing schematic layout r_array trim bench vref check measure study startup_study rows} {
+foreach module {spec run characterise sizing schematic layout r_array trim bench vref check measure study startup_study rows smallsignal} {
     source [file join $::pirefsizer::libdir $module.tcl]
 }
 
 # COMMAND LINE
 proc ::pirefsizer::usage {} {
     return "usage: pirefsizer characterise|size|emit|check|layout|all SPEC,\
-        pirefsizer bench trim|rows|psrr SPEC, pirefsizer study startup SPEC,\
+        pirefsizer bench trim|rows|psrr|loop|smallsignal SPEC, pirefsizer study startup SPEC,\
         or pirefsizer study core SPEC ?CANDIDATE ...?"
 }
 
@@ -83,6 +83,8 @@ proc ::pirefsizer::main {argv} {
             trim    { return [bench::trim $spec] }
             rows    { return [rows::main $spec] }
             psrr    { return [rows::psrr $spec] }
+            loop    { return [smallsignal::loop $spec] }
+            smallsignal { return [smallsignal::main $spec] }
             default { error [usage] }
         }
     }

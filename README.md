@@ -43,6 +43,8 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | bench | `pirefsizer bench trim SPEC` | `build/NAME/trim_bench.md`: switch Ron against the LSB at ss_cold and fs_cold, and the sized Q3 law over temperature |
 | bench | `pirefsizer bench rows SPEC` | `build/NAME/rows/report.md`: the TC, spread, supply current and line regulation rows on the emitted schematic at the five corners and over 30 mismatch samples, settling at the five corners, each part calibrated once at 27 C and 1.8 V, and the calibration against a sweep of every code |
 | bench | `pirefsizer bench psrr SPEC` | `build/NAME/rows/psrr.md`: PSRR at 1 kHz at the five corners |
+| bench | `pirefsizer bench loop SPEC` | `build/NAME/rows/loop.md`: the core's loop gain broken at PG by double injection at the five corners and both supplies, with DC gain, unity-gain frequency, phase margin and the poles at PG and CB |
+| bench | `pirefsizer bench smallsignal SPEC` | `build/NAME/rows/smallsignal.md`: AC PSRR at 1 kHz against the transient bench, and output noise from 0.1 to 10 Hz with its largest devices, at the five corners |
 | study | `pirefsizer study core SPEC ?CANDIDATE ...?` | `build/NAME/study_core/report.md`, the core study's figures |
 | study | `pirefsizer study startup SPEC` | `build/NAME/study_startup/report.md`, the start-up and filter study's figures |
 
