@@ -11,7 +11,8 @@ proc small_case {name} {
 }
 
 proc small_scratch {name} {
-    set dir [file join $::small_root build tests smallsignal-[pid] $name]
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set dir [file join $base pirefsizer-[pid]-small-$name]
     file delete -force $dir
     file mkdir $dir
     return $dir
@@ -447,5 +448,4 @@ test smallsignal-10.1 {lines go before the .ends of their subcircuit only} -body
         [catch {::pirefsizer::smallsignal::insert [small_text core.spice] trim {x}} message] $message
 } -result {.ends {XMP9 E2 PG VSS VSS sky130_fd_pr__pfet_g5v0d10v5 L=5 W=40 nf=1 mult=1 m=1} 1 1 {netlist: no subcircuit trim}}
 
-file delete -force [file join $small_root build tests smallsignal-[pid]]
 cleanupTests
