@@ -311,13 +311,16 @@ test sizing-9.3 {a resistor too small to draw fails} -body {
     ::pirefsizer::sizing::pieces 3e4 $narrow
 } -returnCodes error -match glob -result {pieces: 30000 ohm needs 4.* um pieces, too short to draw}
 
-test sizing-9.4 {the core study's resistors from the drops at 12.5 nA a unit} -body {
-    set core [::pirefsizer::sizing::core 50e-9 $narrow {numerator 9 denominator 17} 2]
+# By hand at 11.75 nA a unit: 0.25 V over 4 units, over 6, over the one sink
+# reference unit and over the 3 tail and VB units; 0.1 V over the one reference
+# unit and over 17/16 of it; 0.103 V over half the 2-unit tail.
+test sizing-9.4 {the core's resistors from the drops at 11.75 nA a unit} -body {
+    set core [::pirefsizer::sizing::core 47e-9 $narrow {numerator 17 denominator 16} 2]
     set ohms [dict map {name resistor} [dict get $core resistors] {
         format %.2f [expr {[dict get $resistor ohms] / 1e6}]
     }]
     list [format %.3g [dict get $core unit_current]] $ohms
-} -result {1.25e-08 {RS2 5.00 RS1 5.00 RS3 3.33 RSB 5.00 RSR 4.00 RSN 7.56 RLA 16.48 RLB 16.48 RB 8.00 RSU 2.00}}
+} -result {1.17e-08 {RS2 5.32 RS1 5.32 RS3 3.55 RSPB 21.28 RSB 7.09 RSR 8.51 RSN 8.01 RLA 8.77 RLB 8.77 RB 8.00 RSU 2.00}}
 
 test sizing-9.5 {Q1 is K times Q2's units, the sink and reference follow the ratio} -body {
     set core [::pirefsizer::sizing::core 50e-9 $narrow {numerator 9 denominator 17} 3]

@@ -9,12 +9,12 @@ proc vref_sizing {} {
     set resistor {pieces 2 length 50.0 ohms 7e5}
     set core [dict create width 0.35 \
         devices {MP2 {w 40 l 5 units 4} MP1 {w 40 l 5 units 4} MP3 {w 40 l 5 units 6}
-            MPB {w 40 l 5 units 2} MPT {w 40 l 5 units 1} MPV {w 40 l 5 units 1}
-            MNS {w 3 l 16 units 9} MNR {w 3 l 16 units 17} MND {w 3 l 16 units 4}
+            MPB {w 40 l 5 units 1} MPT {w 40 l 5 units 2} MPV {w 40 l 5 units 1}
+            MNS {w 3 l 8 units 17} MNR {w 3 l 8 units 16} MND {w 3 l 16 units 4}
             MNT {w 3 l 16 units 4} MLA {w 60 l 15 units 1} MLB {w 60 l 15 units 1}
             MCX {w 20 l 10 units 1} MNX {w 3 l 16 units 1} MS1 {w 1 l 1 units 1}
             MS4 {w 0.42 l 20 units 1}} \
-        resistors [dict create RS2 $resistor RS1 $resistor RS3 $resistor RSB $resistor \
+        resistors [dict create RS2 $resistor RS1 $resistor RS3 $resistor RSPB $resistor RSB $resistor \
             RSR $resistor RSN $resistor RLA $resistor RLB $resistor RB {pieces 1 length 80.0 ohms 6e5} \
             RSU $resistor] \
         filter {w 22 l 22}]
@@ -47,7 +47,17 @@ test vref-1.4 {the core: every unit and piece, counted by group} -body {
         dict incr counts $group
     }
     set counts
-} -result {MP2 4 MP1 4 MP3 6 RS2 2 RS1 2 RS3 2 MPB 2 MPT 1 MPV 1 RSB 2 MNS 9 MNR 17 RSN 2 RSR 2 RB 1 MND 4 MNT 4 QA 1 QB 1 MLA 1 MLB 1 RLA 2 RLB 2 Q3 1 MCX 1 MNX 1 MS1 1 MS4 1 RSU 2 CF 1}
+} -result {MP2 4 MP1 4 MP3 6 RS2 2 RS1 2 RS3 2 MPB 1 RSPB 2 MPT 2 MPV 1 RSB 2 MNS 17 MNR 16 RSN 2 RSR 2 RB 1 MND 4 MNT 4 QA 1 QB 1 MLA 1 MLB 1 RLA 2 RLB 2 Q3 1 MCX 1 MNX 1 MS1 1 MS4 1 RSU 2 CF 1}
+
+test vref-1.6 {the sink reference has a source of its own, the tail and VB units share SB, X is let go by NT} -body {
+    set pins [dict create]
+    foreach device [::pirefsizer::vref::core [vref_sizing]] {
+        dict set pins [dict get $device name] [dict get $device pins]
+    }
+    list [dict get $pins MPB_1 S] [dict get $pins MPT_1 S] [dict get $pins MPT_2 S] \
+        [dict get $pins MPV_1 S] [dict get $pins RSPB_1 P] [dict get $pins RSPB_2 M] \
+        [dict get $pins MNX_1 G] [dict get $pins MNX_1 D]
+} -result {SPB SB SB SB VDD SPB NT X}
 
 test vref-1.5 {the trim cell's segment pins run from E3 up, the array's from the top down} -body {
     lmap cell [::pirefsizer::vref::cells [vref_sizing]] {list [dict get $cell name] [dict keys [dict get $cell pins]]}
@@ -106,21 +116,21 @@ proc vref_lines {sizing} {
     return $lines
 }
 
-# 81 devices (the group counts of vref-1.4) and three cells
+# 90 devices (the group counts of vref-1.4) and three cells
 test vref-3.1 {a netlist with every device of the sizing passes} -body {
     set path [vref_netlist good [vref_lines [vref_sizing]]]
     set count [::pirefsizer::vref::check_netlist $path [vref_sizing]]
     file delete $path
     set count
-} -result 84
+} -result 93
 
 test vref-3.2 {a missing unit fails} -body {
-    set lines [lsearch -all -inline -not -glob [vref_lines [vref_sizing]] {XMNR_17 *}]
+    set lines [lsearch -all -inline -not -glob [vref_lines [vref_sizing]] {XMNR_16 *}]
     set path [vref_netlist missing $lines]
     catch {::pirefsizer::vref::check_netlist $path [vref_sizing]} message
     file delete $path
     set message
-} -match glob -result {netlist *missing.spice: no instance XMNR_17 in vref}
+} -match glob -result {netlist *missing.spice: no instance XMNR_16 in vref}
 
 test vref-3.3 {an extra unit fails} -body {
     set lines [linsert [vref_lines [vref_sizing]] 3 "XMNR_18 NB NB SR VSS model"]

@@ -1,5 +1,5 @@
 namespace eval ::pirefsizer::sizing {
-    variable current 50e-9          ;# I2 at tt and 27 C
+    variable current 47e-9          ;# I2 at tt and 27 C
     variable output_ratio 1.5       ;# m = I3/I2, output leg of 6 units against 4
     variable width 1.41             ;# um, R1 and R3 units
     variable least_width 1.41       ;# a halved R3 must still be a drawn width
@@ -23,9 +23,9 @@ namespace eval ::pirefsizer::sizing {
     variable finger_width 10.0      ;# um, widest finger of a switch
     variable ron_corners {ss fs}
 
-    # The sink: a bias unit pair of 2 against the leg's 4 units feeds the
-    # reference, so the NMOS ratio carries (1 - K/e) / 0.5.
-    variable sink_share 0.5
+    # The sink: one bias unit against the leg's 4 units feeds the
+    # reference, so the NMOS ratio carries (1 - K/e) / 0.25.
+    variable sink_share 0.25
     variable sink_units 24
     variable ratio_tolerance 0.002  ;# drawn I1/I2 against K/e
 
@@ -37,8 +37,9 @@ namespace eval ::pirefsizer::sizing {
     # and the drops across the degeneration resistors.
     variable pmos_unit {w 40 l 5}
     variable nmos_unit {w 3 l 16}
+    variable sink_unit {w 3 l 8}    ;# MNS and MNR, half the gate of NB of 3/16 units
     variable load_unit {w 60 l 15}
-    variable leg_units {MP2 4 MP1 4 MP3 6 MPB 2 MPT 1 MPV 1}
+    variable leg_units {MP2 4 MP1 4 MP3 6 MPB 1 MPT 2 MPV 1}
     variable tail_units {MND 4 MNT 4}
     variable leg_drop 0.25          ;# V across a leg's source resistor
     variable sink_drop 0.1          ;# V across the sink's and reference's resistors
@@ -53,7 +54,7 @@ namespace eval ::pirefsizer::sizing {
     variable q2_units 4             ;# finding 13: 4 and 8 units bound the PNP IS term
 
     # Start-up and output filter from the start-up study: a one-shot kick
-    # coupled from the supply ramp by MCX, released by MNX once NB rises.
+    # coupled from the supply ramp by MCX, released by MNX once NT rises.
     variable startup {
         MCX {kind pfet w 20 l 10 units 1}
         MNX {kind nfet w 3 l 16 units 1}
@@ -418,6 +419,7 @@ proc ::pirefsizer::sizing::pieces {ohms law} {
 proc ::pirefsizer::sizing::core {current law sink units} {
     variable pmos_unit
     variable nmos_unit
+    variable sink_unit
     variable load_unit
     variable leg_units
     variable tail_units
@@ -433,12 +435,13 @@ proc ::pirefsizer::sizing::core {current law sink units} {
     set unit [expr {double($current) / [dict get $leg_units MP2]}]
     set reference [dict get $sink denominator]
     set sinking [dict get $sink numerator]
-    set bias [expr {[dict get $leg_units MPB] + [dict get $leg_units MPT] + [dict get $leg_units MPV]}]
+    set bias [expr {[dict get $leg_units MPT] + [dict get $leg_units MPV]}]
     set tail [expr {[dict get $leg_units MPT] * $unit}]
     set wanted [dict create \
         RS2 [expr {$leg_drop / ([dict get $leg_units MP2] * $unit)}] \
         RS1 [expr {$leg_drop / ([dict get $leg_units MP1] * $unit)}] \
         RS3 [expr {$leg_drop / ([dict get $leg_units MP3] * $unit)}] \
+        RSPB [expr {$leg_drop / ([dict get $leg_units MPB] * $unit)}] \
         RSB [expr {$leg_drop / ($bias * $unit)}] \
         RSR [expr {$sink_drop / ([dict get $leg_units MPB] * $unit)}] \
         RSN [expr {$sink_drop * $reference / ($sinking * [dict get $leg_units MPB] * $unit)}] \
@@ -451,8 +454,8 @@ proc ::pirefsizer::sizing::core {current law sink units} {
     dict for {name count} $leg_units {
         dict set devices $name [dict merge $pmos_unit [list units $count]]
     }
-    dict set devices MNS [dict merge $nmos_unit [list units $sinking]]
-    dict set devices MNR [dict merge $nmos_unit [list units $reference]]
+    dict set devices MNS [dict merge $sink_unit [list units $sinking]]
+    dict set devices MNR [dict merge $sink_unit [list units $reference]]
     dict for {name count} $tail_units {
         dict set devices $name [dict merge $nmos_unit [list units $count]]
     }

@@ -73,8 +73,14 @@ proc ::pirefsizer::vref::core {sizing} {
         lappend list {*}[resistor $name VDD $source [dict get $resistors $name] $width]
     }
 
-    # bias units on one source
-    foreach {unit drain} {MPB NB MPT NT MPV VB} {
+    # The sink reference MPB has a source resistor of its own: on the source
+    # it shared with the tail and VB units, its threshold mismatch was the
+    # largest constant term after the trim.
+    lappend list {*}[units MPB pfet NB PG SPB VDD [dict get $devices MPB]]
+    lappend list {*}[resistor RSPB VDD SPB [dict get $resistors RSPB] $width]
+
+    # tail and VB units on one source
+    foreach {unit drain} {MPT NT MPV VB} {
         lappend list {*}[units $unit pfet $drain PG SB VDD [dict get $devices $unit]]
     }
     lappend list {*}[resistor RSB VDD SB [dict get $resistors RSB] $width]
@@ -104,9 +110,9 @@ proc ::pirefsizer::vref::core {sizing} {
     lappend list [bipolar Q3 pnp [dict create collector VSS base VSS emitter E3]]
 
     # start-up: MCX couples X to the supply ramp, MS1 and RSU pull PG, MS4
-    # holds the tail, MNX on the sink reference's gate lets X go
+    # holds the tail, MNX on the tail diode's gate lets X go
     lappend list {*}[units MCX pfet X VDD X X [dict get $devices MCX]]
-    lappend list {*}[units MNX nfet X NB VSS VSS [dict get $devices MNX]]
+    lappend list {*}[units MNX nfet X NT VSS VSS [dict get $devices MNX]]
     lappend list {*}[units MS1 nfet PG X SU VSS [dict get $devices MS1]]
     lappend list {*}[units MS4 nfet TL X VSS VSS [dict get $devices MS4]]
     lappend list {*}[resistor RSU SU VSS [dict get $resistors RSU] $width]

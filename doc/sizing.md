@@ -1,16 +1,17 @@
 # Sizing of the resistors and the trim
 
-R1 and R3 are built from one unit of `res_xhigh_po`, 1.41 um wide and 17.48 um long
-(25.87 kΩ at 27 C), so that their ratio is set by counts. R1 is 20 units (517.4 kΩ). R3
-is 277 fixed units and six binary segments of 1 to 32 units at Q3's end, each shorted by
-an `nfet_g5v0d10v5` switch in its own isolated p-well. One unit is the LSB: 0.319 % of
-the gain m·R3/R1, which the code moves from 20.8 to 25.5 around the sized 23.51. The trim
+R1 and R3 are built from one unit of `res_xhigh_po`, 1.41 um wide and 18.595 um long
+(27.52 kΩ at 27 C), so that their ratio is set by counts. R1 is 20 units (550.3 kΩ). R3
+is 278 fixed units and six binary segments of 1 to 32 units at Q3's end, each shorted by
+an `nfet_g5v0d10v5` switch in its own isolated p-well. One unit is the LSB, 0.318 % of
+the gain m·R3/R1, which the code moves from 20.9 to 25.6 around the sized 23.57. The trim
 therefore has six bits, one more than the first spec file named.
 
 Every figure below was made by `make` (characterise, size, emit, layout and bench) on
-2026-12-22 from `specs/vref.spec`, unless a line names another run. The sizing writes
-`build/vref/sizing.tcl`, and the bench figures are generated into *Trim bench figures*
-(`doc/trim_bench_figures.md`).
+2026-12-23 from `specs/vref.spec`, on the changed core with I2 at 47 nA, unless a line
+names another run. The sizing writes `build/vref/sizing.tcl`, and
+`pirefsizer size specs/vref.spec` rewrites it with the same content. The bench figures are
+generated into *Trim bench figures* (`doc/trim_bench_figures.md`).
 
 ## Device data
 
@@ -38,17 +39,22 @@ card's coefficient.
 
 The MOS tables hold VGS of the `nfet_g5v0d10v5` unit (3/16) and VSG of the
 `pfet_g5v0d10v5` unit (40/5) from 1 nA to 10 uA at the five corners and -40, 27 and 85 C.
-At 50 nA, tt and 27 C they read 0.8267 V and 0.9107 V. The switch table holds Ron of a
-10/0.5 `nfet_g5v0d10v5` with its body on its source, at gate voltages of 1.8 and 3.3 V,
-channel voltages from 0.3 to 1.3 V, the five corners and -40, 27 and 85 C. Its hand check
-(3.3 V gate, 0.3 V channel, tt, 27 C) reads 225.0 Ω against 286.7 Ω from the square law
-with the threshold and k' taken from the VGS table.
+At 50 nA, tt and 27 C (a table point, not the 47 nA of the design) they read 0.8267 V and
+0.9107 V. The switch table holds Ron of a 10/0.5 `nfet_g5v0d10v5` with its body on its
+source, at gate voltages of 1.8 and 3.3 V, channel voltages from 0.3 to 1.3 V, the five
+corners and -40, 27 and 85 C. Its hand check (3.3 V gate, 0.3 V channel, tt, 27 C) reads
+225.0 Ω against 286.7 Ω from the square law with the threshold and k' taken from the VGS
+table.
 
 ## R1
 
-R1 comes from the peaking condition I2·R1 = VT at 27 C: 25.865 mV over 50 nA is 517.3 kΩ
-(the plan's hand figure, 25.85 mV over 50 nA, is 517 kΩ). The drawn 20 units give
-517.4 kΩ.
+I2 is 47 nA at tt and 27 C, down from 50 nA. The faster loop (*Faster core loop*)
+doubles the tail, whose NPN base currents load E2 and T and raise every leg current, so
+I2 was lowered to keep the supply current at about 282 nA at the ff corner (3.3 V, 27 C).
+
+R1 comes from the peaking condition I2·R1 = VT at 27 C, and 25.865 mV over 47 nA is
+550.3 kΩ. By hand, 25.85 mV over 47 nA is 550.0 kΩ (the plan's 517 kΩ was for 50 nA).
+The drawn 20 units give 550.3 kΩ.
 
 The emitter-form IS ratio of one to two units is 2.0210 at tt and 27 C, not 2. At the peak
 this puts I2·R1 at x·VT with x = 1 + ln(2.0210/2) = 1.0104. The sizing carries x in the
@@ -65,13 +71,14 @@ least box TC from -40 to 85 C:
 
 | Resistor law | G | box TC of the ideal branch (ppm/C) | Vref at 27 C (V) | first-order hand figure |
 |---|---|---|---|---|
-| simulated (flat) | 23.506 | 17.4 | 1.2264 | 23.609 |
-| model card | 22.786 | 11.9 | 1.2075 | 22.865 |
+| simulated (flat) | 23.568 | 17.4 | 1.2264 | 23.671 |
+| model card | 22.847 | 12.0 | 1.2075 | 22.927 |
 
 The hand figure cancels the slope of VEB3 at 27 C with the PTAT slope and leaves out the
-curvature. The core study's chosen core reached its least TC at a gain of 24.2 (R3 of
-8.34 MΩ), 2.9 % above the simulated-law figure here, because its loop does not hold
-I2·R1 at exactly x·VT and its legs are not ideal. The trim covers that as well.
+curvature. The raised-base core of the core study, run at 50 nA, reached its least TC at
+a gain of 24.2 (R3 of 8.34 MΩ over 517 kΩ), 2.7 % above the simulated-law figure here,
+because its loop does not hold I2·R1 at exactly x·VT and its legs are not ideal. The trim
+covers that as well.
 
 ## Trim range and LSB
 
@@ -80,32 +87,33 @@ Vref of least box TC. The range must reach, for both laws, the gain that meets t
 at each of the five locked corners (their resistor corner moves I3 and so VEB3), widened
 by 3 sigma of the untrimmed spread. We take that spread as sigma/mean = 0.75 % of Vref,
 above the 0.70 % that the review of the changed core measured on 30 samples. The needed
-range is 21.62 to 24.70, 14.2 % of the gain.
+range is 21.68 to 24.76, 14.2 % of the gain.
 
 The LSB is set by what half of it costs after the trim. A gain error d moves Vref by d
-times the PTAT part (0.614 V) at 27 C, and that error grows with absolute temperature, so
+times the PTAT part (0.616 V) at 27 C, and that error grows with absolute temperature, so
 it tilts Vref. We hold the tilt at half an LSB to 3 ppm/K of Vref, which adds about
-1.5 ppm/C to the box TC. That limits the LSB to 0.360 % of the gain. Five bits would need
+1.5 ppm/C to the box TC. That limits the LSB to 0.359 % of the gain. Five bits would need
 40 steps, so the spec file now names six. The sizing takes the fewest units per R1 that
-meet the limit (20), which gives an LSB of one unit: 0.319 % of the sized gain and 0.347 %
+meet the limit (20), which gives an LSB of one unit, 0.318 % of the sized gain and 0.346 %
 at the low end of the range, a tilt of at most 2.9 ppm/K. The 63 segment units span 20 %
 of the gain, so the window is centred on the needed range with about 3.5 % spare at each
-end: code 0 gives 25.50 and code 63 gives 20.78 plus the closed switches' Ron.
+end. Code 0 gives 25.575, and code 63 gives 20.85 plus the closed switches' Ron, 20.87 in
+all.
 
 With a switch closed, its Ron stays in series, so each step is 2^k units less the Ron of
-switch k at tt, 27 C and its own node. Those Ron values (0.53 to 1.05 kΩ) are in the
+switch k at tt, 27 C and its own node. Those Ron values (0.59 to 1.18 kΩ) are in the
 sizing file, from which `calibrate` will take the steps.
 
 ## Switches
 
 The segments sit between Q3's emitter (E3, node N0) and the bottom of the fixed part
 (N6), the smallest at the bottom. Switch k lies across segment k, drain on N(k+1), source
-and body on N(k), gate on TRIM(k). At 1.8 V and -40 C the nodes sit at 0.75 to 0.80 V,
+and body on N(k), gate on TRIM(k). At 1.8 V and -40 C the nodes sit at 0.75 to 0.79 V,
 where a 10/0.5 switch reads 5.4 kΩ (fs) at 0.75 V but 41 kΩ at 0.85 V. That slope is the
 hazard of finding 3, so every switch is sized at its own source node with all switches
 below it open, the highest that node gets, at ss_cold and fs_cold.
 
-We hold every switch's Ron at 1.8 V, -40 C and that node to 25 % of the LSB (6.47 kΩ).
+We hold every switch's Ron at 1.8 V, -40 C and that node to 25 % of the LSB (6.88 kΩ).
 At code 63 the closed switches then add at most 6 x 25 % of an LSB in series, and far
 less at 3.3 V. The trim bench below measures what that moves between supplies. What the
 spread of Ron over temperature adds to the TC at the extreme codes is not measured yet;
@@ -113,12 +121,12 @@ the tc bench of the whole block will show it.
 
 | Bit | Segment (units) | Source node, worst (V) | W/L (um), fingers | Ron at the node, fs, -40 C (kΩ) | Ron at tt, 27 C (kΩ) |
 |---|---|---|---|---|---|
-| 0 | 1 | 0.7474 | 8.5/0.5, 1 | 6.17 | 1.04 |
-| 1 | 2 | 0.7489 | 8.5/0.5, 1 | 6.30 | 1.05 |
-| 2 | 4 | 0.7519 | 9/0.5, 1 | 6.26 | 1.00 |
-| 3 | 8 | 0.7580 | 10/0.5, 1 | 6.31 | 0.92 |
-| 4 | 16 | 0.7702 | 13/0.5, 2 | 6.09 | 0.74 |
-| 5 | 32 | 0.7946 | 20/0.5, 2 | 6.24 | 0.53 |
+| 0 | 1 | 0.7461 | 7.5/0.5, 1 | 6.87 | 1.18 |
+| 1 | 2 | 0.7476 | 8/0.5, 1 | 6.58 | 1.11 |
+| 2 | 4 | 0.7507 | 8.5/0.5, 1 | 6.47 | 1.06 |
+| 3 | 8 | 0.7568 | 9/0.5, 1 | 6.85 | 1.02 |
+| 4 | 16 | 0.7690 | 12/0.5, 2 | 6.45 | 0.80 |
+| 5 | 32 | 0.7933 | 18/0.5, 2 | 6.77 | 0.59 |
 
 ## Trim bench
 
@@ -130,18 +138,19 @@ at ss_cold (high resistance) and fs_cold, at 1.8 and 3.3 V, with codes 0 and 63 
 the top bit alone, which puts the top switch's source at the highest node any closed switch
 sees.
 
-The limit is 25 % of the LSB for every switch at 1.8 V. The worst is 23.1 % (fs_cold, top
-switch alone, its source at 0.795 V), a margin of 1.9 % of the LSB.
+The limit is 25 % of the LSB for every switch at 1.8 V. The worst is 23.2 % (fs_cold,
+switch 0 at code 63), a margin of 1.8 % of the LSB. The top switch alone reads 22.8 %
+there, with its source at 0.793 V.
 
 | Corner | Code 63, Ron per switch at 1.8 V, bit 0 first (% of the LSB) | top switch alone at 1.8 V (% of the LSB) | code 63 at 3.3 V, worst (% of the LSB) | Vref at code 63, 1.8 V minus 3.3 V (mV) |
 |---|---|---|---|---|
-| ss_cold | 9.5 9.5 9.1 8.3 6.1 4.1 | 7.1 | 0.9 | 0.62 |
-| fs_cold | 22.9 23.0 22.1 20.4 14.4 10.0 | 23.1 | 1.0 | 1.51 |
+| ss_cold | 9.9 9.3 8.9 8.4 6.2 4.2 | 7.3 | 1.0 | 0.62 |
+| fs_cold | 23.2 22.2 21.3 20.4 14.6 10.1 | 22.8 | 1.1 | 1.50 |
 
-The 1.51 mV at fs_cold is 0.09 %/V of line regulation that the closed switches add at the
+The 1.50 mV at fs_cold is 0.09 %/V of line regulation that the closed switches add at the
 extreme code, against the 1.5 %/V row. The margin is thin by design: the sizing took each
 switch as narrow as the limit allows. At fs_cold and -40 C, 50 mV more on the top switch's
-source (0.845 V against 0.795 V) multiplies its Ron by about 3 (switch table), so a core
+source (0.843 V against 0.793 V) multiplies its Ron by about 3 (switch table), so a core
 whose E3 sits higher than this branch's must be rechecked here.
 
 The bench's Ron for the top switch alone at ss_cold reads 4.4 % below the switch table at
@@ -150,56 +159,67 @@ the same node, which checks the table and its width scaling against a second sim
 ### Q3 law
 
 After sizing, the same branch runs at tt and 1.8 V over -40 to 85 C with the code nearest
-the sized gain (code 27, gain 23.486) and x·VT across R1 at every temperature. Vref stays
-within 0.36 mV of the sizing's curve from the interpolated VEB table. The box TC is 18.7
-ppm/C on the bench and 18.2 ppm/C predicted, both for the ideal branch with a flat
+the sized gain (code 27, gain 23.561) and x·VT across R1 at every temperature. Vref stays
+within 0.365 mV of the sizing's curve from the interpolated VEB table. The box TC is 18.2
+ppm/C on the bench and 17.7 ppm/C predicted, both for the ideal branch with a flat
 resistor law.
 
 ## Cells
 
 | Cell | Contents | Size (um) | Area (um²) |
 |---|---|---|---|
-| `r_array` | 375 units in 5 rows of 75, 15 of them dummies, 1.62 um pitch; R1's and R3's centroids on one point; segments in the middle row | 126.4 x 130.3 | 16469 |
+| `r_array` | 375 units in 5 rows of 75, 14 of them dummies, 1.62 um pitch; R1's and R3's centroids on one point; segments in the middle row | 126.4 x 130.3 | 16469 |
 | `trim` | six switches, each in its own deep n-well with an n-well ring on VDD and its isolated p-well tapped to its source | 84.7 x 23.1 | 1961 |
 
-Both pass DRC, LVS and extraction in `signoff run` (areas as signoff reports them). The
-resistor array is 41 % of the 40000 um² area row, because R3 (8.8 MΩ at code 0) is drawn
-1.41 um wide so that the halved-width fault can be built (finding 10). The deep n-well of
-every switch and the 6.3 um spacing between deep n-wells set the trim cell's size.
+The contents are those of the layout step of the 2026-12-23 run. The sizes and areas are
+from `signoff run` on 2026-12-22 (areas as signoff reports them), in which both cells
+passed DRC, LVS and extraction. That run drew the previous sizing, with 17.48 um units,
+277 fixed R3 units and switches 8.5 to 20 um wide, so its sizes do not describe the cells
+of this sizing. In that run the resistor array was 41 % of the 40000 um² area row, because
+R3 (now 9.38 MΩ at code 0) is drawn 1.41 um wide so that the halved-width fault can be
+built (finding 10). The deep n-well of every switch and the 6.3 um spacing between deep
+n-wells set the trim cell's size.
 
 Two things the sign-off does not show. Magic extracts no diode for the junctions of the
 isolated p-wells and deep n-wells, so their leakage is in no extracted netlist, only their
-capacitance (about 9 fF from each segment node to VDD). From the kit's `diode_pw2dn` model
-it is a few pA for each switch at 85 C, against 50 to 80 nA in R3. And LVS cannot show the
-deep n-wells tied to VDD or the ring to VSS, because no device sits on those nets in either
-netlist; the extracted capacitances do show the deep n-wells on VDD. In `r_array`, R3's
-odd count puts S0 at the end of the middle row, 58.3 um from R1's centroid (positions
-file of the layout run). The
-segments' mismatch is a resistor ratio, so the trim removes it with the rest of the gain.
+capacitance (about 9 fF from each segment node to VDD in the 2026-12-22 extraction). From
+the kit's `diode_pw2dn` model it is a few pA for each switch at 85 C, against at least
+48 nA in R3 (ss_cold in the trim bench). And LVS cannot show the deep n-wells tied to VDD
+or the ring to VSS, because no device sits on those nets in either netlist; the extracted
+capacitances do show the deep n-wells on VDD. In `r_array`, R1 and R3 now have even
+counts, so the trim run is centred in the middle row and S0 sits at its west end, 50.2 um
+from R1's centroid (positions file of the layout step). The segments' mismatch is a
+resistor ratio, so the trim removes it with the rest of the gain.
 
 ## Sink ratio
 
-The sink carries (1 - K/e)·I2 out of E1 through a reference fed by two bias units against
-the leg's four. The fewest NMOS units that hold the drawn I1/I2 within 0.2 % of K/e are 9
-against 17: I1/I2 = 0.73529 against 2/e = 0.73576, 0.063 % low. This is the ratio the
-core study drew.
+The sink carries (1 - K/e)·I2 out of E1 through a reference fed by one bias unit against
+the leg's four. Both sink devices are built from `nfet_g5v0d10v5` units of 3/8, half the
+length of the core's 3/16 NMOS unit. The fewest units that hold the drawn I1/I2 within
+0.2 % of K/e are 17 against 16, which give I1/I2 = 0.73438 against 2/e = 0.73576, 0.188 %
+low. This is the ratio that the core study's `raised_fast` candidate draws.
 
 ## Core devices
 
-The core is the raised-base core of the core study, with its unit devices and counts: PMOS
-units of 40/5, NMOS units of 3/16, loads of 60/15, legs of 4, 4 and 6 units, bias units
-of 2, 1 and 1, the tail of 4 against a diode of 4, and the sink of 9 against 17 above. One
-PMOS unit carries I2/4 = 12.5 nA. Every degeneration resistor follows from its drop at
-that current, and is drawn 0.35 um wide from the characterised resistance per um:
+The core is the raised-base core of the core study with the faster loop (*Faster core
+loop*). Its unit devices and counts are PMOS units of 40/5, NMOS units of 3/16 for the
+tail, sink units of 3/8, loads of 60/15, legs of 4, 4 and 6 units, bias units of 1, 2 and
+1 (sink reference, tail and VB), the tail of 4 against a diode of 4, and the sink of 17
+against 16 above. The sink reference unit MPB has a source resistor of its own; the tail
+and VB units share one (finding 22 of the design review). One PMOS unit carries I2/4 =
+11.75 nA. Every degeneration resistor
+follows from its drop at that current, and is drawn 0.35 um wide from the characterised
+resistance per um:
 
 | Resistor | Drop | Value (MΩ) | Drawn length (um) |
 |---|---|---|---|
-| RS2, RS1 (legs of 4) | 0.25 V at 50 nA | 5.00 | 677.91 |
-| RS3 (output leg of 6) | 0.25 V at 75 nA | 3.33 | 451.95 |
-| RSB (4 bias units) | 0.25 V at 50 nA | 5.00 | 677.91 |
-| RSR (reference) | 0.1 V at 25 nA | 4.00 | 542.335 |
-| RSN (sink) | 0.1 V at 13.2 nA | 7.56 | 1024.38 |
-| RLA, RLB (loads) | 0.103 V at 6.25 nA | 16.48 | 2234.32 |
+| RS2, RS1 (legs of 4) | 0.25 V at 47 nA | 5.32 | 721.18 |
+| RS3 (output leg of 6) | 0.25 V at 70.5 nA | 3.55 | 480.795 |
+| RSPB (sink reference unit MPB alone) | 0.25 V at 11.75 nA | 21.28 | 2884.625 |
+| RSB (tail and VB units, 3) | 0.25 V at 35.25 nA | 7.09 | 961.56 |
+| RSR (reference, 1 unit) | 0.1 V at 11.75 nA | 8.51 | 1153.865 |
+| RSN (sink) | 0.1 V at 12.48 nA | 8.01 | 1085.995 |
+| RLA, RLB (loads, half the tail of 2 units) | 0.103 V at 11.75 nA | 8.77 | 1188.48 |
 | RB (holds VB) | | 8.00 | 1084.635 |
 | RSU (start-up) | | 2.00 | 271.18 |
 
@@ -212,14 +232,15 @@ resistors, and the extracted netlist must be checked for the same hazard.
 
 Q2 is 4 units and Q1 8, after finding 13 of the design review. The start-up (MCX 20/10,
 MNX 3/16, MS1 1/1, MS4 0.42/20 and RSU) and the 22 x 22 um `cap_mim_m3_1` filter (about
-1 pF) come from the start-up study (*Start-up and output filter study*). The sizing runs
-no simulation of its own; it prints that count.
+1 pF) come from the start-up study (*Start-up and output filter study*). MNX now takes its
+gate from NT, the tail diode's gate, instead of NB (*Faster core loop*). The sizing runs no
+simulation of its own; it prints that count.
 
 ## Checks
 
 | Figure | Check | Result |
 |---|---|---|
-| R1 | 25.85 mV over 50 nA | 517 kΩ by hand, 517.3 kΩ sized (tcltest) |
+| R1 | 25.85 mV over I2 | 550.0 kΩ by hand at 47 nA, 550.3 kΩ sized; the tcltest checks 517 kΩ at 50 nA |
 | gain | first-order hand figure | 0.44 % (simulated law) and 0.35 % (card law) from it, within 15 % |
 | LSB limit | 3 ppm/K from half an LSB by hand | tcltest |
 | resistor | drawn 1.41 x 100 um by hand | 0.00008 % |
