@@ -448,4 +448,15 @@ test smallsignal-10.1 {lines go before the .ends of their subcircuit only} -body
         [catch {::pirefsizer::smallsignal::insert [small_text core.spice] trim {x}} message] $message
 } -result {.ends {XMP9 E2 PG VSS VSS sky130_fd_pr__pfet_g5v0d10v5 L=5 W=40 nf=1 mult=1 m=1} 1 1 {netlist: no subcircuit trim}}
 
+# REPORTS
+test smallsignal-11.1 {the loop report leaves the 1 mV op limit as it was} -body {
+    set figure {dc_db 36.4 pole 23.1 unity 1510.0 margin 72.0 dc 66.3 beta 0.0674 collector 1.09e-8
+        pg {pole 23.1 resistance 2.47e9 capacitance 2.79e-12}
+        cb {pole 7050.0 resistance 1.42e7 capacitance 1.39e-12} match {worst 1.78e-5 node xv.pg}}
+    set hand {key tt_1.8 gm 4.2e-7 vt 0.025865 product 1621.0 figure 24.4 ratio 0.94}
+    ::pirefsizer::smallsignal::loop_report [dict create tt_1.8 $figure] $hand {XMP1_1} \
+        {name XQA base e2} {name XQB base t} 32 20 none
+    set ::pirefsizer::smallsignal::match
+} -result 1e-3
+
 cleanupTests

@@ -1115,12 +1115,12 @@ proc ::pirefsizer::smallsignal::loop_report {figures hand moved first second cod
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {key figure} $figures {
         regexp {^(.*)_([^_]+)$} $key -> corner supply
-        set match [dict get $figure match]
+        set fit [dict get $figure match]
         lappend lines [format "| %s | %s | %.1f | %.3g | %.3g | %.1f | %.3g | %s | %.3g | %s | %.1f |" \
             $corner $supply [dict get $figure dc_db] [dict get $figure pole] \
             [dict get $figure unity] [dict get $figure margin] [dict get $figure pg pole] \
             [rc_text [dict get $figure pg]] [dict get $figure cb pole] \
-            [rc_text [dict get $figure cb]] [expr {[dict get $match worst] * 1e6}]]
+            [rc_text [dict get $figure cb]] [expr {[dict get $fit worst] * 1e6}]]
     }
     set chosen [dict get $figures [dict get $hand key]]
     lappend lines "" "## Dominant pole by hand" ""
