@@ -99,6 +99,16 @@ test rows-3.5 {a missing or garbled value fails} -body {
         [catch {::pirefsizer::rows::point [rows_values p0_e3 x] 0 tt} message] $message
 } -result {1 {rows: tt has no idd} 1 {rows: tt gives "x" for e3}}
 
+test rows-3.6 {every node within the supplies passes; just past either rail fails} -body {
+    list [::pirefsizer::rows::point [rows_values] 0 tt 1.8] \
+        [catch {::pirefsizer::rows::point [rows_values p0_out 1.8501 p0_late 1.8501] 0 tt 1.8} message] $message \
+        [catch {::pirefsizer::rows::point [rows_values p0_e3 -0.0501] 0 tt 1.8} message] $message
+} -result {{vref 1.2150 e3 0.61 idd 2.4e-7} 1 {rows: tt has out at 1.850 V, outside the supplies (0 to 1.8 V)} 1 {rows: tt has e3 at -0.050 V, outside the supplies (0 to 1.8 V)}}
+
+test rows-3.7 {Vref held above the supply, as a spurious state of the kit resistor, fails} -body {
+    ::pirefsizer::rows::point [rows_values p0_out 4.4944 p0_late 4.4944] 0 ss_cold 3.3
+} -returnCodes error -result {rows: ss_cold has out at 4.494 V, outside the supplies (0 to 3.3 V)}
+
 # PSRR
 test rows-4.1 {2 mV peak-to-peak from a 10 mV ripple is 20 dB} -body {
     format %.3f [::pirefsizer::rows::psrr_db 1.201 1.199 0.01]

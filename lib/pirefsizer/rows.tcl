@@ -1,8 +1,11 @@
 namespace eval ::pirefsizer::rows {
     variable temps {-40 -25 -10 5 20 27 40 55 70 85}
     variable supplies {1.8 2.3 2.8 3.3}
+    # Seeds 1 to 60 judge the TC by mean plus 3 sigma; 114 is the seed that
+    # the review of the raised-base core found at 62 ppm/C.
     variable seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-        21 22 23 24 25 26 27 28 29 30}
+        21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+        41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 114}
     # A point from the end of a transient can still land on a spurious state
     # of the kit's behavioural resistor (a node at -160 V was seen); such a
     # run is repeated with a slower ramp and a later end, at most three times.
@@ -10,6 +13,7 @@ namespace eval ::pirefsizer::rows {
     variable load 2p                ;# rated load on VREF
     variable offset_limit 20e-3     ;# V(T) - V(E2) of a running core
     variable stillness 5e-4         ;# Vref over the last 100 us, of Vref
+    variable rail 0.05              ;# every probed node within the supplies by this, V
     variable sweep_seed 1           ;# the sample whose codes are all swept
     variable ripple 0.01            ;# V, amplitude on the supply for PSRR
 }
@@ -45,10 +49,13 @@ proc ::pirefsizer::rows::points_deck {sizing models netlist code points seed tit
         [::pirefsizer::run::deck $title [join $lines \n] [join $control \n]]]
 }
 
-# One point from a run: a running, settled core, else an error.
-proc ::pirefsizer::rows::point {values index what} {
+# One point from a run: a running, settled core, else an error. With the
+# supply given, every probed node must lie within the supplies, since the
+# kit resistor's spurious states can hold a running-looking core above VDD.
+proc ::pirefsizer::rows::point {values index what {supply ""}} {
     variable offset_limit
     variable stillness
+    variable rail
     foreach name {out e3 t e2 idd late} {
         if {![dict exists $values p${index}_$name]} {
             error "rows: $what has no $name"
@@ -56,6 +63,15 @@ proc ::pirefsizer::rows::point {values index what} {
         set $name [dict get $values p${index}_$name]
         if {![::pirefsizer::run::number [set $name]]} {
             error "rows: $what gives \"[set $name]\" for $name"
+        }
+    }
+    if {$supply ne ""} {
+        foreach name {out e3 t e2 late} {
+            set value [set $name]
+            if {$value < -$rail || $value > $supply + $rail} {
+                error [format "rows: %s has %s at %.3f V, outside the supplies (0 to %s V)" \
+                    $what $name $value $supply]
+            }
         }
     }
     if {abs($t - $e2) > $offset_limit || $e2 < 0.3} {
@@ -196,7 +212,8 @@ proc ::pirefsizer::rows::values {results name job} {
     set list {}
     set index 0
     foreach point [dict get $job points] {
-        lappend list [dict merge [point [dict get $results $name] $index "$name at $point"] \
+        lappend list [dict merge [point [dict get $results $name] $index "$name at $point" \
+            [lindex $point 1]] \
             [dict create temp [lindex $point 0] supply [lindex $point 1]]]
         incr index
     }
@@ -409,8 +426,8 @@ proc ::pirefsizer::rows::report {sizing goal parts figures sweep runs retried} {
             [settle_text [dict get $figure settle_1.8]] [settle_text [dict get $figure settle_3.3]]]
     }
 
-    lappend lines "" "## Mismatch samples (tt_mm, seeds [lindex $seeds 0] to [lindex $seeds end])" ""
-    lappend lines "| Figure | worst | mean | sigma |" "|---|---|---|---|"
+    lappend lines "" "## Mismatch samples (tt_mm, seeds [seed_text $seeds])" ""
+    lappend lines "| Figure | worst | mean | sigma | mean + 3 sigma |" "|---|---|---|---|---|"
     foreach {key label scale mode} {
         tc_low "TC at 1.8 V (ppm/C)" 1 greatest
         tc_high "TC at 3.3 V (ppm/C)" 1 greatest
@@ -422,22 +439,24 @@ proc ::pirefsizer::rows::report {sizing goal parts figures sweep runs retried} {
             lappend values [expr {[dict get $figures mc_$seed $key] * $scale}]
         }
         set stats [::pirefsizer::measure::stats $values]
-        lappend lines [format "| %s | %.3f | %.3f | %.3f |" $label \
-            [tcl::mathfunc::max {*}$values] [dict get $stats mean] [dict get $stats sigma]]
+        lappend lines [format "| %s | %.3f | %.3f | %.3f | %.3f |" $label \
+            [tcl::mathfunc::max {*}$values] [dict get $stats mean] [dict get $stats sigma] \
+            [expr {[dict get $stats mean] + 3.0 * [dict get $stats sigma]}]]
     }
     set settles [lmap seed $seeds {dict get $figures mc_$seed settle_1.8}]
     set never [llength [lsearch -all -exact $settles never]]
     set numbers [lmap value $settles {expr {$value eq "never" ? [continue] : $value * 1e6}}]
     if {[llength $numbers] >= 2} {
         set stats [::pirefsizer::measure::stats $numbers]
-        lappend lines [format "| settling at 1.8 V, 27 C (us)%s | %.1f | %.1f | %.1f |" \
+        lappend lines [format "| settling at 1.8 V, 27 C (us)%s | %.1f | %.1f | %.1f | %.1f |" \
             [expr {$never ? ", $never not settled" : ""}] [tcl::mathfunc::max {*}$numbers] \
-            [dict get $stats mean] [dict get $stats sigma]]
+            [dict get $stats mean] [dict get $stats sigma] \
+            [expr {[dict get $stats mean] + 3.0 * [dict get $stats sigma]}]]
     }
     foreach {key label} {trimmed "trimmed Vref, 27 C, 1.8 V" untrimmed "untrimmed Vref, 27 C, 1.8 V"} {
         set values [lmap seed $seeds {dict get $figures mc_$seed $key}]
         set stats [::pirefsizer::measure::stats $values]
-        lappend lines [format "| %s, sigma/mean | %.3f %% | %.5f V | %.3f mV |" $label \
+        lappend lines [format "| %s, sigma/mean | %.3f %% | %.5f V | %.3f mV | |" $label \
             [expr {[dict get $stats sigma] / [dict get $stats mean] * 100}] \
             [dict get $stats mean] [expr {[dict get $stats sigma] * 1e3}]]
     }
@@ -463,6 +482,26 @@ proc ::pirefsizer::rows::report {sizing goal parts figures sweep runs retried} {
             [expr {[dict get $figure idd] * 1e9}] [settle_text [dict get $figure settle_1.8]]]
     }
     return [join $lines \n]\n
+}
+
+# A seed list as runs of consecutive seeds: {1 2 3 5} reads "1 to 3 and 5".
+proc ::pirefsizer::rows::seed_text {seeds} {
+    set runs {}
+    foreach seed $seeds {
+        if {$runs ne {} && $seed == [lindex $runs end end] + 1} {
+            lset runs end end $seed
+        } else {
+            lappend runs [list $seed $seed]
+        }
+    }
+    set parts [lmap run $runs {
+        lassign $run first last
+        expr {$first == $last ? $first : "$first to $last"}
+    }]
+    if {[llength $parts] < 2} {
+        return [join $parts]
+    }
+    return "[join [lrange $parts 0 end-1] {, }] and [lindex $parts end]"
 }
 
 proc ::pirefsizer::rows::settle_text {value} {

@@ -59,9 +59,12 @@ xmp3f VREF PG S3 VDD pmv wd={p_wp} ld={p_lp} dvt={dvt_mp3}
 xr3 VREF E3 VSS rxh r={p_r3} wr=1.41
 xq3 VSS VSS E3 pnpu
 
-* BIAS UNITS ON ONE SOURCE: 1 FOR THE SINK REFERENCE, 2 FOR THE TAIL, 1 FOR VB
-xrsb VDD SB VSS rxh r={p_rdeg} wr=0.35
-xmpb NB PG SB VDD pmv wd={p_wp} ld={p_lp} dvt={dvt_mpb}
+* SINK REFERENCE UNIT ON A SOURCE RESISTOR OF ITS OWN
+xrspb VDD SPB VSS rxh r={p_rdeg*4} wr=0.35
+xmpb NB PG SPB VDD pmv wd={p_wp} ld={p_lp} dvt={dvt_mpb}
+
+* TAIL AND VB UNITS ON ONE SOURCE: 2 FOR THE TAIL, 1 FOR VB
+xrsb VDD SB VSS rxh r={p_rdeg*4/3} wr=0.35
 xmpta NT PG SB VDD pmv wd={p_wp} ld={p_lp} dvt={dvt_mpt}
 xmptb NT PG SB VDD pmv wd={p_wp} ld={p_lp} dvt={dvt_mpt}
 xmpv VB PG SB VDD pmv wd={p_wp} ld={p_lp} dvt={dvt_mpv}

@@ -8,7 +8,7 @@ devices {
     MP2  {kind pfet w p_wp l p_lp units 4 shift dvt_mp2 drain E2 source S2}
     MP1  {kind pfet w p_wp l p_lp units 4 shift dvt_mp1 drain T source S1}
     MP3  {kind pfet w p_wp l p_lp units 6 shift dvt_mp3 drain VREF source S3}
-    MPB  {kind pfet w p_wp l p_lp units 1 shift dvt_mpb drain NB source SB}
+    MPB  {kind pfet w p_wp l p_lp units 1 shift dvt_mpb drain NB source SPB}
     MPT  {kind pfet w p_wp l p_lp units 2 shift dvt_mpt drain NT source SB}
     MPV  {kind pfet w p_wp l p_lp units 1 shift dvt_mpv drain VB source SB}
     MNS  {kind nfet w p_wn l p_lns units 17 shift dvt_mns drain E1 source SN}
@@ -22,7 +22,8 @@ devices {
     RS2  {kind res w 0.35 r p_rdeg units 1}
     RS1  {kind res w 0.35 r p_rdeg units 1}
     RS3  {kind res w 0.35 r {p_rdeg*2/3} units 1}
-    RSB  {kind res w 0.35 r p_rdeg units 1}
+    RSPB {kind res w 0.35 r {p_rdeg*4} units 1}
+    RSB  {kind res w 0.35 r {p_rdeg*4/3} units 1}
     RB   {kind res w 0.35 r p_rb units 1}
     RSN  {kind res w 0.35 r {p_rsr*16/17} units 1}
     RSR  {kind res w 0.35 r p_rsr units 1}
