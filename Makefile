@@ -37,15 +37,16 @@ views: all
 test:
 	tclsh tests/all.tcl
 
-# The core study on the schematic: about 150 ngspice runs, not part of CI. Its
+# The core study on the schematic: about 210 ngspice runs, not part of CI. Its
 # generated figures are committed beside the decision record.
 study-core:
 	$(PIREFSIZER) study core $(SPEC)
 	cp $(BUILD)/study_core/report.md doc/core_study_figures.md
 
-# Every row of the table on the emitted schematic: about 150 ngspice runs of
-# up to 22 points, some 20 minutes on eight cores, not part of CI. Its
-# generated figures are committed beside the block description.
+# Every row of the table on the emitted schematic over 61 samples, with the
+# PSRR, loop-gain and small-signal benches: about 340 ngspice runs, some 35
+# minutes on eight cores, not part of CI. Its generated figures are committed
+# beside the block description.
 rows: emit
 	$(PIREFSIZER) bench rows $(SPEC)
 	$(PIREFSIZER) bench psrr $(SPEC)
@@ -62,8 +63,9 @@ loop: emit
 	$(PIREFSIZER) bench loop $(SPEC)
 	cp $(BUILD)/rows/loop.md doc/vref_loop_figures.md
 
-# AC PSRR and output noise at the five corners: 22 ngspice runs, about a
-# minute on eight cores, not part of CI.
+# AC PSRR and output noise at the five corners, and a DC temperature sweep at
+# tt against ten settled transients: about 45 ngspice runs, some ten minutes
+# (the sweep runs on one core), not part of CI.
 smallsignal: emit
 	$(PIREFSIZER) bench smallsignal $(SPEC)
 	cp $(BUILD)/rows/smallsignal.md doc/vref_smallsignal_figures.md

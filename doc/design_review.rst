@@ -90,9 +90,12 @@ here on the output branch alone.
      - The fault entry and its listed outcome. Run (*Core study*): the common-gate core
        with MN6 shorted reaches 1.666 %/V at sf_cold and -40 C and stays below 1.5 %/V at
        the other four corners (1.395 at worst), as the review found. The chosen core has
-       no MN6, so the entry needs a replacement fault, named by the review of the changed
-       plan.
-     - open
+       no MN6. Run (*Faster core loop*, "MN6"): the changed core has no node where an NMOS
+       cascode holds a drain that follows VDD; matched cascodes on both NPN collectors and
+       a single one on QB's collector made line regulation and PSRR worse, so a short
+       across one could not fail line regulation. The fault stays open and unmet; no other
+       fault stands in for it.
+     - open, unmet
    * - 6
      - An open-loop peak bench cannot show a peak: with the loop opened, I1 rises
        monotonically with I2 (34.3, 36.8, 39.3 nA). The true dip at ±5 % is 0.12 %,
@@ -243,9 +246,11 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
        start-up of kit devices starts every corner, supply and ramp, but settling with
        the 1 pF filter and the 2 pF load is 467 to 718.6 us; PG still falls 0.43 to
        0.75 V below E2. The core's loop itself settles with a time constant of 87 to
-       133 us, and ten recorded attempts on the start-up did not reach the row. A faster
-       core loop is needed, which goes back through the core study's TC and mismatch runs.
-     - open
+       133 us, and ten recorded attempts on the start-up did not reach the row. Run on the
+       changed core with the faster loop (*Faster core loop*; *vref*, "Rows on the
+       schematic"): 214.5 to 279.2 us at the five corners and both supplies, and 231.7 to
+       287.6 us over 61 samples at 1.8 V and 27 C, each at its calibrated code.
+     - met on the schematic; open until the sign-off startup bench after extraction
    * - 13
      - One of 30 other tt_mm samples fails the TC row (the reviewer's seed 114: 61.3 ppm/C
        at 1.8 V, 62.3 at 3.3 V). Mismatch on one device group at a time showed the PNP
@@ -259,8 +264,10 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
      - ``spec:tc_mc``, and a mismatch run per device group in the offset budget. The
        drawn ``pnp_array`` now has Q2 of 4 units and Q1 of 8 with the bases on VB, and
        passes DRC, LVS and extraction (1458.8 um²). On the emitted schematic with it the
-       worst of seeds 1 to 30 is 37.7 ppm/C (*vref*, "Rows on the schematic"). The
-       reviewer's seed 114 was not run.
+       worst of seeds 1 to 30 is 37.7 ppm/C (*vref*, "Rows on the schematic"), on the old
+       core. On the changed core with the faster loop, seeds 1 to 60 and the reviewer's
+       seed 114: worst 43.0 ppm/C (seed 26, 1.8 V), mean plus 3 sigma 37.3 and
+       38.3 ppm/C at 1.8 and 3.3 V, none above 50; seed 114 gives 11.1 and 9.0 ppm/C.
      - run on the schematic; open until the tc bench after extraction
    * - 14
      - A trim switch at the Q3 end of R3 sits near 0.75 V at -40 C. An NMOS 5/0.5 switch
@@ -281,8 +288,9 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
      - RB shorted (VB at 0) passes every binding row: the tail falls to 25 to 38 mV, line
        regulation stays at 0.060 to 0.077 %/V, TC at 20 to 32 ppm/C.
      - serious
-     - Plant "RB shorted" in place of the MN6 short, caught by a tail-headroom invariant
-       of 0.1 V, and plant "MP3 degeneration shorted" (55 %/V) for the line row.
+     - Plant "RB shorted" as a fault of the project's own, caught by a tail-headroom
+       invariant of 0.1 V, and plant "MP3 degeneration shorted" (55 %/V) for the line row.
+       Neither stands in for the MN6 short, which stays unmet (finding 5).
      - The fault entries and ``pirefsizer check``.
      - open
    * - 16
@@ -292,8 +300,10 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
      - serious
      - Redo the area table with the devices of finding 13 before layout.
      - ``vref.area_um2``. The first cells are drawn and signed off: ``r_array`` takes
-       16469 um², ``trim`` 1961 um² and ``pnp_array`` 781 um² (*Sizing of the resistors
-       and the trim*, "Cells").
+       17091 um², ``trim`` 1876 um² and ``pnp_array`` 1459 um² on the changed core's sizing
+       (``signoff run`` of 2026-12-23; *Sizing of the resistors and the trim*, "Cells"). The
+       core study puts the changed core at 34190 um² with 25 % for wiring, before the sink
+       reference's own 21.3 MΩ resistor, the trim, the start-up and the filter.
      - open
    * - 17
      - At sf_cold and 1.8 V QA's base-collector junction is already forward biased by
@@ -301,7 +311,9 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
        0.129 V, below the stated 0.15 V.
      - minor
      - Quote VB as 0.13 to 0.25 V and tabulate QA's VBC with the headroom.
-     - The headroom table.
+     - The headroom table. The review of the faster core found QA's forward VBC at most
+       0.441 V (sf_cold, 1.8 V, -40 C) in decks of its own (finding 25 and the list
+       below it); the project's headroom table does not list VBC yet.
      - open
    * - 18
      - PSRR at 1 kHz is 19 to 21 dB against the 40 dB stretch row; 5 pF from PG to VDD
@@ -310,7 +322,9 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
      - An output RC filter or more; the row is already pending.
      - ``psrr.psrr_1k_db``. Run on the emitted schematic with the 1 pF filter (*vref*,
        "Rows on the schematic"): 19.3 to 20.1 dB at the five corners, as the review found.
-       A larger filter costs settling, which already misses.
+       On the changed core with the faster loop: 24.3 to 25.1 dB from AC at the middle
+       code, and 24.6 dB at tt from the ripple transient against 24.64 dB from AC
+       (``pirefsizer bench smallsignal``, ``pirefsizer bench psrr``).
      - run on the schematic; open
    * - 19
      - The untrimmed spread sigma/mean is 0.70 % against the 0.667 % stretch row. The trim
@@ -356,3 +370,127 @@ I2·R1/VT between 1.0047 and 1.0096; the tail at 0.146 V or more; output noise 0
 (a degeneration resistor shorted) caught. Not checked by the reviewer: layout and
 extraction, the real start-up, mismatch at other corners, trim quantisation and the peak
 bench with the bases on VB.
+
+Review of the faster core
+-------------------------
+
+The core was changed for a faster loop (*Faster core loop*): the tail doubled, the sink
+reference halved, I2 lowered to 47 nA, the sink devices at half the length, the load
+degeneration halved and the start-up released on NT. One reviewer who had no part in the
+change got the specification table, the plan and a description of the change with its
+reasons and exploratory figures, and nothing of the project's files. The reviewer rebuilt the
+core in decks of their own, one instance per unit so that every unit drew its own mismatch,
+and landed near the project's figures (282.0 nA at ff_hot against 281.7 nA, and 473 to
+721 us of settling for the old core against 466 to 718 us). The reviewer's trim was analytic
+(a factor on the PTAT part read at 27 C and 1.8 V). Findings 22 to 27 are the reviewer's
+cases as reported. The fix of finding 22 was taken into the design before the rows were rerun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 22
+     - The TC margin under mismatch shrinks. tt_mm seeds 1 to 30, one trim at 27 C: worst
+       41.9 ppm/C at 1.8 V (mean 15.6, sigma 8.4) and 37.4 at 3.3 V, against 29.6 (mean
+       18.3, sigma 4.8) before the change. MPB, now a single unit on the source resistor
+       it shares with the tail and VB units, weighs 9.44 ppm/C per mV, 8.0 ppm/C at one
+       sigma (3.95 before). The doubled tail adds MPT (2.7 ppm/C) and QB's base-current
+       mismatch.
+     - serious
+     - MPB gets a source resistor of its own (21.3 MΩ, 0.25 V): in the reviewer's decks
+       its weight fell to 1.4 ppm/C at one sigma and the worst of 30 samples to 35.0 ppm/C
+       (sigma 6.5). Taken: RSPB in the schematic, MPT and MPV stay on RSB.
+     - ``spec:tc_mc``. Run on the emitted schematic (*vref*, "Rows on the schematic"):
+       seeds 1 to 60 and 114, worst 43.0 ppm/C (seed 26,
+       1.8 V), mean 16.2 and sigma 7.0 ppm/C at 1.8 V, mean plus 3 sigma 37.3 and 38.3 ppm/C
+       at 1.8 and 3.3 V. The reviewer's 35.0 ppm/C came from an analytic trim; the rows
+       bench trims by a code of 0.318 % steps.
+     - run on the schematic; open until the tc bench after extraction
+   * - 23
+     - The change's own settling target of 400 us is missed at ss_cold and 3.3 V: 423, 425
+       and 427 us at -40, 27 and 85 C (10 us ramp, 2 pF and the 1 pF filter). The loop's
+       recovery from a small supply step takes 98 us to 1/e at tt (154 us before). At 3.3 V
+       the start-up holds PG low until X has discharged and Vref overshoots to 2.67 V.
+     - serious
+     - Two and four MNX units were tried by the reviewer and did not help at 3.3 V. Less
+       time constant at CB or PG, or a weaker kick, were proposed and not tested by the
+       reviewer; the attempts of *Faster core loop* cover the kick (RSU) and the load sizes.
+     - ``spec:settling``. Run on the emitted schematic (*vref*, "Rows on the schematic"):
+       279.2 us at ss_cold and 3.3 V
+       (27 C) at the calibrated code, 214.5 to 279.2 us at every corner and supply, 231.7 to
+       287.6 us over 61 samples. The exploratory runs of the chosen design at the middle code
+       (attempt 26 of *Faster core loop*) gave 202.8 to 363.8 us. The reviewer's 423 to
+       427 us were on the core before MPB had its own resistor; ss_cold at -40 and 85 C
+       with a 10 us ramp was not rerun.
+     - met on the schematic; open until the sign-off startup bench after extraction
+   * - 24
+     - A transient's own starting operating point can be spurious: at tt and -40 C with
+       VDD at 0 the point at t = 0 put E3 at -2.5 GV, and the run ended with Vref at
+       2.48 V. Taking points from the end of a settled transient does not protect a bench
+       by itself.
+     - serious (benches)
+     - Every transient starts with ``uic`` from zero nodes, and every node is checked within
+       the supplies. The project's row, settling, PSRR and start-up decks already start
+       with ``uic``. The rows bench checked only the loop's inputs and Vref's stillness at
+       the end point; it now also fails a point with any probed node (Vref, E3, T, E2)
+       outside the supplies by 50 mV (tcltest cases rows-3.6 and 3.7, the second with the
+       4.49 V of a spurious state seen in an exploratory run). The small-signal benches
+       check every node of the op. Nodes over the whole waveform are not checked. The DC
+       temperature sweep of ``pirefsizer bench smallsignal`` shows the same hazard: from a
+       checked op at -40 C it left the running branch at 83 C (T at -174 V) and came back
+       at 84 C; the bench names such points and keeps them out of its figure, and fails
+       when one falls on a temperature it checks against a transient.
+     - tcltest rows-3.6, rows-3.7, smallsignal-12.4 and 12.5; the op check of
+       ``pirefsizer bench loop`` and ``smallsignal``
+     - partly fixed; the whole-waveform check is open
+   * - 25
+     - The tail has 0.110 V across MNT at fs_cold, 1.8 V and -40 C (0.130 V before), 10 mV
+       above the 0.1 V rule, because the doubled tail raises the NPN VBE by about VT ln 2
+       and the lower unit current lowers VB.
+     - minor
+     - Raise RB to 8.5 to 9 MΩ for about 10 mV more; QA's forward VBC then goes from 0.44
+       to 0.45 V. Not taken: the rule holds, and VB also sets QA's VBC at sf_cold
+       (finding 17).
+     - The core study's headroom table (*Faster core loop*, "Core study of the changed
+       core"): 0.110 V across MNT at fs_cold and -40 C.
+     - open, holds by 10 mV
+   * - 26
+     - The NPN base currents are 0.81 % of I2 at tt and 27 C (0.44 % before) and 2.85 % at
+       ff and -40 C. I2·R1/VT drifts from 1.026 to 1.014 over -40 to 85 C, not in
+       proportion to temperature; ff_hot's TC after the nominal trim is 19.7 ppm/C (8.5
+       before). The base current from T moves the effective sink ratio by -0.47 % (tt,
+       27 C) to -1.26 % (ff, -40 C), more than the drawn -0.19 % rounding.
+     - minor
+     - None beyond finding 22; the rows hold. The rounding budget of the mirror-ratio
+       invariant is stated with the drawn ratio only.
+     - ``spec:tc`` at the five corners (*vref*, "Rows on the schematic"): 9.5 to 22.1 ppm/C (sf_cold, 3.3 V); ff_hot 22.0 at
+       1.8 V and 17.3 at 3.3 V.
+       ``pirefsizer check``: I2·R1/VT 1.0188 to 1.0196 at 27 C.
+     - run on the schematic; open until extraction
+   * - 27
+     - The start-up fires again on a fast supply step, as it did before the change: 1.8 to
+       3.3 V in 10 us pushes X to 1.28 V and Vref to 2.44 V, back within 0.5 % after 353 us
+       (tt) and 415 us (ss_cold); 545 and 604 us before the change. A step down gives a
+       12 % dip for 299 to 366 us. No row covers it, but the block runs from a rectified
+       supply.
+     - minor
+     - A start-up that cannot fire while the core carries current. Not designed yet.
+     - No bench yet; on the open list as ``pirefsizer:cell:startup``.
+     - open
+
+The reviewer also found to hold: start-up in all 60 cases (five corners at -40, 27 and 85 C,
+1.8 and 3.3 V, 10 us and 1 ms ramps) and 16 more with 100 us and 3 ms ramps; the start-up's
+current once settled at most 12 pA; supply current 282.0 nA at ff_hot and at most 244.1 nA
+over 30 samples; headroom at 1.8 V and -40 C across the legs (0.69 V), MP3 (0.336 V), the
+bias units (0.74 V), MLA (0.93 V) and QA (0.296 V collector-emitter), with QA's forward VBC at
+most 0.441 V; line regulation 0.072 to 0.076 %/V at the corners and at most 0.199 %/V over 30
+samples; TC after trim 9.1 to 20.4 ppm/C at the corners; the untrimmed spread 0.650 % against
+the 0.667 % stretch row; and the kit's nfet model continuous across L = 8 um. Not checked by
+the reviewer: layout and extraction, the resistor's card law, trim quantisation and switch
+resistance, PSRR, noise, MN6, mismatch at corners other than tt, and the bias block.

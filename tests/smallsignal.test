@@ -448,6 +448,92 @@ test smallsignal-10.1 {lines go before the .ends of their subcircuit only} -body
         [catch {::pirefsizer::smallsignal::insert [small_text core.spice] trim {x}} message] $message
 } -result {.ends {XMP9 E2 PG VSS VSS sky130_fd_pr__pfet_g5v0d10v5 L=5 W=40 nf=1 mult=1 m=1} 1 1 {netlist: no subcircuit trim}}
 
+# DC TEMPERATURE SWEEP
+# A raw file of a DC sweep over temperature: POINTS is a list of
+# {temperature vref pg}.
+proc small_sweep {name points} {
+    set lines [list "Title: * sweep" "Date: Wed Dec 23 04:16:56  2026" "Command: ngspice-45" \
+        "Plotname: DC transfer characteristic" "Flags: real" "No. Variables: 3" \
+        "No. Points: [llength $points]" "Variables:" "	0	temp-sweep	temp-sweep" \
+        "	1	v(vref)	voltage" "	2	v(xv.pg)	voltage" "Values:"]
+    set index 0
+    foreach point $points {
+        lassign $point temp vref pg
+        lappend lines " $index	$temp" "	$vref" "	$pg" ""
+        incr index
+    }
+    set path [file join [small_scratch $name] dctemp.raw]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return [::pirefsizer::smallsignal::raw $path]
+}
+
+proc small_states {first last} {
+    return [dict create -40 [dict create v(vref) 1.2150 v(xv.pg) [lindex $first 0]] \
+        85 [dict create v(vref) 1.2160 v(xv.pg) [lindex $last 0]]]
+}
+
+test smallsignal-12.1 {the sweep at the settled temperatures: the worst node and Vref in their order} -body {
+    set raw [small_sweep pass {{-40 1.2151 0.9100} {27 1.2170 0.9300} {85 1.2160 0.9500}}]
+    set check [::pirefsizer::smallsignal::sweep_check $raw [small_states 0.9100 0.9500] 1.8]
+    list [format %.4f [expr {[dict get $check worst] * 1e3}]] [dict get $check where] \
+        [dict get $check at] [dict get $check vrefs] [dict get $check temps] [dict get $check sweep] \
+        [dict get $check off]
+} -result {0.1000 v(vref) -40 {1.2151 1.2160} {-40 27 85} {1.2151 1.2170 1.2160} {}}
+
+test smallsignal-12.2 {the larger difference is the worst, at the first or at the last temperature} -body {
+    set raw [small_sweep order {{-40 1.2150 0.9105} {27 1.2170 0.9300} {85 1.2160 0.9508}}]
+    set one [::pirefsizer::smallsignal::sweep_check $raw [small_states 0.9100 0.9500] 1.8]
+    set raw [small_sweep order {{-40 1.2150 0.9108} {27 1.2170 0.9300} {85 1.2160 0.9505}}]
+    set two [::pirefsizer::smallsignal::sweep_check $raw [small_states 0.9100 0.9500] 1.8]
+    list [dict get $one at] [dict get $one where] [dict get $two at] [dict get $two where]
+} -result {85 v(xv.pg) -40 v(xv.pg)}
+
+test smallsignal-12.3 {a node just inside 1 mV of its settled state passes, just past fails} -body {
+    set raw [small_sweep edge {{-40 1.2150 0.9109990} {27 1.2170 0.9300} {85 1.2160 0.9500}}]
+    set inside [dict get [::pirefsizer::smallsignal::sweep_check $raw [small_states 0.9100 0.9500] 1.8] at]
+    set raw [small_sweep edge {{-40 1.2150 0.9110010} {27 1.2170 0.9300} {85 1.2160 0.9500}}]
+    list $inside [catch {::pirefsizer::smallsignal::sweep_check $raw [small_states 0.9100 0.9500] 1.8} message] \
+        [string match {dc sweep */dctemp.raw: v(xv.pg) at -40 C lies 1.001 mV from the settled transient, limit 1.0 mV} $message]
+} -result {-40 1 1}
+
+test smallsignal-12.4 {a point between the settled temperatures just past the supplies is off the branch, just inside is kept} -body {
+    set raw [small_sweep rail {{-40 1.2150 0.9100} {27 1.2170 1.8009} {85 1.2160 0.9500}}]
+    set inside [::pirefsizer::smallsignal::sweep_check $raw [small_states 0.9100 0.9500] 1.8]
+    set raw [small_sweep rail {{-40 1.2150 0.9100} {27 1.2170 1.8011} {85 1.2160 0.9500}}]
+    set past [::pirefsizer::smallsignal::sweep_check $raw [small_states 0.9100 0.9500] 1.8]
+    list [dict get $inside off] [dict get $inside temps] [dict get $past off] [dict get $past temps] \
+        [dict get $past sweep]
+} -result {{} {-40 27 85} 27 {-40 85} {1.2150 1.2160}}
+
+test smallsignal-12.5 {a settled temperature just past the supplies or below zero fails} -body {
+    set out {}
+    set states [dict create -40 [dict create v(vref) 1.2150 v(xv.pg) 1.8008] \
+        85 [dict create v(vref) 1.2160 v(xv.pg) -0.0008]]
+    set raw [small_sweep high {{-40 1.2150 1.8011} {27 1.2170 0.9300} {85 1.2160 -0.0009}}]
+    lappend out [catch {::pirefsizer::smallsignal::sweep_check $raw $states 1.8} message] \
+        [string match {dc sweep */dctemp.raw: v(xv.pg) lies at 1.8011 V at -40 C, outside the supplies 0 to 1.8 V} $message]
+    set raw [small_sweep low {{-40 1.2150 1.8009} {27 1.2170 0.9300} {85 1.2160 -0.0011}}]
+    lappend out [catch {::pirefsizer::smallsignal::sweep_check $raw $states 1.8} message] \
+        [string match {dc sweep */dctemp.raw: v(xv.pg) lies at -0.0011 V at 85 C, outside the supplies 0 to 1.8 V} $message]
+} -result {1 1 1 1}
+
+test smallsignal-12.6 {a settled temperature the sweep lacks, a node the state lacks, one point and a garbled file fail} -body {
+    set out {}
+    set raw [small_sweep short {{-40 1.2150 0.9100} {27 1.2170 0.9300}}]
+    lappend out [catch {::pirefsizer::smallsignal::sweep_check $raw [small_states 0.9100 0.9500] 1.8} message] \
+        [string match {*no point at 85 C} $message]
+    set raw [small_sweep extra {{-40 1.2150 0.9100} {85 1.2160 0.9500}}]
+    set states [dict create -40 [dict create v(vref) 1.2150] 85 [dict create v(vref) 1.2160]]
+    lappend out [catch {::pirefsizer::smallsignal::sweep_check $raw $states 1.8} message] \
+        [string match {*the sweep has v(xv.pg), which the settled state at -40 C lacks} $message]
+    set raw [small_sweep one {{-40 1.2150 0.9100}}]
+    lappend out [catch {::pirefsizer::smallsignal::sweep_check $raw [small_states 0.9100 0.9500] 1.8} message] \
+        [string match {*1 points, not a sweep} $message]
+    lappend out [catch {::pirefsizer::smallsignal::raw [small_case garbled.raw]}]
+} -result {1 1 1 1 1 1 1}
+
 # REPORTS
 test smallsignal-11.1 {the loop report leaves the 1 mV op limit as it was} -body {
     set figure {dc_db 36.4 pole 23.1 unity 1510.0 margin 72.0 dc 66.3 beta 0.0674 collector 1.09e-8

@@ -386,6 +386,109 @@ proc ::pirefsizer::smallsignal::analyse {jobs} {
     return $out
 }
 
+# DC TEMPERATURE SWEEP FROM THE SETTLED STATE
+# The deck of a DC sweep over temperature from FIRST to LAST in steps of
+# one degree, after the op at the point's own temperature (its first).
+proc ::pirefsizer::smallsignal::sweep_control {first last} {
+    return [list "dc temp $first $last 1" "write dctemp.raw"]
+}
+
+# Every node of the sweep at each temperature of STATES (temperature ->
+# node voltages of the settled transient there) within the match, and within
+# the supplies there. A point of the sweep between those temperatures with a
+# node outside the supplies has left the running branch: it is named in
+# OFF, and kept out of the Vref of the sweep. Returns the largest difference,
+# its node and temperature, the swept Vref at each temperature of STATES,
+# and the temperatures and Vref of the points on the branch.
+proc ::pirefsizer::smallsignal::sweep_check {raw states supply} {
+    variable match
+    variable margin
+    set path [dict get $raw path]
+    set scale [vector $raw temp-sweep]
+    if {[llength $scale] < 2} {
+        error "dc sweep $path: [llength $scale] points, not a sweep"
+    }
+    set nodes {}
+    foreach name [dict get $raw names] type [dict get $raw types] {
+        if {$type eq "voltage"} {
+            lappend nodes $name
+        }
+    }
+    if {$nodes eq {}} {
+        error "dc sweep $path: no node voltages"
+    }
+    # the points with a node outside the supplies, and the first such node
+    set outside [dict create]
+    foreach node $nodes {
+        set i 0
+        foreach value [vector $raw $node] {
+            if {($value < -$margin || $value > $supply + $margin) && ![dict exists $outside $i]} {
+                dict set outside $i [list $node $value]
+            }
+            incr i
+        }
+    }
+    set worst -1.0
+    set where ""
+    set at ""
+    set vrefs {}
+    dict for {temp state} $states {
+        set index -1
+        set i 0
+        foreach value $scale {
+            if {abs($value - $temp) < 1e-6} {
+                set index $i
+                break
+            }
+            incr i
+        }
+        if {$index < 0} {
+            error "dc sweep $path: no point at $temp C"
+        }
+        foreach node $nodes {
+            if {![dict exists $state $node]} {
+                error "dc sweep $path: the sweep has $node, which the settled state at $temp C lacks"
+            }
+        }
+        dict for {node value} $state {
+            set difference [expr {abs([lindex [vector $raw $node] $index] - $value)}]
+            if {$difference > $worst} {
+                set worst $difference
+                set where $node
+                set at $temp
+            }
+        }
+        if {[dict exists $outside $index]} {
+            lassign [dict get $outside $index] node value
+            error [format "dc sweep %s: %s lies at %.4f V at %s C, outside the supplies 0 to %s V" \
+                $path $node $value $temp $supply]
+        }
+        lappend vrefs [lindex [vector $raw v(vref)] $index]
+    }
+    if {$where eq ""} {
+        error "dc sweep $path: no settled state to compare"
+    }
+    if {$worst > $match} {
+        error [format "dc sweep %s: %s at %s C lies %.3f mV from the settled transient, limit %.1f mV" \
+            $path $where $at [expr {$worst * 1e3}] [expr {$match * 1e3}]]
+    }
+    set temps {}
+    set sweep {}
+    set off {}
+    set i 0
+    foreach temp $scale value [vector $raw v(vref)] {
+        if {[dict exists $outside $i]} {
+            lappend off [format %g $temp]
+        } else {
+            lappend temps $temp
+            lappend sweep $value
+        }
+        incr i
+    }
+    return [dict create worst $worst where $where at $at vrefs $vrefs \
+        temps $temps sweep $sweep off $off]
+}
+
 # NETLIST
 # Logical lines of a netlist, continuation lines joined.
 proc ::pirefsizer::smallsignal::logical {text} {
@@ -1181,7 +1284,16 @@ proc ::pirefsizer::smallsignal::main {spec} {
                 [dict get $corner temp] [dict get $corner vdd] 1]
         }
     }
-    set states [settle $points]
+    # the DC temperature sweep's points: tt at its supply and the middle code
+    set tt [dict get $corners tt]
+    set temps $::pirefsizer::rows::temps
+    set swept [dict create]
+    foreach temp $temps {
+        dict set swept temp_$temp [point temp_$temp [::pirefsizer::run::folder $spec smallsignal/temp_$temp] \
+            "Small signal, tt, $temp C, code $middle" $sizing [dict get $tt models] $netlist $middle \
+            $temp [dict get $tt vdd] 0]
+    }
+    set states [settle [dict merge $points $swept]]
 
     # the op decks with the transient PSRR at tt beside them
     set jobs [dict create]
@@ -1189,7 +1301,10 @@ proc ::pirefsizer::smallsignal::main {spec} {
         dict set jobs $key [dict create point $point voltages [dict get $states $key voltages] \
             control [control] names total]
     }
-    set tt [dict get $corners tt]
+    set first temp_[lindex $temps 0]
+    dict set jobs dctemp [dict create point [dict get $swept $first] \
+        voltages [dict get $states $first voltages] \
+        control [sweep_control [lindex $temps 0] [lindex $temps end]] names {}]
     set ripple [::pirefsizer::rows::psrr_deck $sizing [dict get $tt models] $netlist $middle \
         [dict get $tt temp] [dict get $tt vdd] "PSRR, tt, against AC"]
     dict set ripple folder [::pirefsizer::run::folder $spec smallsignal/psrr_tt]
@@ -1199,6 +1314,23 @@ proc ::pirefsizer::smallsignal::main {spec} {
         error "smallsignal: the transient PSRR run at tt has not started"
     }
     set results [analyse $jobs]
+
+    set sweeps [dict create]
+    foreach temp $temps {
+        dict set sweeps $temp [dict get $states temp_$temp voltages]
+    }
+    set dctemp [sweep_check [raw [file join [dict get $results dctemp folder] dctemp.raw]] \
+        $sweeps [dict get $tt vdd]]
+    dict set dctemp transient [lmap temp $temps {dict get $states temp_$temp vref}]
+    dict set dctemp first [lindex $temps 0]
+    dict set dctemp last [lindex $temps end]
+    dict set dctemp op [dict get $results dctemp match]
+    foreach {name temperatures values} [list transient $temps [dict get $dctemp transient] \
+            points $temps [dict get $dctemp vrefs] \
+            whole [dict get $dctemp temps] [dict get $dctemp sweep]] {
+        dict set dctemp tc_$name [::pirefsizer::measure::box_tc $temperatures $values]
+    }
+    dict unset results dctemp
 
     set figures [dict create]
     dict for {key result} $results {
@@ -1261,8 +1393,8 @@ proc ::pirefsizer::smallsignal::main {spec} {
     dict set shot base [dict get $out shot values base]
 
     lassign [tally $states] runs retried
-    set runs [expr {$runs + [dict size $results] + 2}]
-    set report [report $figures $middle $ac_db $ripple_db $difference $shot $runs $retried]
+    set runs [expr {$runs + [dict size $results] + 3}]
+    set report [report $figures $middle $ac_db $ripple_db $difference $shot $runs $retried $dctemp]
     set path [file join $folder rows smallsignal.md]
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -1272,7 +1404,7 @@ proc ::pirefsizer::smallsignal::main {spec} {
     return $figures
 }
 
-proc ::pirefsizer::smallsignal::report {figures middle ac_db ripple_db difference shot runs retried} {
+proc ::pirefsizer::smallsignal::report {figures middle ac_db ripple_db difference shot runs retried dctemp} {
     variable band
     variable density
     variable agreement
@@ -1335,5 +1467,24 @@ proc ::pirefsizer::smallsignal::report {figures middle ac_db ripple_db differenc
         outside 0.7 to 1.3." [device_name [dict get $shot device]] \
         [expr {sqrt([dict get $shot bench]) * 1e6}] [expr {abs([dict get $shot base]) * 1e9}] \
         [expr {sqrt([dict get $shot figure]) * 1e6}] [dict get $shot ratio]]
+    set count [llength [dict get $dctemp temps]]
+    set off [dict get $dctemp off]
+    lappend lines "" "## DC temperature sweep" ""
+    lappend lines [format "At tt, its supply and the middle code %d (untrimmed), \`dc temp\` runs from\
+        %s to %s C in steps of 1 C, after the op at %s C from that temperature's settled state\
+        (%.3f mV at worst from it, at %s). At each of the ten temperatures of the rows benches\
+        every node of the sweep lies within %.0f mV of the settled transient there (%.4f mV at\
+        worst, %s at %s C) and within the supplies; else the bench fails. Points between them\
+        with a node outside the supplies have left the running branch; they are named here\
+        and kept out of the sweep's figure: %s. Box TC from the ten settled transients\
+        %.2f ppm/C, from the sweep at the same ten temperatures %.2f ppm/C, from the %d of\
+        %d points of the sweep on the branch %.2f ppm/C." $middle \
+        [dict get $dctemp first] [dict get $dctemp last] [dict get $dctemp first] \
+        [expr {[dict get $dctemp op worst] * 1e3}] [dict get $dctemp op where] \
+        [expr {$match * 1e3}] [expr {[dict get $dctemp worst] * 1e3}] [dict get $dctemp where] \
+        [dict get $dctemp at] \
+        [expr {$off eq {} ? "none" : "[llength $off] ([join [lmap t $off {format "%s C" $t}] {, }])"}] \
+        [dict get $dctemp tc_transient] [dict get $dctemp tc_points] \
+        $count [expr {$count + [llength $off]}] [dict get $dctemp tc_whole]] ""
     return [join $lines \n]\n
 }

@@ -41,21 +41,26 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | check | `pirefsizer check SPEC` | the four invariants on the emitted schematic: the drawn mirror ratio, the peak bench, I2·R1 = VT at five corners and start-up from zero; exits non-zero when one fails |
 | layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array` and `trim`, centroid checks |
 | bench | `pirefsizer bench trim SPEC` | `build/NAME/trim_bench.md`: switch Ron against the LSB at ss_cold and fs_cold, and the sized Q3 law over temperature |
-| bench | `pirefsizer bench rows SPEC` | `build/NAME/rows/report.md`: the TC, spread, supply current and line regulation rows on the emitted schematic at the five corners and over 30 mismatch samples, settling at the five corners, each part calibrated once at 27 C and 1.8 V, and the calibration against a sweep of every code |
+| bench | `pirefsizer bench rows SPEC` | `build/NAME/rows/report.md`: the TC, spread, supply current and line regulation rows on the emitted schematic at the five corners and over 61 mismatch samples (seeds 1 to 60 and 114), settling at the five corners and over the samples, each part calibrated once at 27 C and 1.8 V, and the calibration against a sweep of every code |
 | bench | `pirefsizer bench psrr SPEC` | `build/NAME/rows/psrr.md`: PSRR at 1 kHz at the five corners |
 | bench | `pirefsizer bench loop SPEC` | `build/NAME/rows/loop.md`: the core's loop gain broken at PG by double injection at the five corners and both supplies, with DC gain, unity-gain frequency, phase margin and the poles at PG and CB |
-| bench | `pirefsizer bench smallsignal SPEC` | `build/NAME/rows/smallsignal.md`: AC PSRR at 1 kHz against the transient bench, and output noise from 0.1 to 10 Hz with its largest devices, at the five corners |
+| bench | `pirefsizer bench smallsignal SPEC` | `build/NAME/rows/smallsignal.md`: AC PSRR at 1 kHz against the transient bench, and output noise from 0.1 to 10 Hz with its largest devices, at the five corners; a DC temperature sweep at tt from the op, checked against settled transients at ten temperatures |
 | study | `pirefsizer study core SPEC ?CANDIDATE ...?` | `build/NAME/study_core/report.md`, the core study's figures |
 | study | `pirefsizer study startup SPEC` | `build/NAME/study_startup/report.md`, the start-up and filter study's figures |
 
-`make rows` runs these schematic-level row benches and the PSRR bench (about 190 ngspice
-runs, some 21 minutes on eight cores) and copies their figures to `doc/vref_rows_figures.md`
-and `doc/vref_psrr_figures.md`; it is not
-part of `make` or CI, since its 30 samples alone take longer than CI allows on two cores.
+`make rows` runs these schematic-level row benches, the PSRR bench, the loop-gain bench and
+the small-signal benches (about 340 ngspice runs, some 35 minutes on eight cores on
+2026-12-23, of which the rows bench took about 20 and the DC temperature sweep of the
+small-signal bench about 9 on one core) and copies their figures to
+`doc/vref_rows_figures.md`, `doc/vref_psrr_figures.md`, `doc/vref_loop_figures.md` and
+`doc/vref_smallsignal_figures.md`; it is not part of `make` or CI, since its 61 samples
+alone take longer than CI allows on two cores. `make loop` and `make smallsignal` run one
+bench each.
 `make study-startup` runs the start-up and filter study (31 ngspice runs, some ten
 seconds) and copies its figures to `doc/startup_study_figures.md`; its record is
-`doc/startup_study.md`. `make study-core` runs the core study (about 170 ngspice runs, some ten minutes on eight
-cores) and copies its figures to `doc/core_study_figures.md`. It is not part of `make` or
+`doc/startup_study.md`. `make study-core` runs the core study (about 210 ngspice runs for
+its four candidates, some twelve minutes on eight cores) and copies its figures to
+`doc/core_study_figures.md`. It is not part of `make` or
 CI, but its measurement code is in the test suite. The decision it supports is in
 `doc/core_study.md`.
 

@@ -216,6 +216,18 @@ Ideal parts stand in for what the study does not decide:
 Line regulation is taken on the untrimmed design with R3 at its best scale. The study
 does not cover PSRR, noise, settling, the output filter or the layout.
 
+## The faster loop
+
+The chosen core was changed after this study for a faster loop: the tail has two bias units,
+the sink reference one with a source resistor of its own, I2 is 47 nA, and the sink devices
+are 3/8. The change is recorded in *Faster core loop*. It was run through this study as a
+fourth candidate, `raised_fast`, with the sink reference on its own resistor as drawn. Its
+figures are generated into *Core study figures* of the run of `raised_fast` alone (2026-12-23,
+53 runs): worst TC after trim 30.9 / 27.6 ppm/C at 1.8 / 3.3 V over seeds 1 to 30, the tail
+at 0.110 V at fs_cold and -40 C, 282.2 nA at ff_hot, 3.3 V and 27 C, a MOS offset budget of
+3.10 mV and 8.1 ppm/C, and an area estimate of 37437 um² with 25 % for wiring. The tables
+above are from the run of 2026-12-22 and hold the three original candidates only.
+
 ## Open work
 
 - The changed plan (bases on VB, no MN6) was reviewed after the study, and the findings

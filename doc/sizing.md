@@ -168,16 +168,15 @@ resistor law.
 
 | Cell | Contents | Size (um) | Area (um²) |
 |---|---|---|---|
-| `r_array` | 375 units in 5 rows of 75, 14 of them dummies, 1.62 um pitch; R1's and R3's centroids on one point; segments in the middle row | 126.4 x 130.3 | 16469 |
-| `trim` | six switches, each in its own deep n-well with an n-well ring on VDD and its isolated p-well tapped to its source | 84.7 x 23.1 | 1961 |
+| `r_array` | 375 units in 5 rows of 75, 14 of them dummies, 1.62 um pitch; R1's and R3's centroids on one point; segments in the middle row | 127.1 x 134.4 | 17091 |
+| `trim` | six switches, each in its own deep n-well with an n-well ring on VDD and its isolated p-well tapped to its source | 84.7 x 22.1 | 1876 |
 
-The contents are those of the layout step of the 2026-12-23 run. The sizes and areas are
-from `signoff run` on 2026-12-22 (areas as signoff reports them), in which both cells
-passed DRC, LVS and extraction. That run drew the previous sizing, with 17.48 um units,
-277 fixed R3 units and switches 8.5 to 20 um wide, so its sizes do not describe the cells
-of this sizing. In that run the resistor array was 41 % of the 40000 um² area row, because
-R3 (now 9.38 MΩ at code 0) is drawn 1.41 um wide so that the halved-width fault can be
-built (finding 10). The deep n-well of every switch and the 6.3 um spacing between deep
+The contents are those of the layout step of the 2026-12-23 run. The areas are from
+`signoff run` on 2026-12-23 on this sizing, in which both cells passed DRC, LVS and
+extraction, and the sizes are the bounding boxes of the same GDS. Before the change to
+47 nA the cells were 16469 um² and 1961 um² (`signoff run` of 2026-12-22). The resistor
+array is 43 % of the 40000 um² area row, because R3 (9.38 MΩ at code 0) is drawn 1.41 um
+wide so that the halved-width fault can be built (finding 10). The deep n-well of every switch and the 6.3 um spacing between deep
 n-wells set the trim cell's size.
 
 Two things the sign-off does not show. Magic extracts no diode for the junctions of the

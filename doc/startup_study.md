@@ -21,6 +21,10 @@ MNX is one more unit on NB, the gate of the sink reference. It discharges X as s
 carries current, and MS1 and MS4 then turn off. After that, X sits at VSS, MNX is in triode with
 no current, and MCX carries no DC. The only current left is the leakage of MS1 and MS4.
 
+In the vref schematic MNX now sits on NT, the tail diode's gate, since the core was changed for
+a faster loop (*Faster core loop*). This study was run before that change, on the old core, and
+was not rerun.
+
 | Device | Kind | Size | Between |
 |---|---|---|---|
 | MCX | `pfet_g5v0d10v5` | 20/10 | gate VDD; source, drain and well X |

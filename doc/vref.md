@@ -18,8 +18,8 @@ The specification table is `signoff/vref.limits.toml` in the project.
 
 ## Trim
 
-R3 ends at Q3's emitter in six binary segments of 1 to 32 units (one unit, 25.87 kΩ, is
-the LSB: 0.319 % of the gain m·R3/R1). TRIM[k] high closes the switch across segment k and
+R3 ends at Q3's emitter in six binary segments of 1 to 32 units (one unit, 27.52 kΩ, is
+the LSB: 0.318 % of the gain m·R3/R1). TRIM[k] high closes the switch across segment k and
 shorts it, so code 0 gives the highest Vref and code 63 the lowest. The default spec names
 six bits. How the range and LSB were chosen is in *Sizing of the resistors and the trim*.
 
@@ -27,25 +27,36 @@ six bits. How the range and LSB were chosen is in *Sizing of the resistors and t
 
 `pirefsizer emit` writes `vref.sch` with the kit's symbols and netlists it with xschem. It
 holds the three cells as instances of symbols the tool writes from their netlists
-(`pnp_array`, `r_array`, `trim`), Q3, the raised-base core with the sized devices (one
-symbol per MOS unit, every degeneration resistor one `res_xhigh_po` 0.35 um wide), the
-start-up circuit and the 1 pF `cap_mim_m3_1` output filter (*Start-up and output filter
-study*). Once the core runs, the start-up carries leakage only: 14.96 pA at most, at the
-ff corner, 3.3 V and 85 C, from the start-up study's ammeter on the core study's netlist
-with the same start-up.
+(`pnp_array`, `r_array`, `trim`), Q3, the raised-base core with the faster loop and the
+sized devices (one symbol per MOS unit, every degeneration resistor one `res_xhigh_po`
+0.35 um wide), the start-up circuit and the 1 pF `cap_mim_m3_1` output filter (*Start-up and
+output filter study*). The core was changed for a faster loop as *Faster core loop*
+describes: I2 is 47 nA at tt and 27 C, the tail has two bias units, the sink reference one
+with a source resistor of its own, and the start-up lets go when NT rises. Once the core
+runs, the start-up carries leakage only: 14.96 pA at most, at the ff corner, 3.3 V and 85 C,
+from the start-up study's ammeter on the old core's study netlist with the same start-up
+devices; the review of the faster core found at most 12 pA in decks of its own.
+
+The specification names a cascode MN6 and a planted fault that shorts it. The core has no
+MN6: none of its drains that set I2 or I3 follows VDD, and three recorded attempts to add an
+NMOS cascode made line regulation and PSRR worse (*Faster core loop*, "MN6"). The fault stays
+on the open list as unmet.
 
 `pirefsizer check` runs four invariants on the emitted netlist and stops at the first that
-fails; `make` runs it. The figures below are from `make` on the default spec on 2026-12-22.
+fails; `make` runs it. The figures below are from `make` on the default spec on 2026-12-23.
 
 | Invariant | Result |
 |---|---|
-| mirror ratio I1/I2 = K/e as drawn, from the netlist, within 0.2 % | 0.73529 against 0.73576 (MPB 2 against MP1 4, MNS 9 against MNR 17, Q1 8 against Q2 4), -0.063 % |
-| I1 at the peak: I2 at 0.95, 1.00 and 1.05 of VT/R1 with an ideal sink holding V(T) = V(E2), tt, 27 C | I1 37.4758, 37.5591, 37.5485 nA; dips 0.222 % and 0.028 % against the hand figures 1 - x·e^(1-x) of 0.129 % and 0.121 %; their sum 0.999 times the hand sum |
-| I2·R1 = VT within 3 %, closed loop from a 100 us ramp, five process corners, 27 C, 1.8 V, mid code | 1.0098 (fs) to 1.0107 (sf); V(T) - V(E2) -0.19 to -0.25 mV; Vref 1.2139 to 1.2164 V |
+| mirror ratio I1/I2 = K/e as drawn, from the netlist, within 0.2 % | 0.73438 against 0.73576 (MPB 1 against MP1 4, MNS 17 against MNR 16, Q1 8 against Q2 4), -0.188 % |
+| I1 at the peak: I2 at 0.95, 1.00 and 1.05 of VT/R1 with an ideal sink holding V(T) = V(E2), tt, 27 C | I1 35.2430, 35.3218, 35.3122 nA; dips 0.223 % and 0.027 % against the hand figures 1 - x·e^(1-x) of 0.129 % and 0.121 %; their sum 0.999 times the hand sum |
+| I2·R1 = VT within 3 %, closed loop from a 100 us ramp, five process corners, 27 C, 1.8 V, mid code | 1.0188 (fs) to 1.0196 (ff); V(T) - V(E2) -0.16 to -0.22 mV; Vref 1.2218 to 1.2266 V |
 | start-up from zero, five corners at their temperatures, 1.8 and 3.3 V, ramps of 10 us and 1 ms | started in all 20 runs: loop inputs within 20 mV, E2 above 0.3 V, Vref still over the last 100 us and within 2 % of the running value |
 
 The I2·R1 figure carries the emitter-form IS ratio (x = 1.0104 from the characterisation),
-so it sits about 1 % above VT at every corner.
+so it sits about 1 % above VT at every corner. The rest, about 0.9 %, is the drawn sink ratio
+(0.19 % low) and the NPN pair's base current drawn from T, which the doubled tail made
+larger (finding 26 of the design review); both are proportional errors that the trim
+removes.
 
 The peak of I1 lies at about 1.019 of VT/R1 rather than at VT/R1 (a parabola through the
 three points). Small runs with a plain PNP model of IS and BF only put it at 1.001, and
@@ -58,63 +69,89 @@ peak's position.
 ## Rows on the schematic
 
 `make rows` (`pirefsizer bench rows`) measures the rows of the table on the emitted
-schematic; the figures below are from its run that ended on 2026-12-23 (182 ngspice runs, 20.6 minutes
-on eight cores), generated in full into *Schematic row figures* (`doc/vref_rows_figures.md`).
-Every point is the end of a transient from a supply ramp with the rated 2 pF on VREF,
-checked to be a running, settled core. Each part is read once at 27 C and 1.8 V at the
-middle code, and the calibration picks its code from that one reading; the part keeps the
-code at every supply and temperature. The target is 1.24765 V, the Vref of least box TC of
-the nominal schematic. TC is the box TC over ten temperatures from -40 to 85 C; line
-regulation is the box figure over 1.8, 2.3, 2.8 and 3.3 V at the corner's temperature.
+schematic; the figures below are from its run of 2026-12-23 on the core with the faster
+loop (275 ngspice runs, about 20 minutes on eight cores), generated in full into *Schematic
+row figures* (`doc/vref_rows_figures.md`). Every point is the end of a transient from a
+supply ramp with the rated 2 pF on VREF, checked to be a running, settled core with every
+probed node within the supplies. Settling is taken from a 10 us supply ramp, as the row
+states. Each part is read once at 27 C and 1.8 V at the middle code, and the calibration
+picks its code from that one reading; the part keeps the code at every supply and
+temperature. The target is 1.26103 V, the Vref of least box TC of the nominal schematic.
+TC is the box TC over ten temperatures from -40 to 85 C; line regulation is the box figure
+over 1.8, 2.3, 2.8 and 3.3 V at the corner's temperature. The mismatch samples are tt_mm
+seeds 1 to 60 and 114, the seed that failed the TC row at the review of the old core.
 
 | Corner | code | TC 1.8 / 3.3 V (ppm/C) | line regulation (%/V) | Idd 3.3 V, 27 C (nA) | settling 1.8 / 3.3 V (us) | trimmed Vref (V) |
 |---|---|---|---|---|---|---|
-| tt | 16 | 12.5 / 10.1 | 0.068 | 240.0 | 563.6 / 615.7 | 1.24643 |
-| ss_cold | 16 | 18.2 / 15.2 | 0.059 | 208.7 | 651.9 / 718.2 | 1.24629 |
-| ff_hot | 16 | 9.0 / 8.0 | 0.089 | 282.8 | 466.2 / 516.3 | 1.24757 |
-| sf_cold | 15 | 19.5 / 25.2 | 0.045 | 240.4 | 576.5 / 593.8 | 1.24720 |
-| fs_cold | 16 | 17.1 / 14.5 | 0.049 | 239.8 | 543.0 / 638.4 | 1.24668 |
+| tt | 13 | 9.5 / 10.1 | 0.038 | 235.6 | 265.5 / 245.1 | 1.26086 |
+| ss_cold | 13 | 12.3 / 11.6 | 0.016 | 210.7 | 265.1 / 279.2 | 1.25996 |
+| ff_hot | 15 | 22.0 / 17.3 | 0.057 | 281.3 | 260.1 / 214.5 | 1.26043 |
+| sf_cold | 12 | 16.6 / 22.1 | 0.023 | 238.5 | 227.1 / 257.9 | 1.26120 |
+| fs_cold | 13 | 12.8 / 9.8 | 0.029 | 237.5 | 242.7 / 247.6 | 1.26128 |
 
 | Row | Limit | Schematic figure | State |
 |---|---|---|---|
-| tc | 50 ppm/C | 25.2 ppm/C (sf_cold, 3.3 V) | met on the schematic |
-| tc_mc | 50 ppm/C, 30 samples | 37.7 ppm/C worst (tt_mm seeds 1 to 30, 3.3 V); none above 50 | met on the schematic |
-| spread | sigma/mean 0.1667 % | 0.044 % (30 samples) | met on the schematic |
-| supply_current | 300 nA | 282.8 nA (ff_hot) | met on the schematic |
-| supply_current_mc | 300 nA, 30 samples | 244.9 nA worst | met on the schematic |
-| line_regulation | 1.5 %/V | 0.089 %/V (ff_hot) | met on the schematic |
-| line_regulation_mc | 1.5 %/V, 30 samples | 0.145 %/V worst | met on the schematic |
-| settling | 500 us | 466.2 to 718.2 us; 9 of 10 corner and supply pairs over | missed |
-| settling_mc | 500 us, 30 samples at 1.8 V, 27 C | 547.9 to 579.5 us; every sample over | missed |
+| tc | 50 ppm/C | 22.1 ppm/C (sf_cold, 3.3 V) | met on the schematic |
+| tc_mc | 50 ppm/C, 30 samples | 43.0 ppm/C worst over 61 samples (seed 26, 1.8 V); mean plus 3 sigma 37.3 (1.8 V) and 38.3 (3.3 V); none above 50 | met on the schematic |
+| spread | sigma/mean 0.1667 % | 0.045 % (61 samples) | met on the schematic |
+| supply_current | 300 nA | 281.3 nA (ff_hot) | met on the schematic |
+| supply_current_mc | 300 nA, 30 samples | 248.1 nA worst | met on the schematic |
+| line_regulation | 1.5 %/V | 0.057 %/V (ff_hot) | met on the schematic |
+| line_regulation_mc | 1.5 %/V, 30 samples | 0.141 %/V worst | met on the schematic |
+| settling | 500 us | 214.5 to 279.2 us | met on the schematic |
+| settling_mc | 500 us, 30 samples at 1.8 V, 27 C | 231.7 to 287.6 us | met on the schematic |
 | startup | every run | 20 of 20 (`pirefsizer check`) | met on the schematic |
-| spread_untrimmed (stretch) | sigma/mean 0.667 % | 0.535 % | met on the schematic |
-| psrr (stretch) | 40 dB at 1 kHz | 19.3 to 20.1 dB (`pirefsizer bench psrr`, middle code) | missed |
-| noise (stretch) | | no bench: an operating point of this core, which a noise analysis needs, lands on spurious solutions of the kit's resistor | not measured |
+| spread_untrimmed (stretch) | sigma/mean 0.667 % | 0.623 % | met on the schematic |
+| psrr (stretch) | 40 dB at 1 kHz | 24.3 to 25.1 dB (`pirefsizer bench psrr`, middle code) | missed |
+| noise (stretch) | none | 821 to 1421 uV rms from 0.1 to 10 Hz at code 0 (`pirefsizer bench smallsignal`), without the resistor bodies' thermal noise | measured, no limit |
 | area | 40000 um² | no layout of vref yet | not measured |
 
-Settling misses. The start-up study found why and recorded its attempts (*Start-up and
-output filter study*): once the start-up has kicked the core, the core's own loop settles
-with a time constant of 87 to 133 us, and none of ten start-up variants reached the row.
-A faster loop in the core is needed, which goes back through the core study.
-
-PSRR comes from a 10 mV, 1 kHz ripple on the supply of the running core, at each corner's
-supply and temperature, generated into *PSRR figures* (`doc/vref_psrr_figures.md`); the
-review of the changed core found 19 to 21 dB in decks of its own (finding 18). The
-1 pF filter was kept small for settling, which is already missed.
+The old core settled in 466.2 to 718.2 us at the corners and 547.9 to 579.5 us over seeds 1 to
+30 on the same bench; *Faster core loop* records the change and its attempts. The trimmed
+codes of the 61 samples run from 5 to 22 of 0 to 63, so the window keeps 5 steps below the
+lowest code reached and 41 above the highest.
 
 The calibration was compared with a sweep of every code at sample 1: the reading picks code
-19 (predicted 1.24776 V), and the sweep puts code 19 nearest the target (1.24753 V).
+15 (predicted 1.26067 V), and the sweep puts code 15 nearest the target (1.26039 V).
 
-Six of the 175 runs needed a slower ramp (300 us or 1 ms) before every point showed a
-running core; the kit's behavioural resistor body can leave a transient on a spurious
-state (a node at -160 V was seen), and the bench retries such a run at most three times.
-The rows are still to be measured after extraction, by the sign-off's own benches.
+Seven of the 61 samples needed the second, slower ramp (300 us) before every point showed a
+running core; the kit's behavioural resistor body can leave a transient on a spurious state,
+and the bench retries such a run at most three times. A run of the same bench earlier in the
+day, before the rail check, took two spurious points at -126 V as data; every probed node is
+now checked within the supplies (finding 24 of the design review). The rows are still to be
+measured after extraction, by the sign-off's own benches.
+
+## Small-signal benches
+
+The small-signal benches take their operating point from the end of a settled transient:
+its node voltages go to `.op` as nodesets, and every node of the op must lie within 1 mV of
+the transient and within the supplies, else the bench fails. Figures from `make rows` of
+2026-12-23, generated into *Loop gain figures*, *Small-signal figures* and *PSRR figures*.
+
+- Loop gain, broken at PG by double injection, at the five corners and 1.8 and 3.3 V: DC
+  gain 35.8 to 37.3 dB, unity gain at 1.31 to 1.80 kHz, phase margin 71.5 to 73.2 degrees,
+  the pole at PG at 21.0 to 24.9 Hz and at CB at 6.09 to 8.41 kHz. The dominant pole at tt
+  and 1.8 V is 0.94 of the hand figure from the pair's gm and PG's capacitance.
+- PSRR at 1 kHz from AC at the middle code: 24.3 to 25.1 dB (23.5 to 24.1 dB at code 0).
+  At tt it agrees with the ripple transient of `pirefsizer bench psrr` within 0.01 dB. The
+  stretch row asks 40 dB; the 1 pF filter is sized for settling, and about 20 pF would be
+  needed for the row.
+- Output noise from 0.1 to 10 Hz at code 0: 821 (ff_hot) to 1421 uV rms (sf_cold), led by
+  the 1/f noise of the PNP base currents at VB. The kit's resistor body is noiseless in
+  this ngspice, so the resistors' thermal noise is not in the figure.
+- DC temperature sweep at tt, 1.8 V and the middle code, from the op at -40 C, in steps of
+  1 C: at the ten temperatures of the rows benches every node lies within 0.49 mV of the
+  settled transient, and the box TC of the untrimmed part is 96.9 ppm/C from the sweep
+  against 97.4 ppm/C from the ten transients. The sweep left the running branch at one of
+  its 126 points, 83 C (T at -174 V, R1's nodes near 1 kV), and came back at 84 C: a DC
+  sweep of this core is not safe between checked points, so the rows stay on transients,
+  and the bench names every point off the branch and keeps it out of its figure.
 
 ## Rated load
 
-VREF is the top of R3 and has an output resistance of about 8.4 MΩ (R3 plus VT/I3). It
-must drive no DC load: a 1 GΩ meter already pulls it 0.8 % low, and a 10 MΩ meter
-collapses it. It may drive at most 2 pF beside its own filter, because the output time
+VREF is the top of R3 and has an output resistance of about 8.9 MΩ at the middle code
+(R3 of 309 units of 27.52 kΩ plus VT/I3 at 70.5 nA, by hand from the sizing). It must drive
+no DC load: a 1 GΩ meter already pulls it about 0.9 % low, and a 10 MΩ meter collapses it. It may drive at most 2 pF beside its own filter, because the output time
 constant sets the settling row. A user that needs more drives a buffer from VREF.
 
 For the same reason, the reading that `pirefsizer calibrate` takes must come through a
@@ -125,7 +162,7 @@ buffer, or be corrected for the stated resistance of the meter.
 | Cell | Contents | State |
 |---|---|---|
 | `pnp_array` | Q1 (8 units) and Q2 (4 units) of `pnp_05v5_W3p40L3p40` in a common-centroid array, bases on VB, with a ring of dummies and a substrate guard ring | drawn, in sign-off |
-| `r_array` | R1 (20 units) and R3 (277 fixed units and six binary trim segments of 1 to 32 units) of `res_xhigh_po`, 1.41 x 17.48 um, interdigitated in 5 rows with R1's and R3's centroids on one point, dummies at every row end and a substrate guard ring | drawn, in sign-off |
-| `trim` | six `nfet_g5v0d10v5` switches (8.5 to 20 um wide, 0.5 um long), each in its own deep n-well and isolated p-well with its body on its source | drawn, in sign-off |
-| core | raised-base core: Q1 and Q2 bases on VB, NPN pair on E2 and T, degenerated PMOS legs, sink | in the `vref` schematic with the sized devices; not drawn |
+| `r_array` | R1 (20 units) and R3 (278 fixed units and six binary trim segments of 1 to 32 units) of `res_xhigh_po`, 1.41 x 18.595 um, interdigitated in 5 rows with R1's and R3's centroids on one point, dummies at every row end and a substrate guard ring | drawn, in sign-off |
+| `trim` | six `nfet_g5v0d10v5` switches (7.5 to 18 um wide, 0.5 um long), each in its own deep n-well and isolated p-well with its body on its source | drawn, in sign-off |
+| core | raised-base core with the faster loop: Q1 and Q2 bases on VB, NPN pair on E2 and T with a two-unit tail, degenerated PMOS legs, the sink reference on its own source resistor, sink | in the `vref` schematic with the sized devices; not drawn |
 | start-up and filter | one-shot start-up (MCX, MNX, MS1, MS4, RSU) and a 22 x 22 um `cap_mim_m3_1` | in the `vref` schematic; not drawn |

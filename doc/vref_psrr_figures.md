@@ -6,8 +6,8 @@ A 0.01 V, 1 kHz ripple on the supply from 3 ms, Vref's peak-to-peak from 5 to 6 
 
 | Corner | PSRR at 1 kHz (dB) | Vref peak-to-peak (uV) |
 |---|---|---|
-| tt | 19.6 | 2101.0 |
-| ss_cold | 19.3 | 2179.0 |
-| ff_hot | 20.1 | 1969.0 |
-| sf_cold | 19.9 | 2031.0 |
-| fs_cold | 19.9 | 2023.0 |
+| tt | 24.6 | 1173.0 |
+| ss_cold | 24.3 | 1222.0 |
+| ff_hot | 25.1 | 1108.0 |
+| sf_cold | 24.9 | 1143.0 |
+| fs_cold | 24.8 | 1153.0 |
