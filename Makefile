@@ -3,7 +3,7 @@ BLOCK ?= vref
 PIREFSIZER = tclsh bin/pirefsizer
 BUILD = build/$(BLOCK)
 
-.PHONY: all characterise size emit check layout bench views test signoff rows loop smallsignal study-core study-startup clean
+.PHONY: all characterise size emit check layout bench views test signoff rows laws loop smallsignal study-core study-startup clean
 
 all: characterise size emit check layout bench
 
@@ -53,9 +53,25 @@ rows: emit
 	$(PIREFSIZER) bench loop $(SPEC)
 	$(PIREFSIZER) bench smallsignal $(SPEC)
 	cp $(BUILD)/rows/report.md doc/vref_rows_figures.md
+	cp $(BUILD)/rows/target_sim.tcl designs/$(BLOCK)/target_sim.tcl
 	cp $(BUILD)/rows/psrr.md doc/vref_psrr_figures.md
 	cp $(BUILD)/rows/loop.md doc/vref_loop_figures.md
 	cp $(BUILD)/rows/smallsignal.md doc/vref_smallsignal_figures.md
+
+# The TC, spread and line rows under both resistor laws over seeds 1 to 30,
+# each part trimmed to its own law's target, and both crossed: about 1100
+# short ngspice runs, some 25 minutes on eight cores, not part of CI. The
+# card-law target is what pirefsizer calibrate trims a part to.
+laws: emit
+	$(PIREFSIZER) bench rows $(SPEC) --law sim --seeds 1-30
+	$(PIREFSIZER) bench rows $(SPEC) --law card --seeds 1-30
+	$(PIREFSIZER) bench rows $(SPEC) --law card --target sim --seeds 1-30
+	$(PIREFSIZER) bench rows $(SPEC) --law sim --target card --seeds 1-30
+	cp $(BUILD)/rows_sim/report.md doc/vref_rows_sim_figures.md
+	cp $(BUILD)/rows_card/report.md doc/vref_rows_card_figures.md
+	cp $(BUILD)/rows_card_sim_target/report.md doc/vref_rows_card_sim_target_figures.md
+	cp $(BUILD)/rows_sim_card_target/report.md doc/vref_rows_sim_card_target_figures.md
+	cp $(BUILD)/rows_card/target_card.tcl designs/$(BLOCK)/target_card.tcl
 
 # Loop gain at the five corners and both supplies: 20 ngspice runs, under a
 # minute on eight cores, not part of CI.

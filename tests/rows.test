@@ -16,20 +16,20 @@ proc rows_sizing {} {
         design {peak_factor 1.0}]
 }
 
-# CALIBRATION
+# CALIBRATION (the procedure of pirefsizer calibrate, which the rows bench calls)
 test rows-1.1 {R3 at each code against the hand count} -body {
-    lmap code {0 1 2 3} {::pirefsizer::rows::r3_at [rows_sizing] $code}
+    lmap code {0 1 2 3} {::pirefsizer::calibrate::r3_at [rows_sizing] $code}
 } -result {1030000.0 1020000.0 1010000.0 1000000.0}
 
 test rows-1.2 {a closed switch leaves its Ron} -body {
     set sizing [dict replace [rows_sizing] trim {bits 2 rons {500.0 700.0}}]
-    ::pirefsizer::rows::r3_at $sizing 3
+    ::pirefsizer::calibrate::r3_at $sizing 3
 } -result 1001200.0
 
 test rows-1.3 {a reading at the target keeps the middle code} -body {
     set sizing [rows_sizing]
     set target [dict get $sizing gain sim target]
-    lassign [::pirefsizer::rows::calibrate $sizing $target $target] code predicted
+    lassign [::pirefsizer::calibrate::pick $sizing $target $target] code predicted
     list $code [format %.6f [expr {$predicted - $target}]]
 } -result {2 0.000000}
 
@@ -39,23 +39,23 @@ test rows-1.4 {a reading one step high picks the next code down, one step low th
     set ptat [expr {$target - 0.6}]
     # one unit of 101 moves the PTAT part by 1/101 of itself
     set step [expr {$ptat / 101.0}]
-    list [lindex [::pirefsizer::rows::calibrate $sizing [expr {$target + $step}] $target] 0] \
-        [lindex [::pirefsizer::rows::calibrate $sizing [expr {$target - $step}] $target] 0]
+    list [lindex [::pirefsizer::calibrate::pick $sizing [expr {$target + $step}] $target] 0] \
+        [lindex [::pirefsizer::calibrate::pick $sizing [expr {$target - $step}] $target] 0]
 } -result {3 1}
 
 test rows-1.5 {just past half a step from the middle picks the neighbour, just inside does not} -body {
     set sizing [rows_sizing]
     set target [dict get $sizing gain sim target]
     set step [expr {($target - 0.6) / 101.0}]
-    list [lindex [::pirefsizer::rows::calibrate $sizing [expr {$target + 0.52 * $step}] $target] 0] \
-        [lindex [::pirefsizer::rows::calibrate $sizing [expr {$target + 0.48 * $step}] $target] 0]
+    list [lindex [::pirefsizer::calibrate::pick $sizing [expr {$target + 0.52 * $step}] $target] 0] \
+        [lindex [::pirefsizer::calibrate::pick $sizing [expr {$target + 0.48 * $step}] $target] 0]
 } -result {3 2}
 
 test rows-1.6 {a garbled reading, a reading below Q3's VEB and a sizing without R3 fail} -body {
     set sizing [rows_sizing]
-    list [catch {::pirefsizer::rows::calibrate $sizing nan 1.2} message] $message \
-        [catch {::pirefsizer::rows::calibrate $sizing 0.5 1.2} message] $message \
-        [catch {::pirefsizer::rows::calibrate [dict replace $sizing r_array {unit_ohms 1e4 strings {}}] 1.2 1.2} message] $message
+    list [catch {::pirefsizer::calibrate::pick $sizing nan 1.2} message] $message \
+        [catch {::pirefsizer::calibrate::pick $sizing 0.5 1.2} message] $message \
+        [catch {::pirefsizer::calibrate::pick [dict replace $sizing r_array {unit_ohms 1e4 strings {}}] 1.2 1.2} message] $message
 } -result {1 {calibrate: the reading is "nan"} 1 {calibrate: the reading 0.5 V lies below Q3's VEB of 0.6000 V} 1 {calibrate: the sizing names no R3 string}}
 
 # TARGET
@@ -122,5 +122,82 @@ test rows-4.3 {a Vref that does not move and a garbled value fail} -body {
     list [catch {::pirefsizer::rows::psrr_db 1.2 1.2 0.01} message] $message \
         [catch {::pirefsizer::rows::psrr_db 1.2 x 0.01} message] $message
 } -result {1 {psrr: Vref does not move (peak-to-peak 0.0 V)} 1 {psrr: bottom is "x", not a number}}
+
+# OPTIONS AND SEEDS
+test rows-5.1 {the seed list is checked before any run: seed 1 and two seeds are needed} -body {
+    set out {}
+    foreach list {{1 2} {2 3} {1} {} {1 1} {1 x} {0 1}} {
+        lappend out [catch {::pirefsizer::rows::seeds_check $list 1} message]
+    }
+    lappend out [catch {::pirefsizer::rows::seeds_check {2 3} ""}]
+    lappend out [catch {::pirefsizer::rows::seeds_check {2 3} 1} message] $message
+} -result {0 1 1 1 1 1 1 0 1 {rows: the seed list lacks seed 1, the sample whose codes are all swept}}
+
+test rows-5.2 {options: law, target, seed ranges and lists} -body {
+    set one [::pirefsizer::rows::options {--law card --seeds 1-3}]
+    set two [::pirefsizer::rows::options {--law card --target sim --seeds 1,5,9}]
+    list [dict get $one law] [dict get $one target] [dict get $one seeds] \
+        [dict get $two target] [dict get $two seeds] \
+        [llength [dict get [::pirefsizer::rows::options {}] seeds]]
+} -result {card card {1 2 3} sim {1 5 9} 61}
+
+test rows-5.3 {a bad law, a backward range, an unknown option and a missing value fail} -body {
+    set out {}
+    foreach words {{--law flat} {--seeds 5-2} {--sample 3} {--law} {--target nokit}} {
+        lappend out [catch {::pirefsizer::rows::options $words}]
+    }
+    set out
+} -result {1 1 1 1 1}
+
+test rows-5.4 {each pair of laws writes to its own folder} -body {
+    list {*}[lmap pair {{sim sim} {card card} {card sim} {sim card}} {::pirefsizer::rows::base {*}$pair}] \
+        [::pirefsizer::rows::base sim sim 1] [::pirefsizer::rows::base card card 1]
+} -result {rows rows_card rows_card_sim_target rows_sim_card_target rows_sim rows_card}
+
+# TRIM WINDOW
+proc rows_codes {tt corners samples} {
+    set codes [dict create tt $tt]
+    set index 0
+    foreach code $corners {
+        dict set codes corner_$index $code
+        incr index
+    }
+    set index 1
+    foreach code $samples {
+        dict set codes mc_$index $code
+        incr index
+    }
+    return $codes
+}
+
+test rows-6.1 {codes left on each side against 3 sigma plus the corners' reach} -body {
+    # samples 10, 12, 14: sigma 2, 3 sigma 6; corners reach 2 below and 1 above
+    set window [::pirefsizer::rows::window [rows_codes 12 {10 13} {10 12 14}] {1 2 3} 63]
+    list [dict get $window need_low] [dict get $window need_high] [dict get $window left_low] \
+        [dict get $window left_high] [dict get $window low_ok] [dict get $window high_ok]
+} -result {8.0 7.0 12 51 1 1}
+
+test rows-6.2 {just enough below passes, one step fewer fails, and the same above} -body {
+    set low [::pirefsizer::rows::window [rows_codes 8 {6 9} {10 12 14}] {1 2 3} 63]
+    set short [::pirefsizer::rows::window [rows_codes 7 {5 8} {10 12 14}] {1 2 3} 63]
+    set high [::pirefsizer::rows::window [rows_codes 56 {54 57} {10 12 14}] {1 2 3} 63]
+    set over [::pirefsizer::rows::window [rows_codes 57 {55 58} {10 12 14}] {1 2 3} 63]
+    list [dict get $low low_ok] [dict get $short low_ok] [dict get $high high_ok] [dict get $over high_ok]
+} -result {1 0 1 0}
+
+test rows-6.3 {the corners' reach is the greatest either way, in either order} -body {
+    set one [::pirefsizer::rows::window [rows_codes 20 {15 22} {10 12 14}] {1 2 3} 63]
+    set two [::pirefsizer::rows::window [rows_codes 20 {22 15} {10 12 14}] {1 2 3} 63]
+    list [dict get $one below] [dict get $one above] [dict get $two below] [dict get $two above]
+} -result {5 2 5 2}
+
+test rows-6.4 {no nominal part, a missing sample, a code out of the window and one sample fail} -body {
+    set out {}
+    lappend out [catch {::pirefsizer::rows::window [dict remove [rows_codes 12 {10} {10 12}] tt] {1 2} 63}]
+    lappend out [catch {::pirefsizer::rows::window [rows_codes 12 {10} {10 12}] {1 2 3} 63}]
+    lappend out [catch {::pirefsizer::rows::window [rows_codes 64 {10} {10 12}] {1 2} 63}]
+    lappend out [catch {::pirefsizer::rows::window [rows_codes 12 {10} {x 12}] {1 2} 63}]
+    lappend out [catch {::pirefsizer::rows::window [rows_codes 12 {10} {10}] {1} 63}]
+} -result {1 1 1 1 1}
 
 cleanupTests

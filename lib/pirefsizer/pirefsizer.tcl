@@ -31,14 +31,17 @@ proc ::pirefsizer::dict_file {path what} {
     return $data
 }
 
-foreach module {spec run characterise sizing schematic layout r_array trim bench vref check measure study startup_study rows smallsignal} {
+foreach module {spec run characterise sizing schematic layout r_array trim bench vref check measure study startup_study law rows smallsignal calibrate} {
     source [file join $::pirefsizer::libdir $module.tcl]
 }
 
 # COMMAND LINE
 proc ::pirefsizer::usage {} {
     return "usage: pirefsizer characterise|size|emit|check|layout|all SPEC,\
-        pirefsizer bench trim|rows|psrr|loop|smallsignal SPEC, pirefsizer study startup SPEC,\
+        pirefsizer bench trim|rows|psrr|loop|smallsignal SPEC,\
+        pirefsizer bench rows SPEC ?--law sim|card? ?--target sim|card? ?--seeds FIRST-LAST|LIST?,\
+        pirefsizer calibrate SPEC VOLTS ?--law card|sim? ?--meter-ohm OHMS?,\
+        pirefsizer study startup SPEC,\
         or pirefsizer study core SPEC ?CANDIDATE ...?"
 }
 
@@ -76,6 +79,12 @@ proc ::pirefsizer::main {argv} {
     if {[lindex $argv 0] eq "study" && [llength $argv] >= 3} {
         set spec [spec::read [lindex $argv 2]]
         return [study::main $spec [lindex $argv 1] [lrange $argv 3 end]]
+    }
+    if {[lrange $argv 0 1] eq {bench rows} && [llength $argv] > 3} {
+        return [rows::main [spec::read [lindex $argv 2]] [lrange $argv 3 end]]
+    }
+    if {[lindex $argv 0] eq "calibrate" && [llength $argv] >= 2} {
+        return [calibrate::main [spec::read [lindex $argv 1]] {*}[lrange $argv 2 end]]
     }
     if {[lindex $argv 0] eq "bench" && [llength $argv] == 3} {
         set spec [spec::read [lindex $argv 2]]

@@ -86,57 +86,6 @@ proc ::pirefsizer::rows::point {values index what {supply ""}} {
 }
 
 # CALIBRATION
-# R3 in ohms at a code; a closed switch leaves its Ron at tt and 27 C.
-proc ::pirefsizer::rows::r3_at {sizing code} {
-    set unit [dict get $sizing r_array unit_ohms]
-    set fixed {}
-    foreach string [dict get $sizing r_array strings] {
-        if {[dict get $string name] eq "R3"} {
-            set fixed [dict get $string units]
-        }
-    }
-    if {$fixed eq {}} {
-        error "calibrate: the sizing names no R3 string"
-    }
-    set ohms [expr {$fixed * $unit}]
-    set bit 0
-    foreach ron [dict get $sizing trim rons] {
-        set ohms [expr {$ohms + (($code >> $bit) & 1 ? $ron : (1 << $bit) * $unit)}]
-        incr bit
-    }
-    return $ohms
-}
-
-# From one reading of Vref at the middle code (27 C, 1.8 V), the code whose
-# predicted Vref lies nearest the target. The PTAT part scales with R3; its
-# base is Q3's nominal VEB from the sizing, since a part shows only Vref.
-proc ::pirefsizer::rows::calibrate {sizing reading target} {
-    foreach {name value} [list reading $reading target $target] {
-        if {![::pirefsizer::run::number $value] || $value <= 0} {
-            error "calibrate: the $name is \"$value\""
-        }
-    }
-    set bits [dict get $sizing trim bits]
-    set middle [expr {1 << ($bits - 1)}]
-    set gain [dict get $sizing gain sim gain]
-    set factor [dict get $sizing design peak_factor]
-    set base [expr {[dict get $sizing gain sim target] \
-        - $gain * $factor * [::pirefsizer::characterise::thermal_voltage 27]}]
-    set ptat [expr {$reading - $base}]
-    if {$ptat <= 0} {
-        error [format "calibrate: the reading %s V lies below Q3's VEB of %.4f V" $reading $base]
-    }
-    set reference [r3_at $sizing $middle]
-    set best {}
-    for {set code 0} {$code < (1 << $bits)} {incr code} {
-        set predicted [expr {$base + $ptat * [r3_at $sizing $code] / $reference}]
-        if {$best eq {} || abs($predicted - $target) < abs([lindex $best 1] - $target)} {
-            set best [list $code $predicted]
-        }
-    }
-    return $best
-}
-
 # The target: the Vref of least box TC of the nominal schematic, by scaling
 # the PTAT part (Vref less Q3's emitter) of its sweep at the middle code.
 proc ::pirefsizer::rows::target {temps vrefs emitters} {
@@ -166,9 +115,10 @@ proc ::pirefsizer::rows::settle_deck {sizing models netlist code temperature sup
 
 # MAIN
 proc ::pirefsizer::rows::job {spec name sizing models netlist code points seed} {
-    set job [points_deck $sizing $models $netlist $code $points $seed "Rows, $name, code $code"]
-    dict set job folder [::pirefsizer::run::folder $spec rows/$name]
-    dict set job remake [list $sizing $models $netlist $code $points $seed "Rows, $name, code $code"]
+    set title "Rows, [file tail $name], code $code"
+    set job [points_deck $sizing $models $netlist $code $points $seed $title]
+    dict set job folder [::pirefsizer::run::folder $spec $name]
+    dict set job remake [list $sizing $models $netlist $code $points $seed $title]
     return $job
 }
 
@@ -234,11 +184,123 @@ proc ::pirefsizer::rows::series {points supply key} {
     return [lmap temp $temps {pick $points $temp $supply $key}]
 }
 
-proc ::pirefsizer::rows::main {spec} {
+# The jobs of one sweep: one run under the simulator's law, and one run for
+# each temperature under the card's, since the sheet is set per temperature.
+proc ::pirefsizer::rows::sweep_jobs {spec base name sizing models netlist code points seed law card} {
+    if {$law eq "sim"} {
+        return [dict create $name [job $spec $base/$name $sizing $models $netlist $code $points $seed]]
+    }
+    set groups [dict create]
+    foreach point $points {
+        dict lappend groups [lindex $point 0] $point
+    }
+    set jobs [dict create]
+    dict for {temp group} $groups {
+        dict set jobs $name@$temp [job $spec $base/${name}_t$temp $sizing \
+            [::pirefsizer::law::models $models card $card $temp] $netlist $code $group $seed]
+    }
+    return $jobs
+}
+
+proc ::pirefsizer::rows::sweep_values {results jobs name} {
+    set list {}
+    dict for {key job} $jobs {
+        if {$key eq $name || [string match $name@* $key]} {
+            lappend list {*}[values $results $key $job]
+        }
+    }
+    if {$list eq {}} {
+        error "rows: no run of $name"
+    }
+    return $list
+}
+
+# Checked before any run: the statistics need two samples, and the report
+# names the sample whose codes are all swept.
+proc ::pirefsizer::rows::seeds_check {list sweep} {
+    if {[llength $list] < 2} {
+        error "rows: the seed list \"$list\" holds [llength $list] seeds, at least 2 are needed"
+    }
+    set seen [dict create]
+    foreach seed $list {
+        if {![string is integer -strict $seed] || $seed < 1} {
+            error "rows: seed \"$seed\" is not a whole number of 1 or more"
+        }
+        if {[dict exists $seen $seed]} {
+            error "rows: seed $seed is named twice"
+        }
+        dict set seen $seed 1
+    }
+    if {$sweep ne "" && ![dict exists $seen $sweep]} {
+        error "rows: the seed list lacks seed $sweep, the sample whose codes are all swept"
+    }
+}
+
+# Command-line options of the rows bench: the resistor law of the parts, the
+# law whose nominal part sets the target, and the mismatch seeds.
+proc ::pirefsizer::rows::options {words} {
+    variable seeds
+    set options [dict create law sim seeds $seeds]
+    while {[llength $words] > 0} {
+        set words [lassign $words option]
+        if {$option ni {--law --target --seeds} || [llength $words] == 0} {
+            error "rows: options are --law sim|card, --target sim|card and --seeds FIRST-LAST|LIST"
+        }
+        set words [lassign $words value]
+        switch -- $option {
+            --law - --target {
+                if {$value ni $::pirefsizer::law::laws} {
+                    error "rows: $option \"$value\" is neither sim nor card"
+                }
+                dict set options [string range $option 2 end] $value
+            }
+            --seeds {
+                if {[regexp {^(\d+)-(\d+)$} $value -> first last]} {
+                    if {$last < $first} {
+                        error "rows: --seeds $value runs backwards"
+                    }
+                    set value {}
+                    for {set seed $first} {$seed <= $last} {incr seed} {
+                        lappend value $seed
+                    }
+                } else {
+                    set value [split $value ,]
+                }
+                dict set options seeds $value
+            }
+        }
+    }
+    if {![dict exists $options target]} {
+        dict set options target [dict get $options law]
+    }
+    return $options
+}
+
+# The default run keeps the folder that make rows copies from; a run of the
+# simulator's law on other seeds goes beside it.
+proc ::pirefsizer::rows::base {law target {custom 0}} {
+    if {$law eq "sim" && $target eq "sim"} {
+        return [expr {$custom ? "rows_sim" : "rows"}]
+    }
+    if {$law eq $target} {
+        return rows_$law
+    }
+    return rows_${law}_${target}_target
+}
+
+proc ::pirefsizer::rows::main {spec {words {}}} {
     variable temps
     variable supplies
-    variable seeds
     variable sweep_seed
+    set options [options $words]
+    set law [dict get $options law]
+    set aim_law [dict get $options target]
+    set seeds [dict get $options seeds]
+    set full [expr {$law eq "sim" && $aim_law eq "sim"}]
+    seeds_check $seeds [expr {$full ? $sweep_seed : ""}]
+    set custom [expr {[join $seeds ,] ne [join $::pirefsizer::rows::seeds ,]}]
+    set base [base $law $aim_law $custom]
+
     set folder [::pirefsizer::builddir $spec]
     set sizing [::pirefsizer::sizing::load [file join $folder sizing.tcl]]
     set netlist [file join $folder vref.spice]
@@ -253,12 +315,21 @@ proc ::pirefsizer::rows::main {spec} {
     set high [lindex $supplies end]
     set runs 0
 
-    # target from the nominal sweep
+    # the card's law of every part, and the emulation against the hand figure
     set nominal_models [::pirefsizer::study::models $library tt nom nom 0]
     set mismatch_models [::pirefsizer::study::models $library tt nom nom 1]
+    set nominal_card [::pirefsizer::law::card $nominal_models]
+    set unit {}
+    if {!$full} {
+        set unit [::pirefsizer::law::unit_check $spec $nominal_models $nominal_card \
+            [dict get $sizing r_array width] [dict get $sizing r_array length]]
+        incr runs [llength $unit]
+    }
+
+    # target from the nominal sweep, under the target's law
     set points [lmap temp $temps {list $temp $low}]
-    set jobs [dict create nominal [job $spec nominal $sizing $nominal_models $netlist \
-        $middle $points ""]]
+    set jobs [sweep_jobs $spec $base nominal $sizing $nominal_models $netlist $middle $points "" \
+        $aim_law $nominal_card]
     lassign [execute jobs] results used
     set retried [dict create]
     dict for {name count} $used {
@@ -267,7 +338,7 @@ proc ::pirefsizer::rows::main {spec} {
             dict set retried $name $count
         }
     }
-    set nominal [values $results nominal [dict get $jobs nominal]]
+    set nominal [sweep_values $results $jobs nominal]
     set goal [target $temps [series $nominal $low vref] [series $nominal $low e3]]
     set aim [dict get $goal target]
 
@@ -275,26 +346,26 @@ proc ::pirefsizer::rows::main {spec} {
     set parts [dict create]
     dict for {name corner} $corners {
         dict set parts $name [dict create seed "" temp [dict get $corner temp] \
-            models [dict get $corner models]]
+            models [dict get $corner models] card [::pirefsizer::law::card [dict get $corner models]]]
     }
     foreach seed $seeds {
-        dict set parts mc_$seed [dict create seed $seed temp 27 models $mismatch_models]
+        dict set parts mc_$seed [dict create seed $seed temp 27 models $mismatch_models card $nominal_card]
     }
     set jobs [dict create]
     dict for {name part} $parts {
-        dict set jobs $name [job $spec read_$name $sizing [dict get $part models] $netlist \
-            $middle [list [list 27 $low]] [dict get $part seed]]
+        set jobs [dict merge $jobs [sweep_jobs $spec $base read_$name $sizing [dict get $part models] \
+            $netlist $middle [list [list 27 $low]] [dict get $part seed] $law [dict get $part card]]]
     }
     lassign [execute jobs] results used
     dict for {name count} $used {
         incr runs $count
         if {$count > 1} {
-            dict set retried read_$name $count
+            dict set retried $name $count
         }
     }
     dict for {name part} $parts {
-        set reading [dict get [lindex [values $results $name [dict get $jobs $name]] 0] vref]
-        lassign [calibrate $sizing $reading $aim] code predicted
+        set reading [dict get [lindex [sweep_values $results $jobs read_$name] 0] vref]
+        lassign [::pirefsizer::calibrate::pick $sizing $reading $aim $law] code predicted
         dict set parts $name reading $reading
         dict set parts $name code $code
         dict set parts $name predicted $predicted
@@ -315,29 +386,32 @@ proc ::pirefsizer::rows::main {spec} {
         if {[dict get $part temp] ni $temps} {
             lappend points [list [dict get $part temp] $low] [list [dict get $part temp] $high]
         }
-        dict set jobs $name [job $spec sweep_$name $sizing [dict get $part models] $netlist \
-            [dict get $part code] $points [dict get $part seed]]
+        set jobs [dict merge $jobs [sweep_jobs $spec $base $name $sizing [dict get $part models] \
+            $netlist [dict get $part code] $points [dict get $part seed] $law [dict get $part card]]]
     }
 
-    # settling at the five corners; all codes at one sample
-    dict for {name corner} $corners {
-        foreach supply [list $low $high] {
-            set job [settle_deck $sizing [dict get $parts $name models] $netlist \
-                [dict get $parts $name code] [dict get $corner temp] $supply \
-                "Settling, $name, $supply V"]
-            dict set job folder [::pirefsizer::run::folder $spec rows/settle_${name}_$supply]
-            dict set jobs settle_${name}_$supply $job
+    # settling at the five corners and all codes at one sample, under the
+    # simulator's law only, which is the law the sign-off judges
+    if {$full} {
+        dict for {name corner} $corners {
+            foreach supply [list $low $high] {
+                set job [settle_deck $sizing [dict get $parts $name models] $netlist \
+                    [dict get $parts $name code] [dict get $corner temp] $supply \
+                    "Settling, $name, $supply V"]
+                dict set job folder [::pirefsizer::run::folder $spec $base/settle_${name}_$supply]
+                dict set jobs settle_${name}_$supply $job
+            }
         }
-    }
-    foreach seed $seeds {
-        set job [settle_deck $sizing $mismatch_models $netlist [dict get $parts mc_$seed code] \
-            27 $low "Settling, sample $seed, $low V" $seed]
-        dict set job folder [::pirefsizer::run::folder $spec rows/settle_mc_$seed]
-        dict set jobs settle_mc_$seed $job
-    }
-    for {set code 0} {$code < (1 << $bits)} {incr code} {
-        dict set jobs code_$code [job $spec code_$code $sizing $mismatch_models $netlist \
-            $code [list [list 27 $low]] $sweep_seed]
+        foreach seed $seeds {
+            set job [settle_deck $sizing $mismatch_models $netlist [dict get $parts mc_$seed code] \
+                27 $low "Settling, sample $seed, $low V" $seed]
+            dict set job folder [::pirefsizer::run::folder $spec $base/settle_mc_$seed]
+            dict set jobs settle_mc_$seed $job
+        }
+        for {set code 0} {$code < (1 << $bits)} {incr code} {
+            dict set jobs code_$code [job $spec $base/code_$code $sizing $mismatch_models $netlist \
+                $code [list [list 27 $low]] $sweep_seed]
+        }
     }
     lassign [execute jobs] results used
     dict for {name count} $used {
@@ -350,51 +424,89 @@ proc ::pirefsizer::rows::main {spec} {
     # figures
     set figures [dict create]
     dict for {name part} $parts {
-        set points [values $results $name [dict get $jobs $name]]
+        set points [sweep_values $results $jobs $name]
         set temp [dict get $part temp]
         set line [lmap supply $supplies {pick $points $temp $supply vref}]
         dict set figures $name [dict create code [dict get $part code] \
             untrimmed [dict get $part reading] trimmed [pick $points 27 $low vref] \
             tc_low [::pirefsizer::measure::box_tc $temps [series $points $low vref]] \
             tc_high [::pirefsizer::measure::box_tc $temps [series $points $high vref]] \
-            idd [pick $points 27 $high idd] \
+            idd [pick $points 27 $high idd] idd_temps [series $points $high idd] \
             line [::pirefsizer::measure::line_reg $supplies $line]]
     }
-    dict for {name corner} $corners {
-        foreach supply [list $low $high] {
-            set wave [file join [dict get $jobs settle_${name}_$supply folder] wave.txt]
-            set settle [::pirefsizer::startup_study::table_settle $wave]
-            dict set figures $name settle_$supply $settle
-        }
-    }
-    foreach seed $seeds {
-        set wave [file join [dict get $jobs settle_mc_$seed folder] wave.txt]
-        dict set figures mc_$seed settle_$low [::pirefsizer::startup_study::table_settle $wave]
-    }
     set sweep {}
-    for {set code 0} {$code < (1 << $bits)} {incr code} {
-        set vref [dict get [lindex [values $results code_$code [dict get $jobs code_$code]] 0] vref]
-        if {$sweep eq {} || abs($vref - $aim) < abs([lindex $sweep 1] - $aim)} {
-            set sweep [list $code $vref]
+    if {$full} {
+        dict for {name corner} $corners {
+            foreach supply [list $low $high] {
+                set wave [file join [dict get $jobs settle_${name}_$supply folder] wave.txt]
+                set settle [::pirefsizer::startup_study::table_settle $wave]
+                dict set figures $name settle_$supply $settle
+            }
+        }
+        foreach seed $seeds {
+            set wave [file join [dict get $jobs settle_mc_$seed folder] wave.txt]
+            dict set figures mc_$seed settle_$low [::pirefsizer::startup_study::table_settle $wave]
+        }
+        for {set code 0} {$code < (1 << $bits)} {incr code} {
+            set vref [dict get [lindex [values $results code_$code [dict get $jobs code_$code]] 0] vref]
+            if {$sweep eq {} || abs($vref - $aim) < abs([lindex $sweep 1] - $aim)} {
+                set sweep [list $code $vref]
+            }
         }
     }
-    set report [report $sizing $goal $parts $figures $sweep $runs $retried]
-    file mkdir [file join $folder rows]
-    set path [file join $folder rows report.md]
+    set context [dict create law $law target_law $aim_law seeds $seeds unit $unit \
+        card $nominal_card base $base]
+    set report [report $sizing $goal $parts $figures $sweep $runs $retried $context]
+    file mkdir [file join $folder $base]
+    set path [file join $folder $base report.md]
     set channel [open $path w]
     puts -nonewline $channel $report
     close $channel
+    if {$law eq $aim_law} {
+        set channel [open [file join $folder $base target_$law.tcl] w]
+        puts -nonewline $channel [target_text $goal $law]
+        close $channel
+    }
     puts "rows: $runs runs, report in $path"
     return $path
 }
 
+# The target of one law, for pirefsizer calibrate.
+proc ::pirefsizer::rows::target_text {goal law} {
+    return [format "# Generated by pirefsizer bench rows --law %s from the emitted vref schematic; do not edit.\nlaw %s\ntarget %.6f\nscale %.6f\ntc %.3f\n" \
+        $law $law [dict get $goal target] [dict get $goal scale] [dict get $goal tc]]
+}
+
 # REPORT
-proc ::pirefsizer::rows::report {sizing goal parts figures sweep runs retried} {
+proc ::pirefsizer::rows::law_text {law} {
+    return [expr {$law eq "card" ? "the model card's law (emulated)" : "the simulator's law (flat body)"}]
+}
+
+# Gain m R3/R1 at a code, from the drawn units and the switches' Ron.
+proc ::pirefsizer::rows::gain_at {sizing code} {
+    return [expr {[dict get $sizing design output_ratio] * [::pirefsizer::calibrate::r3_at $sizing $code] \
+        / [dict get $sizing r1 drawn]}]
+}
+
+proc ::pirefsizer::rows::report {sizing goal parts figures sweep runs retried context} {
     variable temps
     variable supplies
-    variable seeds
+    set seeds [dict get $context seeds]
+    set law [dict get $context law]
+    set aim_law [dict get $context target_law]
+    set full [expr {$law eq "sim" && $aim_law eq "sim"}]
+    set bits [dict get $sizing trim bits]
+    set middle [expr {1 << ($bits - 1)}]
+    set top [expr {(1 << $bits) - 1}]
     set lines [list "# Schematic row figures" ""]
-    lappend lines "Generated by \`pirefsizer bench rows\` from the emitted vref schematic. Do not edit." ""
+    set command "pirefsizer bench rows"
+    if {!$full} {
+        append command " --law $law --target $aim_law"
+    }
+    if {[join $seeds ,] ne [join $::pirefsizer::rows::seeds ,]} {
+        append command " --seeds [join $seeds ,]"
+    }
+    lappend lines "Generated by \`$command\` from the emitted vref schematic. Do not edit." ""
     lappend lines [format "%d ngspice runs. Every point is the end of a 3 ms transient from a\
         100 us supply ramp, with 2 pF on VREF; a point counts only if the loop's inputs lie\
         within 20 mV, E2 is above 0.3 V and Vref moved less than 0.05 %% over the last\
@@ -407,10 +519,41 @@ proc ::pirefsizer::rows::report {sizing goal parts figures sweep runs retried} {
         }
         lappend lines "Runs that needed a slower ramp, with their attempts: [join $list {, }]." ""
     }
+    lappend lines "Resistor law of the parts: [law_text $law]. Law of the nominal part that sets\
+        the target: [law_text $aim_law]." ""
     lappend lines [format "Calibration target %.5f V: the Vref of least box TC of the nominal\
-        schematic at the middle code (PTAT part scaled by %.5f, %.2f ppm/C). Every part is read\
-        once at 27 C and 1.8 V at the middle code and keeps the code picked from that reading." \
+        schematic at the middle code under the target's law (PTAT part scaled by %.5f, %.2f\
+        ppm/C). Every part is read once at 27 C and 1.8 V at the middle code and keeps the code\
+        picked from that reading." \
         [dict get $goal target] [dict get $goal scale] [dict get $goal tc]] ""
+    if {!$full} {
+        lappend lines "Settling and the sweep of every code run under the simulator's law\
+            only (\`pirefsizer bench rows\` without options), which is the law the sign-off\
+            judges; they are not run here." ""
+    }
+
+    if {[dict get $context unit] ne {}} {
+        set card [dict get $context card]
+        lappend lines "## The card's resistor law" ""
+        lappend lines [format "This ngspice applies no temperature coefficient to the body of\
+            \`res_xhigh_po\`, so the bench emulates the card. At each temperature it sets the\
+            kit's sheet parameter \`%s\` to the card's sheet (%.1f ohm at tt) times 1 + tc1 dT\
+            + tc2 dT^2 about %.0f C (tc1 %.4g /K, tc2 %.3g /K^2, from the card's \`resbody\`),\
+            in a \`.param\` that keeps the kit's own variation term. Each temperature then runs\
+            in a deck of its own. The heads keep the card's \`reshead\` law (tc1 %.3g /K, tc2\
+            %.3g /K^2), which ngspice applies. One drawn unit (%s x %s um) at 0.1 V against the\
+            hand figure, which fails beyond 0.1 %%:" $::pirefsizer::law::parameter \
+            [dict get $card sheet] [dict get $card body tnom] [dict get $card body tc1] \
+            [dict get $card body tc2] [dict get $card head tc1] [dict get $card head tc2] \
+            [dict get $sizing r_array width] [dict get $sizing r_array length]] ""
+        lappend lines "| Temperature (C) | simulated (ohm) | hand, heads with their law (ohm) | difference | hand, heads flat (ohm) |" "|---|---|---|---|---|"
+        foreach check [dict get $context unit] {
+            lappend lines [format "| %s | %.1f | %.1f | %+.4f %% | %.1f |" [dict get $check temp] \
+                [dict get $check ohms] [dict get $check hand] [expr {[dict get $check excess] * 100}] \
+                [dict get $check flat_heads]]
+        }
+        lappend lines ""
+    }
 
     lappend lines "## Corners" ""
     lappend lines "| Corner | code | Vref untrimmed (V) | Vref trimmed (V) | TC 1.8 / 3.3 V (ppm/C) | line regulation (%/V) | Idd 3.3 V, 27 C (nA) | settling 1.8 / 3.3 V (us) |"
@@ -423,7 +566,7 @@ proc ::pirefsizer::rows::report {sizing goal parts figures sweep runs retried} {
             $name [dict get $figure code] [dict get $figure untrimmed] [dict get $figure trimmed] \
             [dict get $figure tc_low] [dict get $figure tc_high] [dict get $figure line] \
             [expr {[dict get $figure idd] * 1e9}] \
-            [settle_text [dict get $figure settle_1.8]] [settle_text [dict get $figure settle_3.3]]]
+            [settle_of $figure settle_1.8] [settle_of $figure settle_3.3]]
     }
 
     lappend lines "" "## Mismatch samples (tt_mm, seeds [seed_text $seeds])" ""
@@ -443,15 +586,17 @@ proc ::pirefsizer::rows::report {sizing goal parts figures sweep runs retried} {
             [tcl::mathfunc::max {*}$values] [dict get $stats mean] [dict get $stats sigma] \
             [expr {[dict get $stats mean] + 3.0 * [dict get $stats sigma]}]]
     }
-    set settles [lmap seed $seeds {dict get $figures mc_$seed settle_1.8}]
-    set never [llength [lsearch -all -exact $settles never]]
-    set numbers [lmap value $settles {expr {$value eq "never" ? [continue] : $value * 1e6}}]
-    if {[llength $numbers] >= 2} {
-        set stats [::pirefsizer::measure::stats $numbers]
-        lappend lines [format "| settling at 1.8 V, 27 C (us)%s | %.1f | %.1f | %.1f | %.1f |" \
-            [expr {$never ? ", $never not settled" : ""}] [tcl::mathfunc::max {*}$numbers] \
-            [dict get $stats mean] [dict get $stats sigma] \
-            [expr {[dict get $stats mean] + 3.0 * [dict get $stats sigma]}]]
+    if {$full} {
+        set settles [lmap seed $seeds {dict get $figures mc_$seed settle_1.8}]
+        set never [llength [lsearch -all -exact $settles never]]
+        set numbers [lmap value $settles {expr {$value eq "never" ? [continue] : $value * 1e6}}]
+        if {[llength $numbers] >= 2} {
+            set stats [::pirefsizer::measure::stats $numbers]
+            lappend lines [format "| settling at 1.8 V, 27 C (us)%s | %.1f | %.1f | %.1f | %.1f |" \
+                [expr {$never ? ", $never not settled" : ""}] [tcl::mathfunc::max {*}$numbers] \
+                [dict get $stats mean] [dict get $stats sigma] \
+                [expr {[dict get $stats mean] + 3.0 * [dict get $stats sigma]}]]
+        }
     }
     foreach {key label} {trimmed "trimmed Vref, 27 C, 1.8 V" untrimmed "untrimmed Vref, 27 C, 1.8 V"} {
         set values [lmap seed $seeds {dict get $figures mc_$seed $key}]
@@ -465,13 +610,65 @@ proc ::pirefsizer::rows::report {sizing goal parts figures sweep runs retried} {
     }]
     lappend lines "" "Samples above 50 ppm/C at either supply: [expr {$over eq {} ? "none" : [join $over {, }]}]."
 
-    variable sweep_seed
-    set picked [dict get $parts mc_$sweep_seed code]
-    lappend lines "" "## Calibration against a sweep of every code" ""
-    lappend lines [format "Sample %d: the reading picks code %d (predicted %.5f V); the sweep of\
-        all %d codes puts code %d nearest the target (%.5f V)." $sweep_seed $picked \
-        [dict get $parts mc_$sweep_seed predicted] [expr {1 << [dict get $sizing trim bits]}] \
-        [lindex $sweep 0] [lindex $sweep 1]]
+    # supply current over temperature
+    lappend lines "" "## Supply current over temperature at [lindex $supplies end] V" ""
+    lappend lines "| Part | Idd at [join $temps { / }] C (nA) | largest |" "|---|---|---|"
+    set worst {}
+    dict for {name figure} $figures {
+        set values [lmap value [dict get $figure idd_temps] {expr {$value * 1e9}}]
+        set largest [tcl::mathfunc::max {*}$values]
+        set at [lindex $temps [lsearch -exact -real $values $largest]]
+        if {[string match mc_* $name]} {
+            if {$worst eq {} || $largest > [lindex $worst 1]} {
+                set worst [list $name $largest $at]
+            }
+            continue
+        }
+        lappend lines [format "| %s | %s | %.1f at %s C |" $name \
+            [join [lmap value $values {format %.1f $value}] { / }] $largest $at]
+    }
+    lappend lines [format "| samples, worst | | %.1f at %s C (%s) |" [lindex $worst 1] \
+        [lindex $worst 2] [lindex $worst 0]]
+
+    # trim window
+    set codes [dict create]
+    dict for {name figure} $figures {
+        dict set codes $name [dict get $figure code]
+    }
+    set window [window $codes $seeds $top]
+    lappend lines "" "## Trim window" ""
+    lappend lines [format "The nominal part (tt) picks code %d of 0 to %d, so %d steps are left\
+        below it and %d above. The corners pick codes %d to %d, and the samples %d to %d, with a\
+        sigma of %.2f steps (3 sigma %.1f). Below the nominal code the window must hold 3 sigma\
+        plus the corners' %d steps, %.1f steps, and holds %d (%s); above it must hold %.1f steps\
+        and holds %d (%s)." [dict get $window nominal] $top [dict get $window left_low] \
+        [dict get $window left_high] {*}[dict get $window corners] {*}[dict get $window samples] \
+        [dict get $window sigma] [dict get $window spread] [dict get $window below] \
+        [dict get $window need_low] [dict get $window left_low] \
+        [expr {[dict get $window low_ok] ? "enough" : "too few"}] [dict get $window need_high] \
+        [dict get $window left_high] [expr {[dict get $window high_ok] ? "enough" : "too few"}]]
+
+    # gain of least TC against the sizing
+    set sizing_law [expr {$aim_law eq "card" ? "card" : "sim"}]
+    set drawn [gain_at $sizing $middle]
+    set found [expr {$drawn * [dict get $goal scale]}]
+    set equations [dict get $sizing gain $sizing_law gain]
+    lappend lines "" "## Gain of least TC" ""
+    lappend lines [format "The middle code draws a gain m R3/R1 of %.3f. The nominal part's least\
+        box TC under the target's law lies at %.5f times its PTAT part, a gain of %.3f. The sizing's\
+        equations give %.3f for that law (target %.5f V), %+.2f %% from the bench." $drawn \
+        [dict get $goal scale] $found $equations [dict get $sizing gain $sizing_law target] \
+        [expr {($equations / $found - 1.0) * 100}]]
+
+    if {$sweep ne {}} {
+        variable sweep_seed
+        set picked [dict get $parts mc_$sweep_seed code]
+        lappend lines "" "## Calibration against a sweep of every code" ""
+        lappend lines [format "Sample %d: the reading picks code %d (predicted %.5f V); the sweep of\
+            all %d codes puts code %d nearest the target (%.5f V)." $sweep_seed $picked \
+            [dict get $parts mc_$sweep_seed predicted] [expr {1 << $bits}] \
+            [lindex $sweep 0] [lindex $sweep 1]]
+    }
 
     lappend lines "" "## Every sample" "" "| Seed | code | untrimmed (V) | trimmed (V) | TC 1.8 / 3.3 V (ppm/C) | line (%/V) | Idd (nA) | settling, 1.8 V (us) |" "|---|---|---|---|---|---|---|---|"
     foreach seed $seeds {
@@ -479,9 +676,54 @@ proc ::pirefsizer::rows::report {sizing goal parts figures sweep runs retried} {
         lappend lines [format "| %d | %d | %.5f | %.5f | %.1f / %.1f | %.3f | %.1f | %s |" $seed \
             [dict get $figure code] [dict get $figure untrimmed] [dict get $figure trimmed] \
             [dict get $figure tc_low] [dict get $figure tc_high] [dict get $figure line] \
-            [expr {[dict get $figure idd] * 1e9}] [settle_text [dict get $figure settle_1.8]]]
+            [expr {[dict get $figure idd] * 1e9}] [settle_of $figure settle_1.8]]
     }
     return [join $lines \n]\n
+}
+
+# Codes left on each side of the nominal part's code against 3 sigma of the
+# samples' codes plus the corners' reach on that side.
+proc ::pirefsizer::rows::window {codes seeds top} {
+    if {![dict exists $codes tt]} {
+        error "window: no code of the nominal part (tt)"
+    }
+    set corner_codes {}
+    dict for {name code} $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > $top} {
+            error "window: $name has code \"$code\", not 0 to $top"
+        }
+        if {![string match mc_* $name]} {
+            lappend corner_codes $code
+        }
+    }
+    set sample_codes [lmap seed $seeds {
+        if {![dict exists $codes mc_$seed]} {
+            error "window: no code of sample $seed"
+        }
+        dict get $codes mc_$seed
+    }]
+    set stats [::pirefsizer::measure::stats $sample_codes]
+    set nominal [dict get $codes tt]
+    set spread [expr {3.0 * [dict get $stats sigma]}]
+    set below [expr {$nominal - [tcl::mathfunc::min {*}$corner_codes]}]
+    set above [expr {[tcl::mathfunc::max {*}$corner_codes] - $nominal}]
+    set need_low [expr {$spread + $below}]
+    set need_high [expr {$spread + $above}]
+    set left_low $nominal
+    set left_high [expr {$top - $nominal}]
+    return [dict create nominal $nominal sigma [dict get $stats sigma] spread $spread \
+        below $below above $above need_low $need_low need_high $need_high \
+        left_low $left_low left_high $left_high \
+        low_ok [expr {$left_low >= $need_low}] high_ok [expr {$left_high >= $need_high}] \
+        corners [list [tcl::mathfunc::min {*}$corner_codes] [tcl::mathfunc::max {*}$corner_codes]] \
+        samples [list [tcl::mathfunc::min {*}$sample_codes] [tcl::mathfunc::max {*}$sample_codes]]]
+}
+
+proc ::pirefsizer::rows::settle_of {figure key} {
+    if {![dict exists $figure $key]} {
+        return "not run"
+    }
+    return [settle_text [dict get $figure $key]]
 }
 
 # A seed list as runs of consecutive seeds: {1 2 3 5} reads "1 to 3 and 5".

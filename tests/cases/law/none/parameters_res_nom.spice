@@ -1,0 +1,2 @@
+* No sheet parameter of the resistor.
+.param sw_sky130_fd_pr__res_high_po_rs = {325.0}

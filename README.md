@@ -45,8 +45,18 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | bench | `pirefsizer bench psrr SPEC` | `build/NAME/rows/psrr.md`: PSRR at 1 kHz at the five corners |
 | bench | `pirefsizer bench loop SPEC` | `build/NAME/rows/loop.md`: the core's loop gain broken at PG by double injection at the five corners and both supplies, with DC gain, unity-gain frequency, phase margin and the poles at PG and CB |
 | bench | `pirefsizer bench smallsignal SPEC` | `build/NAME/rows/smallsignal.md`: AC PSRR at 1 kHz against the transient bench, and output noise from 0.1 to 10 Hz with its largest devices, at the five corners; a DC temperature sweep at tt from the op, checked against settled transients at ten temperatures |
+| calibrate | `pirefsizer calibrate SPEC VOLTS ?--law card\|sim? ?--meter-ohm OHMS?` | nothing: prints the trim code for one reading of VREF, in decimal and as TRIM5..TRIM0, from `build/NAME/sizing.tcl` and the target of the law (card unless given) in `designs/NAME/target_LAW.tcl` |
 | study | `pirefsizer study core SPEC ?CANDIDATE ...?` | `build/NAME/study_core/report.md`, the core study's figures |
 | study | `pirefsizer study startup SPEC` | `build/NAME/study_startup/report.md`, the start-up and filter study's figures |
+
+`pirefsizer calibrate` takes one reading of VREF at the middle code (TRIM5..TRIM0 = 100000)
+at 27 C and 1.8 V, read through a buffer, or corrected with `--meter-ohm` for the meter's
+input resistance, since VREF has about 8.9 MOhm of output resistance (R3 and Q3's VT/I3): a
+10 MOhm meter reads it 47 % low, a 1 GOhm one 0.9 % low, some five codes. It prints the code
+whose predicted VREF lies nearest the target, and fails when the target needs a code past
+either end of the range. The law is card unless given, since silicon follows the model
+card's resistor law. `make laws` writes `designs/NAME/target_card.tcl` and `make rows`
+`target_sim.tcl`, the least-TC targets of the nominal schematic under each law.
 
 `make rows` runs these schematic-level row benches, the PSRR bench, the loop-gain bench and
 the small-signal benches (about 340 ngspice runs, some 35 minutes on eight cores on
