@@ -200,4 +200,70 @@ test rows-6.4 {no nominal part, a missing sample, a code out of the window and o
     lappend out [catch {::pirefsizer::rows::window [rows_codes 12 {10} {10}] {1} 63}]
 } -result {1 1 1 1 1}
 
+# RETRIES
+# A stand-in for the batch: each call takes the next outcome, "aborted" (the
+# run fails to parse) or "running" (a settled point).
+proc rows_stub_batch {outcomes} {
+    set ::rows_outcomes $outcomes
+    set ::rows_calls 0
+    rename ::pirefsizer::run::batch ::rows_saved_batch
+    proc ::pirefsizer::run::batch {jobs {failed ""}} {
+        upvar 1 $failed failures
+        set failures [dict create]
+        set outcome [lindex $::rows_outcomes $::rows_calls]
+        incr ::rows_calls
+        set results [dict create]
+        dict for {name job} $jobs {
+            if {$outcome eq "aborted"} {
+                dict set failures $name "run $name: measure p0_out failed"
+            } else {
+                dict set results $name {p0_out 1.2153 p0_late 1.2153 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7}
+            }
+        }
+        return $results
+    }
+}
+
+proc rows_restore_batch {} {
+    rename ::pirefsizer::run::batch {}
+    rename ::rows_saved_batch ::pirefsizer::run::batch
+}
+
+proc rows_job {} {
+    return [dict create folder /nonexistent deck {} names {} points {{27 1.8}} \
+        remake {sizing models netlist 0 {{27 1.8}} "" title}]
+}
+
+test rows-7.1 {a run that ngspice aborts is run again with the next ramp and kept} -setup {
+    rows_stub_batch {aborted running}
+    rename ::pirefsizer::rows::points_deck ::rows_saved_deck
+    proc ::pirefsizer::rows::points_deck {args} {return {deck second}}
+} -body {
+    set jobs [dict create part [rows_job]]
+    lassign [::pirefsizer::rows::execute jobs] results used
+    list $::rows_calls [dict get $used part] [dict get $results part p0_out] [dict get $jobs part deck]
+} -cleanup {
+    rows_restore_batch
+    rename ::pirefsizer::rows::points_deck {}
+    rename ::rows_saved_deck ::pirefsizer::rows::points_deck
+} -result {2 2 1.2153 second}
+
+test rows-7.2 {a run aborted at every ramp fails with its message; a run without a remake fails at once} -setup {
+    rows_stub_batch {aborted aborted aborted aborted}
+    rename ::pirefsizer::rows::points_deck ::rows_saved_deck
+    proc ::pirefsizer::rows::points_deck {args} {return {deck again}}
+} -body {
+    set out {}
+    set jobs [dict create part [rows_job]]
+    lappend out [catch {::pirefsizer::rows::execute jobs} message] $::rows_calls $message
+    set ::rows_calls 0
+    set jobs [dict create settle [dict remove [rows_job] remake]]
+    lappend out [catch {::pirefsizer::rows::execute jobs} message] $::rows_calls $message
+} -cleanup {
+    rows_restore_batch
+    rename ::pirefsizer::rows::points_deck {}
+    rename ::rows_saved_deck ::pirefsizer::rows::points_deck
+    unset out
+} -result {1 3 {rows: part failed in 3 attempts: run part: measure p0_out failed} 1 1 {run settle: measure p0_out failed}}
+
 cleanupTests

@@ -215,4 +215,24 @@ test run-4.3 {a failing run in a batch names its own folder} -setup {
     file delete -force $dir
 } -result 1
 
+test run-4.4 {with a failure list, a failing run is kept aside and the good one returned} -setup {
+    set dir [run_scratch aside]
+    set saved $::pirefsizer::run::jobs
+    set ::pirefsizer::run::jobs 2
+} -body {
+    set jobs [dict create]
+    dict set jobs good [dict create folder [file join $dir good] names vmid \
+        deck [::pirefsizer::run::deck good "V1 top 0 2\nR1 top mid 1k\nR2 mid 0 1k" \
+            "op\nlet vmid = v(mid)\nprint vmid"]]
+    dict set jobs loop [dict create folder [file join $dir loop] names va \
+        deck [::pirefsizer::run::deck loop "V1 a 0 1\nV2 a 0 2\nR1 a 0 1k" \
+            "op\nlet va = v(a)\nprint va"]]
+    set results [::pirefsizer::run::batch $jobs failed]
+    list [dict keys $results] [format %.3f [dict get $results good vmid]] [dict keys $failed] \
+        [string match "run [file normalize [file join $dir loop]]: ngspice error*" [dict get $failed loop]]
+} -cleanup {
+    set ::pirefsizer::run::jobs $saved
+    file delete -force $dir
+} -result {good 1.000 loop 1}
+
 cleanupTests

@@ -122,8 +122,10 @@ proc ::pirefsizer::rows::job {spec name sizing models netlist code points seed} 
     return $job
 }
 
-# Runs the jobs; a job whose points fail the checks is run again with the
-# next attempt's ramp. Returns the results and the attempts each needed.
+# Runs the jobs; a job whose points fail the checks, or whose transient
+# ngspice aborts (a time step too small on a supply ramp was seen), is run
+# again with the next attempt's ramp. Returns the results and the attempts
+# each needed.
 proc ::pirefsizer::rows::execute {jobsvar} {
     variable attempts
     upvar 1 $jobsvar jobs
@@ -141,8 +143,16 @@ proc ::pirefsizer::rows::execute {jobsvar} {
             }
             dict set batch $name $job
         }
-        set out [::pirefsizer::run::batch $batch]
+        set out [::pirefsizer::run::batch $batch aborted]
         set pending {}
+        dict for {name message} $aborted {
+            if {![dict exists $jobs $name remake]} {
+                error $message
+            }
+            dict set used $name [expr {$attempt + 1}]
+            dict set failures $name $message
+            lappend pending $name
+        }
         dict for {name values} $out {
             dict set results $name $values
             dict set used $name [expr {$attempt + 1}]

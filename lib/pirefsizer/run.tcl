@@ -168,8 +168,14 @@ proc ::pirefsizer::run::collect {name dir channel} {
 
 # Every run is left to finish before the first failure is raised, so no
 # ngspice is left writing into a folder that is about to be rewritten.
-proc ::pirefsizer::run::batch {jobs} {
+# With FAILED, the name of a dict in the caller, a run that fails to parse
+# goes there with its message instead of stopping the batch.
+proc ::pirefsizer::run::batch {jobs {failed ""}} {
     variable finished
+    if {$failed ne ""} {
+        upvar 1 $failed failures
+        set failures [dict create]
+    }
     set finished [dict create]
     if {[dict size $jobs] == 0} {
         return {}
@@ -204,8 +210,14 @@ proc ::pirefsizer::run::batch {jobs} {
     set results [dict create]
     dict for {name job} $jobs {
         set log [file join [dict get $job folder] run.log]
-        dict set results $name [parse_log $log [dict get $job names] \
-            [dict get $finished $name]]
+        if {$failed eq ""} {
+            dict set results $name [parse_log $log [dict get $job names] \
+                [dict get $finished $name]]
+        } elseif {[catch {parse_log $log [dict get $job names] [dict get $finished $name]} values]} {
+            dict set failures $name $values
+        } else {
+            dict set results $name $values
+        }
     }
     return $results
 }
