@@ -41,7 +41,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | check | `pirefsizer check SPEC` | the four invariants on the emitted schematic: the drawn mirror ratio, the peak bench, I2·R1 = VT at five corners and start-up from zero; exits non-zero when one fails |
 | layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array` and `trim`, centroid checks |
 | bench | `pirefsizer bench trim SPEC` | `build/NAME/trim_bench.md`: switch Ron against the LSB at ss_cold and fs_cold, and the sized Q3 law over temperature |
-| bench | `pirefsizer bench rows SPEC` | `build/NAME/rows/report.md`: the TC, spread, supply current and line regulation rows on the emitted schematic at the five corners and over 61 mismatch samples (seeds 1 to 60 and 114), settling at the five corners and over the samples, each part calibrated once at 27 C and 1.8 V, and the calibration against a sweep of every code |
+| bench | `pirefsizer bench rows SPEC ?--law sim\|card? ?--target sim\|card? ?--seeds FIRST-LAST\|LIST?` | `build/NAME/rows/report.md`: the TC, spread, supply current and line regulation rows on the emitted schematic at the five corners and over 61 mismatch samples (seeds 1 to 60 and 114), settling at the five corners and over the samples, each part calibrated once at 27 C and 1.8 V, the calibration against a sweep of every code, and the target in `target_sim.tcl`. With `--law card` the resistors follow the model card's temperature law, which this ngspice drops, emulated through the kit's sheet parameter (`build/NAME/rows_card/`); `--target` trims the parts to the other law's target; settling and the code sweep run under the simulator's law only |
 | bench | `pirefsizer bench psrr SPEC` | `build/NAME/rows/psrr.md`: PSRR at 1 kHz at the five corners |
 | bench | `pirefsizer bench loop SPEC` | `build/NAME/rows/loop.md`: the core's loop gain broken at PG by double injection at the five corners and both supplies, with DC gain, unity-gain frequency, phase margin and the poles at PG and CB |
 | bench | `pirefsizer bench smallsignal SPEC` | `build/NAME/rows/smallsignal.md`: AC PSRR at 1 kHz against the transient bench, and output noise from 0.1 to 10 Hz with its largest devices, at the five corners; a DC temperature sweep at tt from the op, checked against settled transients at ten temperatures |
@@ -57,6 +57,12 @@ whose predicted VREF lies nearest the target, and fails when the target needs a 
 either end of the range. The law is card unless given, since silicon follows the model
 card's resistor law. `make laws` writes `designs/NAME/target_card.tcl` and `make rows`
 `target_sim.tcl`, the least-TC targets of the nominal schematic under each law.
+
+`make laws` runs the TC, spread and line rows under both laws over seeds 1 to 30, and
+crossed (a card-law part trimmed to the simulator's target and the reverse), copies the
+figures to `doc/vref_rows_sim_figures.md`, `doc/vref_rows_card_figures.md`,
+`doc/vref_rows_card_sim_target_figures.md` and `doc/vref_rows_sim_card_target_figures.md`,
+and the card-law target to `designs/NAME/target_card.tcl`. It is not part of CI either.
 
 `make rows` runs these schematic-level row benches, the PSRR bench, the loop-gain bench and
 the small-signal benches (about 340 ngspice runs, some 35 minutes on eight cores on

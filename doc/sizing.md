@@ -75,7 +75,12 @@ least box TC from -40 to 85 C:
 | model card | 22.847 | 12.0 | 1.2075 | 22.927 |
 
 The hand figure cancels the slope of VEB3 at 27 C with the PTAT slope and leaves out the
-curvature. The raised-base core of the core study, run at 50 nA, reached its least TC at
+curvature. With m = 1.5 the equations give R3/R1 = 15.71 for the least TC under the
+simulated law and 15.23 under the card's, whose resistor TC enters through I3(T). On the
+emitted schematic the rows bench finds the least TC of the nominal part at a gain of
+24.603 (R3/R1 = 16.40) under the simulated law and 23.991 (15.99) under the card's, which
+it emulates (*vref*, "Resistor laws and the trim target"): the equations lie 4.2 % and
+4.8 % below the benches, and the trim takes up the offset. The raised-base core of the core study, run at 50 nA, reached its least TC at
 a gain of 24.2 (R3 of 8.34 MΩ over 517 kΩ), 2.7 % above the simulated-law figure here,
 because its loop does not hold I2·R1 at exactly x·VT and its legs are not ideal. The trim
 covers that as well.
