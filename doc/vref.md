@@ -173,8 +173,12 @@ benches must trim to the simulator's target, `designs/vref/target_sim.tcl`
 The trim window holds both laws. Three sigma of the samples' codes is 11.7 to 11.9 steps, and
 the corners reach one step below the nominal code and two above it. That needs 12.9 steps
 below the nominal code and 13.9 above. The simulator's law leaves 13 below and 50 above,
-and the card's law 21 and 42, so the window is not moved. Under the simulator's law the margin
-below is a tenth of a step.
+and the card's law 21 and 42. Under the simulator's law the margin below is a tenth of a
+step on these 30 samples, and on the 61 samples of `make rows` (codes 5 to 22, 3 sigma 12.2
+steps) it is 0.2 steps short: 13.2 steps are needed below code 13 and 13 are left. Silicon
+follows the card's law, which leaves 21, but the sign-off trims under the simulator's law.
+Moving the window up by two or more fixed R3 units would cover both; it changes `r_array`
+and every row run, and was not done here, so it stays on the open list.
 
 The sizing's equations put the gain of least TC (G = m·R3/R1) at 23.568 under the
 simulator's law and 22.847 under the card's (*Sizing of the resistors and the trim*,
