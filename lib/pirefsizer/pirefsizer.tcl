@@ -31,8 +31,12 @@ proc ::pirefsizer::dict_file {path what} {
     return $data
 }
 
-foreach module {spec run characterise sizing schematic layout r_array trim bench vref check measure study startup_study law rows smallsignal calibrate} {
-    source [file join $::pirefsizer::libdir $module.tcl]
+foreach module {
+    flow/spec flow/run flow/characterise flow/sizing cells/pnp_array/pnp_array flow/layout
+    cells/r_array/r_array cells/trim/trim benches/bench cells/vref/vref flow/check flow/measure
+    studies/study studies/startup_study flow/law benches/rows benches/smallsignal flow/calibrate
+} {
+    source [file join $::pirefsizer::libdir {*}[split $module /].tcl]
 }
 
 # COMMAND LINE

@@ -1,5 +1,5 @@
 namespace eval ::pirefsizer::layout {
-    variable generator [file join $::pirefsizer::libdir layout pnp_array.tcl]
+    variable generator [file join $::pirefsizer::libdir cells pnp_array magic.tcl]
     variable tolerance 0.005 ;# um, one Magic grid step
 }
 

@@ -1,5 +1,5 @@
 namespace eval ::pirefsizer::r_array {
-    variable generator [file join $::pirefsizer::libdir layout r_array.tcl]
+    variable generator [file join $::pirefsizer::libdir cells r_array magic.tcl]
     variable model sky130_fd_pr__res_xhigh_po
     variable spacing_x 80
     variable spacing_y 140

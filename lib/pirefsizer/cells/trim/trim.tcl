@@ -1,5 +1,5 @@
 namespace eval ::pirefsizer::trim {
-    variable generator [file join $::pirefsizer::libdir layout trim.tcl]
+    variable generator [file join $::pirefsizer::libdir cells trim magic.tcl]
     variable model sky130_fd_pr__nfet_g5v0d10v5
     variable spacing 200
     variable tolerance 1e-6 ;# relative, on sizes the tool wrote itself

@@ -110,7 +110,10 @@ NaN, Inf, hexadecimal and octal values are refused.
 | Path | Holds |
 |---|---|
 | `bin/pirefsizer` | entry point |
-| `lib/pirefsizer/` | the package; `layout/` holds the Magic generators |
+| `lib/pirefsizer/flow/` | the flow steps: spec, characterisation, sizing, layout driver, checks, measures, resistor law, calibration, the ngspice runner |
+| `lib/pirefsizer/cells/` | one folder per cell, with its netlist and schematic writer and, where it is drawn, its Magic generator (`magic.tcl`) |
+| `lib/pirefsizer/benches/` | the row, trim, PSRR, loop-gain and small-signal benches |
+| `lib/pirefsizer/studies/` | the core and start-up studies |
 | `specs/` | spec files |
 | `designs/vref/` | committed views, each written by the tool |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
