@@ -33,7 +33,8 @@ proc ::pirefsizer::dict_file {path what} {
 
 foreach module {
     flow/spec flow/run flow/characterise flow/sizing cells/pnp_array/pnp_array flow/layout
-    cells/r_array/r_array cells/trim/trim benches/bench cells/vref/vref flow/check flow/measure
+    cells/r_array/r_array cells/trim/trim cells/startup/startup cells/filter/filter
+    benches/bench cells/vref/vref flow/check flow/measure
     studies/study studies/startup_study flow/law benches/rows benches/smallsignal flow/calibrate
 } {
     source [file join $::pirefsizer::libdir {*}[split $module /].tcl]
@@ -60,12 +61,14 @@ proc ::pirefsizer::builddir {spec} {
 proc ::pirefsizer::emit {spec} {
     set folder [builddir $spec]
     set sizing [sizing::load [file join $folder sizing.tcl]]
-    foreach cell {pnp_array r_array trim} {
+    foreach cell {pnp_array r_array trim startup filter} {
         file delete [file join $folder $cell.sym]
     }
     schematic::main $spec [dict get $sizing core devices Q2 units]
     r_array::schematic $spec [dict get $sizing r_array]
     trim::schematic $spec [dict get $sizing trim_cell]
+    startup::schematic $spec [startup::parameters $sizing]
+    filter::schematic $spec [filter::parameters $sizing]
     vref::schematic $spec $sizing
 }
 
@@ -74,6 +77,8 @@ proc ::pirefsizer::draw {spec} {
     layout::main $spec [dict get $sizing core devices Q2 units]
     r_array::layout $spec [dict get $sizing r_array]
     trim::layout $spec [dict get $sizing trim_cell]
+    startup::layout $spec [startup::parameters $sizing]
+    filter::layout $spec [filter::parameters $sizing]
 }
 
 proc ::pirefsizer::main {argv} {
