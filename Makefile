@@ -30,8 +30,11 @@ views: all
 	cp $(BUILD)/pnp_array.sch $(BUILD)/pnp_array.spice designs/$(BLOCK)/
 	cp $(BUILD)/r_array.sch $(BUILD)/r_array.spice designs/$(BLOCK)/
 	cp $(BUILD)/trim.sch $(BUILD)/trim.spice designs/$(BLOCK)/
+	cp $(BUILD)/startup.sch $(BUILD)/startup.spice designs/$(BLOCK)/
+	cp $(BUILD)/filter.sch $(BUILD)/filter.spice designs/$(BLOCK)/
 	cp $(BUILD)/vref.sch $(BUILD)/vref.spice designs/$(BLOCK)/
 	cp $(BUILD)/pnp_array.sym $(BUILD)/r_array.sym $(BUILD)/trim.sym designs/$(BLOCK)/
+	cp $(BUILD)/startup.sym $(BUILD)/filter.sym designs/$(BLOCK)/
 	cp $(BUILD)/trim_bench.md doc/trim_bench_figures.md
 
 test:
