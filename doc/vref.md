@@ -71,7 +71,7 @@ peak's position.
 `make rows` (`pirefsizer bench rows`) measures the rows of the table on the emitted
 schematic; the figures below are from its run of 2026-12-23 on the core with the faster
 loop (275 ngspice runs, about 20 minutes on eight cores), generated in full into *Schematic
-row figures* (`doc/vref_rows_figures.md`). Every point is the end of a transient from a
+row figures*. Every point is the end of a transient from a
 supply ramp with the rated 2 pF on VREF, checked to be a running, settled core with every
 probed node within the supplies. Settling is taken from a 10 us supply ramp, as the row
 states. Each part is read once at 27 C and 1.8 V at the middle code, and the calibration
@@ -136,8 +136,8 @@ heads already follow their own law in ngspice. One drawn unit reads 32219.8 Ω a
 0.1 % limit); without the heads' law the hand figure would be 0.01 % and 0.04 % higher.
 
 The figures below are from `make laws` of 2026-12-23 on seeds 1 to 30 (179, 402, 392 and 86
-ngspice runs), generated into *Schematic row figures, simulator's law*, *Schematic row
-figures, card's law* and the two crossed files. Each part is trimmed to the target of its
+ngspice runs), each generated into a file titled *Schematic row figures* whose first line
+names its command and options. Each part is trimmed to the target of its
 own law unless the row says otherwise.
 
 | Figure | simulator's law | card's law |
