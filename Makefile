@@ -32,9 +32,10 @@ views: all
 	cp $(BUILD)/trim.sch $(BUILD)/trim.spice designs/$(BLOCK)/
 	cp $(BUILD)/startup.sch $(BUILD)/startup.spice designs/$(BLOCK)/
 	cp $(BUILD)/filter.sch $(BUILD)/filter.spice designs/$(BLOCK)/
+	cp $(BUILD)/core.sch $(BUILD)/core.spice designs/$(BLOCK)/
 	cp $(BUILD)/vref.sch $(BUILD)/vref.spice designs/$(BLOCK)/
 	cp $(BUILD)/pnp_array.sym $(BUILD)/r_array.sym $(BUILD)/trim.sym designs/$(BLOCK)/
-	cp $(BUILD)/startup.sym $(BUILD)/filter.sym designs/$(BLOCK)/
+	cp $(BUILD)/startup.sym $(BUILD)/filter.sym $(BUILD)/core.sym designs/$(BLOCK)/
 	cp $(BUILD)/trim_bench.md doc/trim_bench_figures.md
 
 test:

@@ -33,7 +33,7 @@ proc ::pirefsizer::dict_file {path what} {
 
 foreach module {
     flow/spec flow/run flow/characterise flow/sizing cells/pnp_array/pnp_array flow/layout
-    cells/r_array/r_array cells/trim/trim cells/startup/startup cells/filter/filter
+    cells/r_array/r_array cells/trim/trim cells/startup/startup cells/filter/filter cells/core/core
     benches/bench cells/vref/vref flow/check flow/measure
     studies/study studies/startup_study flow/law benches/rows benches/smallsignal flow/calibrate
 } {
@@ -61,7 +61,7 @@ proc ::pirefsizer::builddir {spec} {
 proc ::pirefsizer::emit {spec} {
     set folder [builddir $spec]
     set sizing [sizing::load [file join $folder sizing.tcl]]
-    foreach cell {pnp_array r_array trim startup filter} {
+    foreach cell {pnp_array r_array trim startup filter core} {
         file delete [file join $folder $cell.sym]
     }
     schematic::main $spec [dict get $sizing core devices Q2 units]
@@ -69,6 +69,7 @@ proc ::pirefsizer::emit {spec} {
     trim::schematic $spec [dict get $sizing trim_cell]
     startup::schematic $spec [startup::parameters $sizing]
     filter::schematic $spec [filter::parameters $sizing]
+    core::schematic $spec [core::parameters $sizing]
     vref::schematic $spec $sizing
 }
 
@@ -79,6 +80,7 @@ proc ::pirefsizer::draw {spec} {
     trim::layout $spec [dict get $sizing trim_cell]
     startup::layout $spec [startup::parameters $sizing]
     filter::layout $spec [filter::parameters $sizing]
+    core::layout $spec [core::parameters $sizing]
 }
 
 proc ::pirefsizer::main {argv} {

@@ -1,0 +1,342 @@
+namespace eval ::pirefsizer::core {
+    variable generator [file join $::pirefsizer::libdir cells core magic.tcl]
+    variable symbols {
+        pfet sky130_fd_pr/pfet_g5v0d10v5.sym
+        nfet sky130_fd_pr/nfet_g5v0d10v5.sym
+        npn  sky130_fd_pr/npn_05v5.sym
+        res  sky130_fd_pr/res_xhigh_po.sym
+    }
+    variable models {
+        pfet pfet_g5v0d10v5
+        nfet nfet_g5v0d10v5
+        npn  npn_05v5_W1p00L1p00
+        res  res_xhigh_po
+    }
+    variable spacing 200
+    variable columns 16
+    variable tolerance 1e-6 ;# relative, on sizes the tool wrote itself
+}
+
+# PARAMETERS
+# The generator's own procedures, run in a child interpreter so that the
+# schematic and the tests share its groups and check without Magic.
+proc ::pirefsizer::core::generator {args} {
+    variable generator
+    set child [interp create]
+    try {
+        $child eval [list source $generator]
+        return [$child eval $args]
+    } finally {
+        interp delete $child
+    }
+}
+
+proc ::pirefsizer::core::check {parameters} {
+    generator core::check $parameters
+}
+
+proc ::pirefsizer::core::ports {} {
+    return [generator core::ports]
+}
+
+# DEVICES
+# The core of the vref schematic, unit by unit, each as name, kind and
+# pins in the order the kit's symbols write them: drain, gate, source and
+# body; a resistor's M, P and body; an npn's collector, base, emitter and
+# substrate. A resistor is one device here, drawn in straight pieces.
+proc ::pirefsizer::core::devices {parameters} {
+    set list {}
+    dict for {group entry} [generator core::groups] {
+        lassign $entry kind drain gate source
+        set body [expr {$kind eq "pfet" ? "VDD" : "VSS"}]
+        for {set index 1} {$index <= [dict get $parameters devices $group units]} {incr index} {
+            lappend list ${group}_$index $kind [list D $drain G $gate S $source B $body]
+        }
+    }
+    dict for {resistor pair} [generator core::resistor_nets] {
+        lassign $pair top bottom
+        lappend list $resistor res [list M $bottom P $top B VSS]
+    }
+    dict for {device pins} [generator core::bipolars] {
+        lassign $pins collector base emitter
+        lappend list $device npn [list c $collector b $base e $emitter s VSS]
+    }
+    return $list
+}
+
+# An entry of the sizing that must be there; with WHAT, a dict of keys and values.
+proc ::pirefsizer::core::entry {sizing path {what {}}} {
+    if {[catch {dict get $sizing {*}$path} value]} {
+        error "sizing: no [join $path { }]"
+    }
+    if {$what ne {} && (![string is list $value] || [llength $value] % 2 != 0)} {
+        error "sizing: $what '$value' is not a list of keys and values"
+    }
+    return $value
+}
+
+# The cell's parameters from the sizing: the units of each group and one
+# piece of each resistor, as the vref schematic has them.
+proc ::pirefsizer::core::parameters {sizing} {
+    set devices [dict create]
+    foreach group [dict keys [generator core::groups]] {
+        set size [entry $sizing [list core devices $group] $group]
+        foreach key {w l units} {
+            if {![dict exists $size $key]} {
+                error "sizing: $group has no $key"
+            }
+        }
+        dict set devices $group [dict create w [dict get $size w] l [dict get $size l] \
+            units [dict get $size units]]
+    }
+    set width [entry $sizing {core width}]
+    set resistors [dict create]
+    foreach resistor [dict keys [generator core::resistor_nets]] {
+        set size [entry $sizing [list core resistors $resistor] $resistor]
+        foreach key {pieces length} {
+            if {![dict exists $size $key]} {
+                error "sizing: $resistor has no $key"
+            }
+        }
+        if {[dict get $size pieces] != 1} {
+            error "sizing: $resistor has [dict get $size pieces] pieces, the core cell draws one"
+        }
+        dict set resistors $resistor [dict create w $width l [dict get $size length]]
+    }
+    set parameters [dict create name core devices $devices resistors $resistors]
+    check $parameters
+    return $parameters
+}
+
+# The size of device NAME as the schematic writes it; an npn has none.
+proc ::pirefsizer::core::size {parameters name kind} {
+    switch -- $kind {
+        res { return [dict get $parameters resistors $name] }
+        npn { return {} }
+    }
+    regexp {^(.*)_[0-9]+$} $name -> group
+    return [dict get $parameters devices $group]
+}
+
+# SCHEMATIC
+proc ::pirefsizer::core::label {x y net} {
+    variable labels
+    incr labels
+    return "C {devices/lab_pin.sym} $x $y 0 0 {name=l$labels sig_type=std_logic lab=$net}"
+}
+
+# The devices in rows, a label on every pin.
+proc ::pirefsizer::core::drawing {kit parameters} {
+    variable symbols
+    variable models
+    variable spacing
+    variable columns
+    variable labels 0
+
+    set lines [list "v {xschem version=3.4.5 file_version=1.2\n}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend lines "T {Generated by pirefsizer from the core of the sizing. Do not edit.} -160 -220 0 0 0.4 0.4 {}"
+    set index 0
+    foreach net [ports] {
+        incr index
+        lappend lines "C {devices/iopin.sym} -160 [expr {-200 + 20 * $index}] 0 0 {name=p$index lab=$net}"
+    }
+
+    set count 0
+    foreach {device kind nets} [devices $parameters] {
+        set x [expr {($count % $columns) * $spacing}]
+        set y [expr {($count / $columns) * $spacing}]
+        set attributes [list name=$device]
+        set size [size $parameters $device $kind]
+        switch -- $kind {
+            npn {
+                lappend attributes m=1
+            }
+            res {
+                lappend attributes W=[dict get $size w] L=[dict get $size l] mult=1
+            }
+            default {
+                lappend attributes W=[dict get $size w] L=[dict get $size l] nf=1 mult=1
+            }
+        }
+        lappend attributes model=[dict get $models $kind] spiceprefix=X
+        set symbol [dict get $symbols $kind]
+        lappend lines "C {$symbol} $x $y 0 0 {[join $attributes \n]\n}"
+        set pins [::pirefsizer::vref::pins [file join $::env(PDK_ROOT) $kit libs.tech xschem $symbol]]
+        dict for {pin net} $nets {
+            lassign [dict get $pins $pin] dx dy
+            lappend lines [label [expr {$x + $dx}] [expr {$y + $dy}] $net]
+        }
+        incr count
+    }
+    return [join $lines \n]\n
+}
+
+# NETLIST CHECK
+# xschem exits without an error when a symbol is missing, so every device
+# is found by its name, with its model, nets and sizes.
+proc ::pirefsizer::core::read_devices {netlist} {
+    set text [::pirefsizer::contents $netlist netlist]
+    set joined {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && $joined ne {}} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    foreach line $joined {
+        if {[regexp {^\*\s+(\S+) - .* IS MISSING} $line -> missing]} {
+            error "netlist $netlist: the symbol of $missing is missing"
+        }
+    }
+    return $joined
+}
+
+# The element lines of subcircuit NAME with PORTS, each as name, nets,
+# model and a dict of its key=value words.
+proc ::pirefsizer::core::elements {netlist name ports} {
+    set lines [read_devices $netlist]
+    set header [join [list .subckt $name {*}$ports]]
+    set start [lsearch -exact $lines $header]
+    if {$start < 0} {
+        error "netlist $netlist: no subcircuit $name with ports $ports"
+    }
+    set found {}
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        set first [string index $line 0]
+        if {[string match .ends* $line]} {
+            return $found
+        }
+        if {[string trim $line] eq "" || $first eq "*"} {
+            continue
+        }
+        if {![string is list $line] || [llength $line] < 3 || $first eq "."} {
+            error "netlist $netlist: cannot read the line '$line'"
+        }
+        set nets {}
+        set model {}
+        set values [dict create]
+        foreach word [lrange $line 1 end] {
+            if {[regexp {^([A-Za-z]+)=(.*)$} $word -> key value]} {
+                dict set values $key $value
+            } elseif {$model eq {} && [string match sky130_fd_pr__* $word]} {
+                set model $word
+            } elseif {$model eq {}} {
+                lappend nets $word
+            }
+        }
+        if {$model eq {}} {
+            error "netlist $netlist: cannot read the line '$line'"
+        }
+        lappend found [list [lindex $line 0] $nets $model $values]
+    }
+    error "netlist $netlist: subcircuit $name has no .ends"
+}
+
+proc ::pirefsizer::core::value {netlist device key value expected} {
+    variable tolerance
+    if {![string is double -strict $value]} {
+        error "netlist $netlist: $device has $key '$value', not a number"
+    }
+    if {abs($value - $expected) > $tolerance * abs($expected)} {
+        error "netlist $netlist: $device has $key=$value, not $expected"
+    }
+}
+
+proc ::pirefsizer::core::check_netlist {netlist parameters} {
+    variable models
+    set name [dict get $parameters name]
+    set wanted [dict create]
+    foreach {device kind pins} [devices $parameters] {
+        dict set wanted X$device [list $device $kind $pins]
+    }
+
+    set seen [dict create]
+    foreach element [elements $netlist $name [ports]] {
+        lassign $element instance nets model values
+        if {![dict exists $wanted $instance]} {
+            error "netlist $netlist: $instance is no device of the core"
+        }
+        if {[dict exists $seen $instance]} {
+            error "netlist $netlist: $instance is there twice"
+        }
+        dict set seen $instance 1
+        lassign [dict get $wanted $instance] device kind pins
+        set expected sky130_fd_pr__[dict get $models $kind]
+        if {$model ne $expected} {
+            error "netlist $netlist: $instance is a $model, not a $expected"
+        }
+        if {$nets ne [dict values $pins]} {
+            error "netlist $netlist: $instance is on $nets, not [dict values $pins]"
+        }
+        set keys {mult 1 m 1}
+        if {$kind ne "npn"} {
+            set size [size $parameters $device $kind]
+            lappend keys W [dict get $size w] L [dict get $size l]
+        }
+        if {$kind in {pfet nfet}} {
+            lappend keys nf 1
+        }
+        foreach {key expected} $keys {
+            if {![dict exists $values $key]} {
+                error "netlist $netlist: $instance has no $key"
+            }
+            value $netlist $instance $key [dict get $values $key] $expected
+        }
+    }
+    foreach instance [dict keys $wanted] {
+        if {![dict exists $seen $instance]} {
+            error "netlist $netlist: no $instance"
+        }
+    }
+}
+
+# The symbol from the netlist's ports, as the vref schematic would place it.
+proc ::pirefsizer::core::symbol {folder name netlist} {
+    set channel [open [file join $folder $name.sym] w]
+    puts -nonewline $channel [::pirefsizer::vref::symbol $name [::pirefsizer::bench::ports $netlist $name]]
+    close $channel
+}
+
+proc ::pirefsizer::core::schematic {spec parameters} {
+    check $parameters
+    set name [dict get $parameters name]
+    set folder [::pirefsizer::builddir $spec]
+
+    set path [file join $folder $name.sch]
+    set channel [open $path w]
+    puts -nonewline $channel [drawing [dict get $spec kit] $parameters]
+    close $channel
+    set netlist [::pirefsizer::schematic::netlist $path [dict get $spec kit]]
+    check_netlist $netlist $parameters
+    symbol $folder $name $netlist
+    return $netlist
+}
+
+# LAYOUT
+proc ::pirefsizer::core::layout {spec parameters} {
+    variable generator
+    check $parameters
+    set name [dict get $parameters name]
+    set folder [::pirefsizer::builddir $spec]
+    set work [file join $folder layout]
+
+    set gds [file join $folder $name.gds]
+    set mag [file join $folder $name.mag]
+    set drawn_gds [file join $work $name.gds]
+    set drawn_mag [file join $work $name.mag]
+    file delete $gds $mag $drawn_gds $drawn_mag
+
+    # The generator's namespace, not the cell name, names the Magic run.
+    dict set parameters gds $drawn_gds
+    dict set parameters mag $drawn_mag
+    set log [::pirefsizer::layout::magic $spec core $generator $parameters $work]
+    foreach path [list $drawn_gds $drawn_mag] {
+        if {![file exists $path]} {
+            error "magic wrote no [file extension $path] for $name, see $log"
+        }
+    }
+    file copy -force $drawn_gds $gds
+    file copy -force $drawn_mag $mag
+    return $gds
+}

@@ -1,0 +1,259 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require pirefsizer
+
+set cases [file join [file dirname [file normalize [info script]]] cases core]
+set example [string trim [::pirefsizer::contents [file join $cases cell.params] parameters]]
+set sizing [::pirefsizer::dict_file [file join $cases sizing.tcl] sizing]
+
+proc scratch {name} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $base pirefsizer-[pid]-$name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc contents {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc core_check_error {parameters} {
+    if {[catch {::pirefsizer::core::check $parameters} message]} {
+        return $message
+    }
+    return accepted
+}
+
+# The example with one entry of one group or resistor changed.
+proc group_set {group key value} {
+    set devices [dict get $::example devices]
+    dict set devices $group $key $value
+    return [dict replace $::example devices $devices]
+}
+
+proc resistor_set {resistor key value} {
+    set resistors [dict get $::example resistors]
+    dict set resistors $resistor $key $value
+    return [dict replace $::example resistors $resistors]
+}
+
+proc sizing_error {sizing} {
+    if {[catch {::pirefsizer::core::parameters $sizing} message]} {
+        return $message
+    }
+    return accepted
+}
+
+proc core_netlist_error {name {parameters {}}} {
+    if {$parameters eq {}} {
+        set parameters $::example
+    }
+    if {[catch {::pirefsizer::core::check_netlist [file join $::cases $name] $parameters} message]} {
+        return $message
+    }
+    return accepted
+}
+
+# PARAMETERS
+test core_cell-1.1 {the example passes} -body {
+    core_check_error $example
+} -result accepted
+
+test core_cell-1.2 {the limits themselves pass} -body {
+    set results {}
+    foreach {group key value} {MNS w 0.42 MLA w 100 MND l 0.5 MNT l 20 MPB units 40} {
+        lappend results [core_check_error [group_set $group key $value]]
+    }
+    foreach {key value} {w 1.41 l 5 l 4000} {
+        lappend results [core_check_error [resistor_set RB $key $value]]
+    }
+    return $results
+} -result {accepted accepted accepted accepted accepted accepted accepted accepted}
+
+foreach {number key} {1 name 2 devices 3 resistors} {
+    test core_cell-1.3.$number "a missing '$key' fails" -body {
+        core_check_error [dict remove $example $key]
+    } -result "parameter '$key' is missing"
+}
+
+test core_cell-1.4 {an unknown parameter fails} -body {
+    core_check_error [dict replace $example ring 0.6]
+} -result {parameter 'ring' is unknown}
+
+test core_cell-1.5 {a missing group and an unknown one fail} -body {
+    set devices [dict get $example devices]
+    list [core_check_error [dict replace $example devices [dict remove $devices MNR]]] \
+        [core_check_error [dict replace $example devices [dict replace $devices MCX {w 20 l 10 units 1}]]]
+} -result {{devices: 'MNR' is missing} {devices: 'MCX' is not a core device}}
+
+test core_cell-1.6 {sizes just past their limits fail} -body {
+    list [core_check_error [group_set MNS w 0.415]] [core_check_error [group_set MLA w 100.005]] \
+        [core_check_error [group_set MND l 0.495]] [core_check_error [group_set MNT l 20.005]]
+} -result {{MNS: w must be from 0.42 to 100 um, not '0.415'} {MLA: w must be from 0.42 to 100 um, not '100.005'} {MND: l must be from 0.5 to 20 um, not '0.495'} {MNT: l must be from 0.5 to 20 um, not '20.005'}}
+
+test core_cell-1.7 {units that are no whole number from 1 to 40, and odd legs, fail} -body {
+    list [core_check_error [group_set MPB units 0]] [core_check_error [group_set MNS units 41]] \
+        [core_check_error [group_set MPV units 1.5]] [core_check_error [group_set MP3 units 5]]
+} -result {{MPB: units must be a whole number from 1 to 40, not '0'} {MNS: units must be a whole number from 1 to 40, not '41'} {MPV: units must be a whole number from 1 to 40, not '1.5'} {MP3: units must be even, not 5}}
+
+test core_cell-1.8 {sizes that are not numbers or off the grid fail} -body {
+    list [core_check_error [group_set MNR w three]] [core_check_error [group_set MNR l NaN]] \
+        [core_check_error [resistor_set RSN l 0x100]] [core_check_error [group_set MP1 w 40.002]]
+} -result {{MNR: w must be from 0.42 to 100 um, not 'three'} {MNR: l must be from 0.5 to 20 um, not 'NaN'} {RSN: l must be from 5 to 4000 um, not '0x100'} {MP1: w 40.002 um is off the 0.005 um grid}}
+
+test core_cell-1.9 {a resistor the kit does not draw fails} -body {
+    list [core_check_error [resistor_set RS1 w 0.5]] [core_check_error [resistor_set RS3 l 4.995]] \
+        [core_check_error [resistor_set RSPB l 4000.005]]
+} -result {{RS1: w must be one of 0.35, 0.69, 1.41, 2.85, 5.73 um, not '0.5'} {RS3: l must be from 5 to 4000 um, not '4.995'} {RSPB: l must be from 5 to 4000 um, not '4000.005'}}
+
+test core_cell-1.10 {garbled parameters fail} -body {
+    set devices [dict get $example devices]
+    list [core_check_error {name core devices}] \
+        [core_check_error [dict replace $example devices {MP1 {w 40 l 5 units 4} MP2}]] \
+        [core_check_error [dict replace $example devices [dict replace $devices MNS {w 3 l}]]] \
+        [core_check_error [resistor_set RB w {}]] \
+        [core_check_error [dict replace $example resistors [dict remove [dict get $example resistors] RLB]]] \
+        [core_check_error [dict replace $example name Core]]
+} -result {{parameters are not a list of keys and values} {devices is not a list of names and sizes} {MNS: 'w 3 l' is not a list of keys and values} {RB: w must be one of 0.35, 0.69, 1.41, 2.85, 5.73 um, not ''} {resistors: 'RLB' is missing} {name 'Core' is not a cell name of lower case letters, digits and underscores}}
+
+test core_cell-1.11 {a drawing rule that is not a positive number fails} -body {
+    list [core_check_error [dict replace $example ring_width 0]] \
+        [core_check_error [dict replace $example piece_most long]]
+} -result {{ring_width '0' is not a positive number} {piece_most 'long' is not a positive number}}
+
+# ROWS AND PIECES
+test core_cell-2.1 {the legs are mirrored, with the bias units and dummies beside them} -body {
+    set row [::pirefsizer::core::generator core::pmos_row [dict get $example devices]]
+    lmap unit $row {lindex $unit 0}
+} -result {MLA_1 DUMMY1 MPT_1 MPB_1 MP3_1 MP1_1 MP2_1 MP3_2 MP1_2 MP2_2 MP3_3 MP3_4 MP2_3 MP1_3 MP3_5 MP2_4 MP1_4 MP3_6 MPV_1 MPT_2 DUMMY2 MLB_1}
+
+test core_cell-2.2 {the centroids of MP1, MP2 and MP3 coincide, as do those of MNS and MNR} -body {
+    set devices [dict get $example devices]
+    set pmos [::pirefsizer::core::generator core::centroids \
+        [::pirefsizer::core::generator core::pmos_row $devices]]
+    set nmos [::pirefsizer::core::generator core::centroids \
+        [::pirefsizer::core::generator core::nmos_row $devices]]
+    list [dict get $pmos MP1] [dict get $pmos MP2] [dict get $pmos MP3] [dict get $nmos MNS] [dict get $nmos MNR]
+} -result {10.5 10.5 10.5 24.0 24.0}
+
+test core_cell-2.3 {the sink units alternate, starting and ending with MNS} -body {
+    set row [::pirefsizer::core::generator core::nmos_row [dict get $example devices]]
+    set groups [lmap unit [lrange $row 8 end] {lindex $unit 1}]
+    list [lrange $groups 0 3] [lindex $groups end] [llength $groups]
+} -result {{MNS MNR MNS MNR} MNS 33}
+
+test core_cell-2.4 {a resistor is cut into pieces one grid step apart that add up to its length} -body {
+    set lengths [::pirefsizer::core::generator core::pieces 2884.625 60]
+    list [llength $lengths] [lsort -unique $lengths] [format %.3f [tcl::mathop::+ {*}$lengths]]
+} -result {49 {58.865 58.870} 2884.625}
+
+test core_cell-2.5 {no room for a piece fails} -body {
+    ::pirefsizer::core::generator core::pieces 10 0
+} -returnCodes error -result {no room for a resistor piece: 0 um}
+
+test core_cell-2.6 {the ports are the nets the core shares with the rest of vref} -body {
+    ::pirefsizer::core::ports
+} -result {VDD VSS PG TL NT E1 E2 VB T VREF}
+
+# SIZING
+test core_cell-3.1 {the parameters come from the sizing's core} -body {
+    set parameters [::pirefsizer::core::parameters $sizing]
+    set expected [dict create name core devices [dict create {*}[dict get $example devices]] \
+        resistors [dict create {*}[dict get $example resistors]]]
+    expr {$parameters eq $expected}
+} -result 1
+
+test core_cell-3.2 {a sizing without a group, a resistor or the resistor width fails} -body {
+    set core [dict get $sizing core]
+    list [sizing_error [list core [dict replace $core devices [dict remove [dict get $core devices] MNT]]]] \
+        [sizing_error [list core [dict replace $core resistors [dict remove [dict get $core resistors] RB]]]] \
+        [sizing_error [list core [dict remove $core width]]] \
+        [sizing_error {}]
+} -result {{sizing: no core devices MNT} {sizing: no core resistors RB} {sizing: no core width} {sizing: no core devices MP1}}
+
+test core_cell-3.3 {a garbled group or resistor in the sizing fails} -body {
+    set core [dict get $sizing core]
+    list [sizing_error [list core [dict replace $core devices [dict replace [dict get $core devices] MNS {w 3 l}]]]] \
+        [sizing_error [list core [dict replace $core devices [dict replace [dict get $core devices] MNS {w 3 l 8}]]]] \
+        [sizing_error [list core [dict replace $core resistors [dict replace [dict get $core resistors] RSN {pieces 1}]]]]
+} -result {{sizing: MNS 'w 3 l' is not a list of keys and values} {sizing: MNS has no units} {sizing: RSN has no length}}
+
+test core_cell-3.4 {a resistor in more than one piece fails} -body {
+    set core [dict get $sizing core]
+    sizing_error [list core [dict replace $core resistors [dict replace [dict get $core resistors] RB {pieces 2 length 542.3}]]]
+} -result {sizing: RB has 2 pieces, the core cell draws one}
+
+test core_cell-3.5 {a size in the sizing that the generator cannot draw fails} -body {
+    set core [dict get $sizing core]
+    sizing_error [list core [dict replace $core devices [dict replace [dict get $core devices] MP2 {w 40 l 5 units 3}]]]
+} -result {MP2: units must be even, not 3}
+
+# NETLIST CHECK
+test core_cell-4.1 {the built netlist passes, with every unit} -body {
+    list [core_netlist_error good.spice] [regexp -all -line {^X} [contents [file join $cases good.spice]]]
+} -result {accepted 73}
+
+test core_cell-4.2 {W and L within the tolerance pass, just past it fail} -body {
+    list [core_netlist_error w_within.spice] [core_netlist_error w_past.spice] \
+        [core_netlist_error l_within.spice] [core_netlist_error l_past.spice]
+} -match glob -result {accepted {*: XMNS_3 has W=3.000004, not 3} accepted {*: XRSPB has L=2884.628, not 2884.625}}
+
+test core_cell-4.3 {the good netlist against other sizes fails} -body {
+    list [core_netlist_error good.spice [group_set MND l 15]] \
+        [core_netlist_error good.spice [group_set MNR units 15]]
+} -match glob -result {{*: XMND_1 has L=16, not 15} {*: XMNR_16 is no device of the core}}
+
+test core_cell-4.4 {a missing unit fails} -body {
+    core_netlist_error missing_device.spice
+} -match glob -result {*: no XMNR_16}
+
+test core_cell-4.5 {QB with collector and base swapped fails, as does a PNP for it} -body {
+    list [core_netlist_error npn_swapped.spice] [core_netlist_error wrong_model.spice]
+} -match glob -result {{*: XQB is on T CB TL VSS, not CB T TL VSS} {*: XQB is a sky130_fd_pr__pnp_05v5_W3p40L3p40, not a sky130_fd_pr__npn_05v5_W1p00L1p00}}
+
+test core_cell-4.6 {ports in another order fail} -body {
+    core_netlist_error port_order.spice
+} -match glob -result {*: no subcircuit core with ports VDD VSS PG TL NT E1 E2 VB T VREF}
+
+test core_cell-4.7 {a garbled line fails} -body {
+    core_netlist_error garbled.spice
+} -match glob -result {*: cannot read the line 'XRSPB \{SPB *}
+
+test core_cell-4.8 {a missing netlist fails} -body {
+    core_netlist_error no_such.spice
+} -match glob -result {netlist *no_such.spice: cannot read the file}
+
+# SCHEMATIC AND LAYOUT
+test core_cell-5.1 {the schematic names every unit once, with its kit symbol} -setup {
+    set here [pwd]
+    set folder [scratch core_sch]
+    cd $folder
+} -body {
+    ::pirefsizer::core::schematic {block vref kit sky130A} $example
+    set text [contents [file join $folder build vref core.sch]]
+    list [regexp -all {devices/iopin.sym} $text] \
+        [regexp -all {sky130_fd_pr/pfet_g5v0d10v5.sym} $text] [regexp -all {sky130_fd_pr/nfet_g5v0d10v5.sym} $text] \
+        [regexp -all {sky130_fd_pr/npn_05v5.sym} $text] [regexp -all {sky130_fd_pr/res_xhigh_po.sym} $text] \
+        [dict keys [::pirefsizer::vref::pins [file join $folder build vref core.sym]]]
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -result {10 20 41 2 10 {VDD VSS PG TL NT E1 E2 VB T VREF}}
+
+test core_cell-5.2 {a bad size stops the layout before magic runs} -setup {
+    set here [pwd]
+    set folder [scratch core_bad]
+    cd $folder
+} -body {
+    ::pirefsizer::core::layout {block vref kit sky130A} [group_set MNS l 0.3]
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -returnCodes error -result {MNS: l must be from 0.5 to 20 um, not '0.3'}
+
+cleanupTests
