@@ -27,7 +27,7 @@ proc core::defaults {} {
         piece_space  0.48
         resistor_gap 1.0
         piece_most   60
-        track_pitch  1.0
+        track_pitch  0.8
         wire_width   0.5
         gds          core.gds
         mag          core.mag
@@ -485,8 +485,8 @@ proc core::port_draw {name index llx lly urx ury} {
 
 # TOP CELL
 # Two zones around two channels of metal3 tracks, a track for every net in
-# each. The NMOS row and the npn pair lie below and rise on metal2 to the
-# lower channel; the PMOS row and the resistors lie above and drop to the
+# each. The NMOS row lies below and rises on metal2 to the lower channel;
+# the PMOS row, the resistors and the npn pair lie above and drop to the
 # upper one. Metal2 ties at the left join each net's two tracks, so that
 # no riser from below meets one from above. The cell is drawn with the
 # kit's device cells as instances, then flattened.
@@ -521,7 +521,7 @@ proc core::main {parameters} {
         set pmos_tall [expr {max($pmos_tall, [lindex [dict get $sizes $group] 1])}]
     }
     set lower [expr {$ring_width + $guard_gap}]
-    set lower_top [expr {$lower + max($npn_block, $nmos_tall)}]
+    set lower_top [expr {$lower + $nmos_tall}]
     set channel_b [expr {$lower_top + $guard_gap + $half}]
     set channel_a [expr {$channel_b + ($count + 1) * $track_pitch}]
     set upper [expr {$channel_a + ($count - 1) * $track_pitch + $guard_gap + $half}]
@@ -540,26 +540,8 @@ proc core::main {parameters} {
     load ${name}_drawn
     set risers {}
 
-    # NPN PAIR
-    set x [expr {$start + $tap_width + $guard_gap}]
-    set y [expr {$lower + $tap_width + $guard_gap}]
-    set npn_right 0
-    dict for {device pins} [bipolars] {
-        lassign [npn_draw $device $x $y] llx lly urx ury
-        lassign $pins collector base emitter
-        set middle [expr {($lly + $ury) / 2.0}]
-        lappend risers [list [expr {$llx + 0.795}] $middle $collector lower]
-        lappend risers [list [expr {$llx + 2.805}] $middle $base lower]
-        lappend risers [list [expr {$llx + 4.31}] [expr {$lly + 4.31}] $emitter lower]
-        set npn_right $urx
-        set x [expr {$urx + $npn_gap}]
-    }
-    set ring_right [expr {$npn_right + $guard_gap + $tap_width}]
-    tap_ring $start $lower $ring_right [expr {$lower + $npn_block}] $tap_width mvpsd mvpsc
-    lappend risers [list [expr {$start + $tap_width / 2.0}] [expr {$lower + $tap_width / 2.0}] VSS lower]
-
     # NMOS ROW
-    set x [expr {$ring_right + $zone_gap}]
+    set x $start
     foreach unit $nmos {
         lassign $unit device group
         set size [dict get $devices $group]
@@ -650,7 +632,28 @@ proc core::main {parameters} {
         }
         lappend risers [list [expr {[lindex $xs end] + $w / 2.0}] $y [lindex $pair 1] upper]
     }
-    set right_edge [expr {max($x, $lower_right) + $guard_gap}]
+
+    # NPN PAIR
+    # Beside the resistors, in a p+ ring of its own.
+    set npn_left [expr {$x + $zone_gap}]
+    set x [expr {$npn_left + $tap_width + $guard_gap}]
+    set y [expr {$upper + $tap_width + $guard_gap}]
+    set npn_right 0
+    dict for {device pins} [bipolars] {
+        lassign [npn_draw $device $x $y] llx lly urx ury
+        lassign $pins collector base emitter
+        set middle [expr {($lly + $ury) / 2.0}]
+        lappend risers [list [expr {$llx + 0.795}] $middle $collector upper]
+        lappend risers [list [expr {$llx + 2.805}] $middle $base upper]
+        lappend risers [list [expr {$llx + 4.31}] [expr {$lly + 4.31}] $emitter upper]
+        set npn_right $urx
+        set x [expr {$urx + $npn_gap}]
+    }
+    set ring_right [expr {$npn_right + $guard_gap + $tap_width}]
+    tap_ring $npn_left $upper $ring_right [expr {$upper + $npn_block}] $tap_width mvpsd mvpsc
+    lappend risers [list [expr {$npn_left + $tap_width / 2.0}] [expr {$upper + $tap_width / 2.0}] VSS upper]
+
+    set right_edge [expr {max($ring_right, $lower_right) + $guard_gap}]
     set width [expr {$right_edge + $ring_width}]
 
     # CHANNELS
