@@ -37,9 +37,9 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 |---|---|---|
 | characterise | `pirefsizer characterise SPEC` | `build/NAME/devices.tcl`: PNP IS ratio and VEB table, `res_xhigh_po` sheet, heads and TC, MOS VGS and VSG tables, trim switch Ron |
 | size | `pirefsizer size SPEC` | `build/NAME/sizing.tcl`: R1, the gain m·R3/R1, the trim range, LSB and segments, switch widths, the sink ratio, the core's devices and degeneration resistors |
-| emit | `pirefsizer emit SPEC` | xschem schematics and netlists of `pnp_array`, `r_array`, `trim`, `startup` and `filter`, their symbols, and the `vref` schematic with the sized core |
+| emit | `pirefsizer emit SPEC` | xschem schematics and netlists of `pnp_array`, `r_array`, `trim`, `startup`, `filter` and `core`, their symbols, and the `vref` schematic with the sized core |
 | check | `pirefsizer check SPEC` | the four invariants on the emitted schematic: the drawn mirror ratio, the peak bench, I2·R1 = VT at five corners and start-up from zero; exits non-zero when one fails |
-| layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array`, `trim`, `startup` and `filter`, centroid checks |
+| layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array`, `trim`, `startup`, `filter` and `core`, centroid checks |
 | bench | `pirefsizer bench trim SPEC` | `build/NAME/trim_bench.md`: switch Ron against the LSB at ss_cold and fs_cold, and the sized Q3 law over temperature |
 | bench | `pirefsizer bench rows SPEC ?--law sim\|card? ?--target sim\|card? ?--seeds FIRST-LAST\|LIST?` | `build/NAME/rows/report.md`: the TC, spread, supply current and line regulation rows on the emitted schematic at the five corners and over 61 mismatch samples (seeds 1 to 60 and 114), settling at the five corners and over the samples, each part calibrated once at 27 C and 1.8 V, the calibration against a sweep of every code, and the target in `target_sim.tcl`. With `--law card` the resistors follow the model card's temperature law, which this ngspice drops, emulated through the kit's sheet parameter (`build/NAME/rows_card/`); `--target` trims the parts to the other law's target; settling and the code sweep run under the simulator's law only |
 | bench | `pirefsizer bench psrr SPEC` | `build/NAME/rows/psrr.md`: PSRR at 1 kHz at the five corners |
