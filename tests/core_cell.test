@@ -245,7 +245,24 @@ test core_cell-5.1 {the schematic names every unit once, with its kit symbol} -s
     file delete -force $folder
 } -result {10 20 41 2 10 {VDD VSS PG TL NT E1 E2 VB T VREF}}
 
-test core_cell-5.2 {a bad size stops the layout before magic runs} -setup {
+test core_cell-5.2 {the layout is built flat, its ports labelled on metal2 in order} -setup {
+    set here [pwd]
+    set folder [scratch core_layout]
+    cd $folder
+} -body {
+    set gds [::pirefsizer::core::layout {block vref kit sky130A} $example]
+    set mag [contents [file join $folder build vref core.mag]]
+    set ports {}
+    foreach {line layer name index} [regexp -all -inline -line {flabel (metal\d) \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+ (\S+)\nport (\d+) } $mag] {
+        lappend ports $index $name $layer
+    }
+    list [expr {[file size $gds] > 0}] [regexp -all -line {^use } $mag] $ports
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -result {1 0 {1 VDD metal2 2 VSS metal2 3 PG metal2 4 TL metal2 5 NT metal2 6 E1 metal2 7 E2 metal2 8 VB metal2 9 T metal2 10 VREF metal2}}
+
+test core_cell-5.3 {a bad size stops the layout before magic runs} -setup {
     set here [pwd]
     set folder [scratch core_bad]
     cd $folder

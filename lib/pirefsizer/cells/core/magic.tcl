@@ -517,8 +517,10 @@ proc core::main {parameters} {
         set nmos_tall [expr {max($nmos_tall, [lindex [dict get $sizes [lindex $unit 1]] 1])}]
     }
     set pmos_tall 0
-    foreach group {MP1 MLA MLB} {
-        set pmos_tall [expr {max($pmos_tall, [lindex [dict get $sizes $group] 1])}]
+    dict for {group entry} [groups] {
+        if {[lindex $entry 0] eq "pfet"} {
+            set pmos_tall [expr {max($pmos_tall, [lindex [dict get $sizes $group] 1])}]
+        }
     }
     set lower [expr {$ring_width + $guard_gap}]
     set lower_top [expr {$lower + $nmos_tall}]
