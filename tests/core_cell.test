@@ -130,7 +130,7 @@ test core_cell-1.11 {a drawing rule that is not a positive number fails} -body {
 test core_cell-2.1 {the legs are mirrored, with the bias units and dummies beside them} -body {
     set row [::pirefsizer::core::generator core::pmos_row [dict get $example devices]]
     lmap unit $row {lindex $unit 0}
-} -result {MLA_1 DUMMY1 MPT_1 MPB_1 MP3_1 MP1_1 MP2_1 MP3_2 MP1_2 MP2_2 MP3_3 MP3_4 MP2_3 MP1_3 MP3_5 MP2_4 MP1_4 MP3_6 MPV_1 MPT_2 DUMMY2 MLB_1}
+} -result {MLA_1 PDUMMY1 MPT_1 MPB_1 MP3_1 MP1_1 MP2_1 MP3_2 MP1_2 MP2_2 MP3_3 MP3_4 MP2_3 MP1_3 MP3_5 MP2_4 MP1_4 MP3_6 MPV_1 MPT_2 PDUMMY2 MLB_1}
 
 test core_cell-2.2 {the centroids of MP1, MP2 and MP3 coincide, as do those of MNS and MNR} -body {
     set devices [dict get $example devices]
@@ -139,13 +139,13 @@ test core_cell-2.2 {the centroids of MP1, MP2 and MP3 coincide, as do those of M
     set nmos [::pirefsizer::core::generator core::centroids \
         [::pirefsizer::core::generator core::nmos_row $devices]]
     list [dict get $pmos MP1] [dict get $pmos MP2] [dict get $pmos MP3] [dict get $nmos MNS] [dict get $nmos MNR]
-} -result {10.5 10.5 10.5 24.0 24.0}
+} -result {10.5 10.5 10.5 25.0 25.0}
 
-test core_cell-2.3 {the sink units alternate, starting and ending with MNS} -body {
+test core_cell-2.3 {the sink units alternate, starting and ending with MNS, between the row's dummies} -body {
     set row [::pirefsizer::core::generator core::nmos_row [dict get $example devices]]
-    set groups [lmap unit [lrange $row 8 end] {lindex $unit 1}]
-    list [lrange $groups 0 3] [lindex $groups end] [llength $groups]
-} -result {{MNS MNR MNS MNR} MNS 33}
+    set groups [lmap unit [lrange $row 9 end-1] {lindex $unit 1}]
+    list [lindex $row 0] [lrange $groups 0 3] [lindex $groups end] [llength $groups] [lindex $row end]
+} -result {{NDUMMY1 DUMMY} {MNS MNR MNS MNR} MNS 33 {NDUMMY2 DUMMY}}
 
 test core_cell-2.4 {a resistor is cut into pieces one grid step apart that add up to its length} -body {
     set lengths [::pirefsizer::core::generator core::pieces 2884.625 60]

@@ -255,13 +255,15 @@ proc core::spread {counts} {
     return $row
 }
 
-# Unit names in row order, with their group; a dummy is DUMMY.
-proc core::named {row} {
+# Unit names in row order, with their group; a dummy is DUMMY, named
+# PREFIX and its number. The names are the kit cells' names too, so each
+# row's dummies need a prefix of their own.
+proc core::named {row prefix} {
     set names {}
     foreach group $row {
         incr count($group)
         if {$group eq "DUMMY"} {
-            lappend names [list DUMMY$count($group) $group]
+            lappend names [list $prefix$count($group) $group]
         } else {
             lappend names [list ${group}_$count($group) $group]
         }
@@ -284,14 +286,15 @@ proc core::pmos_row {devices} {
     set right [concat [lrepeat [dict get $devices MPV units] MPV] [lrepeat [expr {$tails / 2}] MPT]]
     set row [concat [lrepeat [dict get $devices MLA units] MLA] DUMMY $left $legs $right DUMMY \
         [lrepeat [dict get $devices MLB units] MLB]]
-    return [named $row]
+    return [named $row PDUMMY]
 }
 
-# The NMOS row: the tail pair interleaved, then the sink and its reference.
+# The NMOS row between two dummies: the tail pair interleaved, then the
+# sink and its reference.
 proc core::nmos_row {devices} {
     set tail [spread [dict create MND [dict get $devices MND units] MNT [dict get $devices MNT units]]]
     set sink [spread [dict create MNS [dict get $devices MNS units] MNR [dict get $devices MNR units]]]
-    return [named [concat $tail $sink]]
+    return [named [concat DUMMY $tail $sink DUMMY] NDUMMY]
 }
 
 # The centroid of each group along a row of NAMED units, in unit places.
@@ -513,8 +516,10 @@ proc core::main {parameters} {
     set npn [dict get $sizes npn]
     set npn_block [expr {$npn + 2 * ($guard_gap + $tap_width)}]
     set nmos_tall 0
-    foreach unit $nmos {
-        set nmos_tall [expr {max($nmos_tall, [lindex [dict get $sizes [lindex $unit 1]] 1])}]
+    dict for {group entry} [groups] {
+        if {[lindex $entry 0] eq "nfet"} {
+            set nmos_tall [expr {max($nmos_tall, [lindex [dict get $sizes $group] 1])}]
+        }
     }
     set pmos_tall 0
     dict for {group entry} [groups] {
@@ -543,11 +548,17 @@ proc core::main {parameters} {
     set risers {}
 
     # NMOS ROW
+    # A dummy, as large as a sink unit, has every terminal on VSS.
     set x $start
     foreach unit $nmos {
         lassign $unit device group
-        set size [dict get $devices $group]
-        lassign [dict get [groups] $group] kind drain gate source
+        if {$group eq "DUMMY"} {
+            set size [dict get $devices MNS]
+            lassign {nfet VSS VSS VSS} kind drain gate source
+        } else {
+            set size [dict get $devices $group]
+            lassign [dict get [groups] $group] kind drain gate source
+        }
         set drawn [mos_draw nfet $device $size $x $lower top]
         gate_bar nfet $size $drawn
         set at [terminals nfet $size $drawn]
@@ -611,7 +622,7 @@ proc core::main {parameters} {
         set xs {}
         foreach length $lengths {
             incr piece
-            piece_draw $w $resistor$piece $length $x $piece_y
+            piece_draw $w ${resistor}_$piece $length $x $piece_y
             lappend xs $x
             set x [expr {$x + $w + $piece_space}]
         }
