@@ -610,11 +610,18 @@ proc core::main {parameters} {
     # RESISTORS
     # Pieces stand over the upper zone, each resistor's own pieces side by
     # side and joined at alternate ends, the first piece's lower end on the
-    # resistor's first net.
+    # resistor's first net. A full-length dummy piece at each end of the
+    # block has both ends on VSS.
     set head [dict get $sizes head]
     set piece_y [expr {$upper + $guard_gap}]
     set most [expr {min($piece_most, $upper_top - $piece_y - $head)}]
     set x [expr {$well_right + $zone_gap}]
+    set dummy_w [dict get [lindex [dict values [dict get $parameters resistors]] 0] w]
+    set dummy_l [lindex [pieces $most $most] 0]
+    piece_draw $dummy_w RDUMMY1 $dummy_l $x $piece_y
+    lappend risers [list [expr {$x + $dummy_w / 2.0}] [expr {$piece_y + 1.1}] VSS upper]
+    lappend risers [list [expr {$x + $dummy_w / 2.0}] [expr {$piece_y + $dummy_l + $head - 1.1}] VSS upper]
+    set x [expr {$x + $dummy_w + $piece_space}]
     dict for {resistor pair} [resistor_nets] {
         set w [dict get $parameters resistors $resistor w]
         set lengths [pieces [dict get $parameters resistors $resistor l] $most]
@@ -645,9 +652,16 @@ proc core::main {parameters} {
         }
         lappend risers [list [expr {[lindex $xs end] + $w / 2.0}] $y [lindex $pair 1] upper]
     }
+    set x [expr {$x - $resistor_gap + $piece_space}]
+    piece_draw $dummy_w RDUMMY2 $dummy_l $x $piece_y
+    lappend risers [list [expr {$x + $dummy_w / 2.0}] [expr {$piece_y + 1.1}] VSS upper]
+    lappend risers [list [expr {$x + $dummy_w / 2.0}] [expr {$piece_y + $dummy_l + $head - 1.1}] VSS upper]
+    set x [expr {$x + $dummy_w}]
 
     # NPN PAIR
-    # Beside the resistors, in a p+ ring of its own.
+    # Beside the resistors, in a p+ ring of its own. The kit cell's metal1
+    # rings lie 0.795 um (collector) and 2.805 um (base) in from its edge,
+    # and the emitter pad is centred at 4.31 um.
     set npn_left [expr {$x + $zone_gap}]
     set x [expr {$npn_left + $tap_width + $guard_gap}]
     set y [expr {$upper + $tap_width + $guard_gap}]

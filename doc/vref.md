@@ -230,6 +230,6 @@ buffer, or be corrected for the stated resistance of the meter.
 | `pnp_array` | Q1 (8 units) and Q2 (4 units) of `pnp_05v5_W3p40L3p40` in a common-centroid array, bases on VB, with a ring of dummies and a substrate guard ring | drawn, in sign-off |
 | `r_array` | R1 (20 units) and R3 (278 fixed units and six binary trim segments of 1 to 32 units) of `res_xhigh_po`, 1.41 x 18.595 um, interdigitated in 5 rows with R1's and R3's centroids on one point, dummies at every row end and a substrate guard ring | drawn, in sign-off |
 | `trim` | six `nfet_g5v0d10v5` switches (7.5 to 18 um wide, 0.5 um long), each in its own deep n-well and isolated p-well with its body on its source | drawn, in sign-off |
-| `core` | raised-base core with the faster loop: the NPN pair QA and QB (`npn_05v5`) on E2 and T in a p+ ring of its own, and the tail mirror MND and MNT interleaved; the PMOS legs MP1, MP2 and MP3 mirrored about one centre between dummies, beside the bias units MPB, MPT and MPV and the loads MLA and MLB in one n-well; the sink MNS interleaved with its reference MNR between two dummies; the ten degeneration and bias resistors (`res_xhigh_po` 0.35 um wide, each drawn in straight pieces in series); a substrate guard ring. Q1 and Q2 are in `pnp_array` | drawn, in sign-off (52616 um²); in the `vref` schematic as flat devices, not yet as the cell |
+| `core` | raised-base core with the faster loop: the NPN pair QA and QB (`npn_05v5`) on E2 and T in a p+ ring of its own, and the tail mirror MND and MNT interleaved; the PMOS legs MP1, MP2 and MP3 mirrored about one centre between dummies, beside the bias units MPB, MPT and MPV and the loads MLA and MLB in one n-well; the sink MNS interleaved with its reference MNR between two dummies; the ten degeneration and bias resistors (`res_xhigh_po` 0.35 um wide, each drawn in straight pieces in series, one resistor after another between two dummy pieces); a substrate guard ring. Q1 and Q2 are in `pnp_array` | drawn, in sign-off (52616 um²); in the `vref` schematic as flat devices, not yet as the cell |
 | `startup` | one-shot start-up: MCX (`pfet_g5v0d10v5` 20/10 as a capacitor, in an n-well of its own on X), MNX, MS1 and MS4 (`nfet_g5v0d10v5`), and RSU (`res_xhigh_po` 0.35 x 271.18 um, drawn in 21 straight pieces in series) in two bays of a substrate guard ring | drawn, in sign-off (1174 um²); in the `vref` schematic as flat devices, not yet as the cell |
 | `filter` | the 22 x 22 um `cap_mim_m3_1` from VREF (top plate) to VSS, with its bottom plate tied to a substrate guard ring | drawn, in sign-off (706 um²); in the `vref` schematic as a flat device, not yet as the cell |
