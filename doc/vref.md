@@ -233,3 +233,9 @@ buffer, or be corrected for the stated resistance of the meter.
 | `core` | raised-base core with the faster loop: the NPN pair QA and QB (`npn_05v5`) on E2 and T in a p+ ring of its own, and the tail mirror MND and MNT interleaved; the PMOS legs MP1, MP2 and MP3 mirrored about one centre between dummies, beside the bias units MPB, MPT and MPV and the loads MLA and MLB in one n-well; the sink MNS interleaved with its reference MNR between two dummies; the ten degeneration and bias resistors (`res_xhigh_po` 0.35 um wide, each drawn in straight pieces in series, one resistor after another between two dummy pieces); a substrate guard ring. Q1 and Q2 are in `pnp_array` | drawn, in sign-off (52616 um²); in the `vref` schematic as flat devices, not yet as the cell |
 | `startup` | one-shot start-up: MCX (`pfet_g5v0d10v5` 20/10 as a capacitor, in an n-well of its own on X), MNX, MS1 and MS4 (`nfet_g5v0d10v5`), and RSU (`res_xhigh_po` 0.35 x 271.18 um, drawn in 21 straight pieces in series) in two bays of a substrate guard ring | drawn, in sign-off (1174 um²); in the `vref` schematic as flat devices, not yet as the cell |
 | `filter` | the 22 x 22 um `cap_mim_m3_1` from VREF (top plate) to VSS, with its bottom plate tied to a substrate guard ring | drawn, in sign-off (706 um²); in the `vref` schematic as a flat device, not yet as the cell |
+
+The drawn cells add up to 74922 um² (`signoff run` of 2026-12-23) before any top-level
+wiring, against the 40000 um² area row, so the row will be missed as the cells are drawn. The
+core takes 52616 um², set by its ten long resistors (11471 um of 0.35 um strip in all) and
+by its NMOS row of 41 units, about 480 um wide. The core study's estimate of 37437 um² for the
+core with 25 % for wiring was low by about a third.
