@@ -9,6 +9,11 @@ namespace eval core {
     variable grid 0.005 ;# um
 }
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] shapes.tcl]
+namespace eval core {
+    namespace import ::shapes::*
+}
+
 # PARAMETERS
 # The caller gives name, devices (units, w and l of each group) and
 # resistors (w and l of each); these are the drawing rules. The kit's npn
@@ -101,20 +106,6 @@ proc core::nets {} {
         }
     }
     return $nets
-}
-
-# Plain decimal numbers only: Tcl also takes NaN, Inf, hex and blanks.
-proc core::number {value} {
-    return [regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
-proc core::on_grid {value} {
-    variable grid
-    return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
-}
-
-proc core::pairs {value} {
-    return [expr {[string is list $value] && [llength $value] % 2 == 0}]
 }
 
 proc core::check {parameters} {
@@ -333,47 +324,6 @@ proc core::pieces {length most} {
         lappend lengths [format %.3f [expr {($base + ($index < $extra ? 1 : 0)) * $grid}]]
     }
     return $lengths
-}
-
-# BOXES
-proc core::box_set {llx lly urx ury} {
-    box values [format %.3fum $llx] [format %.3fum $lly] [format %.3fum $urx] [format %.3fum $ury]
-}
-
-proc core::fill {llx lly urx ury args} {
-    box_set $llx $lly $urx $ury
-    foreach layer $args {
-        paint $layer
-    }
-}
-
-proc core::tap_side {llx lly urx ury width diffusion contact} {
-    fill $llx $lly $urx $ury $diffusion li m1
-    set inset [expr {($width - 0.27) / 2.0}]
-    fill [expr {$llx + $inset}] [expr {$lly + $inset}] \
-        [expr {$urx - $inset}] [expr {$ury - $inset}] $contact mcon
-}
-
-proc core::tap_ring {llx lly urx ury width diffusion contact} {
-    tap_side $llx $lly $urx [expr {$lly + $width}] $width $diffusion $contact
-    tap_side $llx [expr {$ury - $width}] $urx $ury $width $diffusion $contact
-    tap_side $llx $lly [expr {$llx + $width}] $ury $width $diffusion $contact
-    tap_side [expr {$urx - $width}] $lly $urx $ury $width $diffusion $contact
-}
-
-proc core::via1 {x y} {
-    fill [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}] m1
-    fill [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] via1
-}
-
-proc core::via2 {x y} {
-    fill [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] via2
-}
-
-proc core::riser {x from to wire} {
-    set half [expr {$wire / 2.0}]
-    fill [expr {$x - $half}] [expr {min($from, $to) - $half}] \
-        [expr {$x + $half}] [expr {max($from, $to) + $half}] m2
 }
 
 # DEVICES

@@ -6,17 +6,9 @@ namespace eval ::pirefsizer::filter {
 }
 
 # PARAMETERS
-# The generator's own procedures, run in a child interpreter so that the
-# schematic and the tests share its check without Magic.
 proc ::pirefsizer::filter::generator {args} {
     variable generator
-    set child [interp create]
-    try {
-        $child eval [list source $generator]
-        return [$child eval $args]
-    } finally {
-        interp delete $child
-    }
+    return [::pirefsizer::cell::generator $generator {*}$args]
 }
 
 proc ::pirefsizer::filter::check {parameters} {
@@ -29,7 +21,7 @@ proc ::pirefsizer::filter::ports {} {
 
 # The output filter of the vref schematic: one MIM from VREF to VSS.
 proc ::pirefsizer::filter::parameters {sizing} {
-    set filter [::pirefsizer::startup::entry $sizing {core filter} filter]
+    set filter [::pirefsizer::cell::entry $sizing {core filter} filter]
     foreach key {w l} {
         if {![dict exists $filter $key]} {
             error "sizing: the filter has no $key"
@@ -69,8 +61,9 @@ proc ::pirefsizer::filter::drawing {kit parameters} {
 # is found by its name, with its plates and size.
 proc ::pirefsizer::filter::check_netlist {netlist parameters} {
     variable model
+    variable tolerance
     set name [dict get $parameters name]
-    set elements [::pirefsizer::startup::elements $netlist $name [ports]]
+    set elements [::pirefsizer::cell::elements $netlist $name [ports]]
     set found 0
     foreach element $elements {
         lassign $element instance nets kind values
@@ -91,7 +84,7 @@ proc ::pirefsizer::filter::check_netlist {netlist parameters} {
             if {![dict exists $values $key]} {
                 error "netlist $netlist: XCF has no $key"
             }
-            ::pirefsizer::startup::value $netlist XCF $key [dict get $values $key] $expected
+            ::pirefsizer::cell::value $netlist XCF $key [dict get $values $key] $expected $tolerance
         }
     }
     if {$found == 0} {
@@ -100,44 +93,12 @@ proc ::pirefsizer::filter::check_netlist {netlist parameters} {
 }
 
 proc ::pirefsizer::filter::schematic {spec parameters} {
-    check $parameters
-    set name [dict get $parameters name]
-    set folder [::pirefsizer::builddir $spec]
-
-    set path [file join $folder $name.sch]
-    set channel [open $path w]
-    puts -nonewline $channel [drawing [dict get $spec kit] $parameters]
-    close $channel
-    set netlist [::pirefsizer::schematic::netlist $path [dict get $spec kit]]
-    check_netlist $netlist $parameters
-    ::pirefsizer::startup::symbol $folder $name $netlist
-    return $netlist
+    return [::pirefsizer::cell::schematic $spec $parameters ::pirefsizer::filter]
 }
 
 # LAYOUT
 proc ::pirefsizer::filter::layout {spec parameters} {
     variable generator
     check $parameters
-    set name [dict get $parameters name]
-    set folder [::pirefsizer::builddir $spec]
-    set work [file join $folder layout]
-
-    set gds [file join $folder $name.gds]
-    set mag [file join $folder $name.mag]
-    set drawn_gds [file join $work $name.gds]
-    set drawn_mag [file join $work $name.mag]
-    file delete $gds $mag $drawn_gds $drawn_mag
-
-    # The generator's namespace, not the cell name, names the Magic run.
-    dict set parameters gds $drawn_gds
-    dict set parameters mag $drawn_mag
-    set log [::pirefsizer::layout::magic $spec filter $generator $parameters $work]
-    foreach path [list $drawn_gds $drawn_mag] {
-        if {![file exists $path]} {
-            error "magic wrote no [file extension $path] for $name, see $log"
-        }
-    }
-    file copy -force $drawn_gds $gds
-    file copy -force $drawn_mag $mag
-    return $gds
+    return [::pirefsizer::cell::draw $spec $parameters filter $generator]
 }

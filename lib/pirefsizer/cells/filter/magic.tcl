@@ -3,6 +3,11 @@ namespace eval filter {
     variable grid 0.005 ;# um
 }
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] shapes.tcl]
+namespace eval filter {
+    namespace import ::shapes::*
+}
+
 # PARAMETERS
 # The caller gives name, w and l, the MIM's plate; these are the drawing
 # rules. The kit draws a cap_mim_m3_1 from 2 to 30 um on a side.
@@ -22,16 +27,6 @@ proc filter::required {} {
 
 proc filter::ports {} {
     return {VREF VSS}
-}
-
-# Plain decimal numbers only: Tcl also takes NaN, Inf, hex and blanks.
-proc filter::number {value} {
-    return [regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
-proc filter::on_grid {value} {
-    variable grid
-    return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
 }
 
 proc filter::check {parameters} {
@@ -72,18 +67,6 @@ proc filter::check {parameters} {
         if {![number $value] || $value <= 0} {
             error "$key '$value' is not a positive number"
         }
-    }
-}
-
-# BOXES
-proc filter::box_set {llx lly urx ury} {
-    box values [format %.3fum $llx] [format %.3fum $lly] [format %.3fum $urx] [format %.3fum $ury]
-}
-
-proc filter::fill {llx lly urx ury args} {
-    box_set $llx $lly $urx $ury
-    foreach layer $args {
-        paint $layer
     }
 }
 

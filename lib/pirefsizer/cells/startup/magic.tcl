@@ -10,6 +10,11 @@ namespace eval startup {
     variable grid 0.005 ;# um
 }
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] shapes.tcl]
+namespace eval startup {
+    namespace import ::shapes::*
+}
+
 # PARAMETERS
 # The caller gives name, devices and resistor; these are the drawing rules.
 # An HV n-well encloses its taps and devices by 0.33 um, and a
@@ -42,20 +47,6 @@ proc startup::order {} {
 
 proc startup::ports {} {
     return {VDD VSS PG TL NT}
-}
-
-# Plain decimal numbers only: Tcl also takes NaN, Inf, hex and blanks.
-proc startup::number {value} {
-    return [regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
-proc startup::on_grid {value} {
-    variable grid
-    return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
-}
-
-proc startup::pairs {value} {
-    return [expr {[string is list $value] && [llength $value] % 2 == 0}]
 }
 
 proc startup::check {parameters} {
@@ -179,51 +170,6 @@ proc startup::links {count} {
         lappend links [list $index [expr {$index % 2 == 1 ? "top" : "bottom"}]]
     }
     return [list $links [expr {$count % 2 == 1 ? "top" : "bottom"}]]
-}
-
-# BOXES
-proc startup::box_set {llx lly urx ury} {
-    box values [format %.3fum $llx] [format %.3fum $lly] [format %.3fum $urx] [format %.3fum $ury]
-}
-
-proc startup::fill {llx lly urx ury args} {
-    box_set $llx $lly $urx $ury
-    foreach layer $args {
-        paint $layer
-    }
-}
-
-# Tap along one side: diffusion, li and metal1, with a row of contacts
-# down the middle.
-proc startup::tap_side {llx lly urx ury width diffusion contact} {
-    fill $llx $lly $urx $ury $diffusion li m1
-    set inset [expr {($width - 0.27) / 2.0}]
-    fill [expr {$llx + $inset}] [expr {$lly + $inset}] \
-        [expr {$urx - $inset}] [expr {$ury - $inset}] $contact mcon
-}
-
-proc startup::tap_ring {llx lly urx ury width diffusion contact} {
-    tap_side $llx $lly $urx [expr {$lly + $width}] $width $diffusion $contact
-    tap_side $llx [expr {$ury - $width}] $urx $ury $width $diffusion $contact
-    tap_side $llx $lly [expr {$llx + $width}] $ury $width $diffusion $contact
-    tap_side [expr {$urx - $width}] $lly $urx $ury $width $diffusion $contact
-}
-
-# Via1 with its metal1 pad, and via2; each centred on X Y.
-proc startup::via1 {x y} {
-    fill [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}] m1
-    fill [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] via1
-}
-
-proc startup::via2 {x y} {
-    fill [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] via2
-}
-
-# A vertical metal2 wire of width WIRE centred on X.
-proc startup::riser {x from to wire} {
-    set half [expr {$wire / 2.0}]
-    fill [expr {$x - $half}] [expr {min($from, $to) - $half}] \
-        [expr {$x + $half}] [expr {max($from, $to) + $half}] m2
 }
 
 # DEVICES

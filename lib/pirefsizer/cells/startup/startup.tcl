@@ -30,17 +30,9 @@ proc ::pirefsizer::startup::devices {} {
 }
 
 # PARAMETERS
-# The generator's own procedures, run in a child interpreter so that the
-# schematic and the tests share its check without Magic.
 proc ::pirefsizer::startup::generator {args} {
     variable generator
-    set child [interp create]
-    try {
-        $child eval [list source $generator]
-        return [$child eval $args]
-    } finally {
-        interp delete $child
-    }
+    return [::pirefsizer::cell::generator $generator {*}$args]
 }
 
 proc ::pirefsizer::startup::check {parameters} {
@@ -51,17 +43,6 @@ proc ::pirefsizer::startup::ports {} {
     return [generator startup::ports]
 }
 
-# An entry of the sizing that must be there; with WHAT, a dict of keys and values.
-proc ::pirefsizer::startup::entry {sizing path {what {}}} {
-    if {[catch {dict get $sizing {*}$path} value]} {
-        error "sizing: no [join $path { }]"
-    }
-    if {$what ne {} && (![string is list $value] || [llength $value] % 2 != 0)} {
-        error "sizing: $what '$value' is not a list of keys and values"
-    }
-    return $value
-}
-
 # The cell's parameters from the sizing: one unit of each MOS device and
 # one piece of RSU, as the vref schematic has them.
 proc ::pirefsizer::startup::parameters {sizing} {
@@ -70,7 +51,7 @@ proc ::pirefsizer::startup::parameters {sizing} {
         if {$kind eq "res"} {
             continue
         }
-        set size [entry $sizing [list core devices $name] $name]
+        set size [::pirefsizer::cell::entry $sizing [list core devices $name] $name]
         foreach key {w l units} {
             if {![dict exists $size $key]} {
                 error "sizing: $name has no $key"
@@ -81,7 +62,7 @@ proc ::pirefsizer::startup::parameters {sizing} {
         }
         dict set devices $name [dict create w [dict get $size w] l [dict get $size l]]
     }
-    set resistor [entry $sizing {core resistors RSU} RSU]
+    set resistor [::pirefsizer::cell::entry $sizing {core resistors RSU} RSU]
     foreach key {pieces length} {
         if {![dict exists $resistor $key]} {
             error "sizing: RSU has no $key"
@@ -91,7 +72,7 @@ proc ::pirefsizer::startup::parameters {sizing} {
         error "sizing: RSU has [dict get $resistor pieces] pieces, the start-up cell draws one"
     }
     set parameters [dict create name startup devices $devices \
-        resistor [dict create w [entry $sizing {core width}] l [dict get $resistor length]]]
+        resistor [dict create w [::pirefsizer::cell::entry $sizing {core width}] l [dict get $resistor length]]]
     check $parameters
     return $parameters
 }
@@ -146,80 +127,9 @@ proc ::pirefsizer::startup::drawing {kit parameters} {
     return [join $lines \n]\n
 }
 
-# NETLIST CHECK
-# xschem exits without an error when a symbol is missing, so every device
-# is found by its name, with its model, nets and sizes.
-proc ::pirefsizer::startup::read_devices {netlist} {
-    set text [::pirefsizer::contents $netlist netlist]
-    set joined {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && $joined ne {}} {
-            lset joined end "[lindex $joined end] [string range $line 1 end]"
-        } else {
-            lappend joined $line
-        }
-    }
-    foreach line $joined {
-        if {[regexp {^\*\s+(\S+) - .* IS MISSING} $line -> missing]} {
-            error "netlist $netlist: the symbol of $missing is missing"
-        }
-    }
-    return $joined
-}
-
-# The element lines of subcircuit NAME with PORTS, each as name, nets,
-# model and a dict of its key=value words.
-proc ::pirefsizer::startup::elements {netlist name ports} {
-    set lines [read_devices $netlist]
-    set header [join [list .subckt $name {*}$ports]]
-    set start [lsearch -exact $lines $header]
-    if {$start < 0} {
-        error "netlist $netlist: no subcircuit $name with ports $ports"
-    }
-    set found {}
-    foreach line [lrange $lines [expr {$start + 1}] end] {
-        set first [string index $line 0]
-        if {[string match .ends* $line]} {
-            return $found
-        }
-        if {[string trim $line] eq "" || $first eq "*"} {
-            continue
-        }
-        if {![string is list $line] || [llength $line] < 3 || $first eq "."} {
-            error "netlist $netlist: cannot read the line '$line'"
-        }
-        set nets {}
-        set model {}
-        set values [dict create]
-        foreach word [lrange $line 1 end] {
-            if {[regexp {^([A-Za-z]+)=(.*)$} $word -> key value]} {
-                dict set values $key $value
-            } elseif {$model eq {} && [string match sky130_fd_pr__* $word]} {
-                set model $word
-            } elseif {$model eq {}} {
-                lappend nets $word
-            }
-        }
-        if {$model eq {}} {
-            error "netlist $netlist: cannot read the line '$line'"
-        }
-        lappend found [list [lindex $line 0] $nets $model $values]
-    }
-    error "netlist $netlist: subcircuit $name has no .ends"
-}
-
-proc ::pirefsizer::startup::value {netlist device key value expected} {
-    variable tolerance
-    if {![string is double -strict $value]} {
-        error "netlist $netlist: $device has $key '$value', not a number"
-    }
-    if {abs($value - $expected) > $tolerance * abs($expected)} {
-        error "netlist $netlist: $device has $key=$value, not $expected"
-    }
-}
-
 proc ::pirefsizer::startup::check_netlist {netlist parameters} {
     variable models
+    variable tolerance
     set name [dict get $parameters name]
     set wanted [dict create]
     foreach {device kind pins} [devices] {
@@ -227,7 +137,7 @@ proc ::pirefsizer::startup::check_netlist {netlist parameters} {
     }
 
     set seen [dict create]
-    foreach element [elements $netlist $name [ports]] {
+    foreach element [::pirefsizer::cell::elements $netlist $name [ports]] {
         lassign $element instance nets model values
         if {![dict exists $wanted $instance]} {
             error "netlist $netlist: $instance is no device of the start-up"
@@ -253,7 +163,7 @@ proc ::pirefsizer::startup::check_netlist {netlist parameters} {
             if {![dict exists $values $key]} {
                 error "netlist $netlist: $instance has no $key"
             }
-            value $netlist $instance $key [dict get $values $key] $expected
+            ::pirefsizer::cell::value $netlist $instance $key [dict get $values $key] $expected $tolerance
         }
     }
     foreach instance [dict keys $wanted] {
@@ -263,52 +173,13 @@ proc ::pirefsizer::startup::check_netlist {netlist parameters} {
     }
 }
 
-# The symbol from the netlist's ports, as the vref schematic places it.
-proc ::pirefsizer::startup::symbol {folder name netlist} {
-    set channel [open [file join $folder $name.sym] w]
-    puts -nonewline $channel [::pirefsizer::vref::symbol $name [::pirefsizer::bench::ports $netlist $name]]
-    close $channel
-}
-
 proc ::pirefsizer::startup::schematic {spec parameters} {
-    check $parameters
-    set name [dict get $parameters name]
-    set folder [::pirefsizer::builddir $spec]
-
-    set path [file join $folder $name.sch]
-    set channel [open $path w]
-    puts -nonewline $channel [drawing [dict get $spec kit] $parameters]
-    close $channel
-    set netlist [::pirefsizer::schematic::netlist $path [dict get $spec kit]]
-    check_netlist $netlist $parameters
-    symbol $folder $name $netlist
-    return $netlist
+    return [::pirefsizer::cell::schematic $spec $parameters ::pirefsizer::startup]
 }
 
 # LAYOUT
 proc ::pirefsizer::startup::layout {spec parameters} {
     variable generator
     check $parameters
-    set name [dict get $parameters name]
-    set folder [::pirefsizer::builddir $spec]
-    set work [file join $folder layout]
-
-    set gds [file join $folder $name.gds]
-    set mag [file join $folder $name.mag]
-    set drawn_gds [file join $work $name.gds]
-    set drawn_mag [file join $work $name.mag]
-    file delete $gds $mag $drawn_gds $drawn_mag
-
-    # The generator's namespace, not the cell name, names the Magic run.
-    dict set parameters gds $drawn_gds
-    dict set parameters mag $drawn_mag
-    set log [::pirefsizer::layout::magic $spec startup $generator $parameters $work]
-    foreach path [list $drawn_gds $drawn_mag] {
-        if {![file exists $path]} {
-            error "magic wrote no [file extension $path] for $name, see $log"
-        }
-    }
-    file copy -force $drawn_gds $gds
-    file copy -force $drawn_mag $mag
-    return $gds
+    return [::pirefsizer::cell::draw $spec $parameters startup $generator]
 }

@@ -3,6 +3,11 @@ namespace eval trim {
     variable grid 0.005 ;# um
 }
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] shapes.tcl]
+namespace eval trim {
+    namespace import ::shapes::*
+}
+
 # PARAMETERS
 # The caller gives name, bits and switches; these are the drawing rules.
 # The n-well ring must reach 1.03 um inside the deep n-well edge and 0.4 um
@@ -24,18 +29,8 @@ proc trim::defaults {} {
     }
 }
 
-# Plain decimal numbers only: Tcl also takes NaN, Inf, hex and blanks.
-proc trim::number {value} {
-    return [regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
 proc trim::count {value low high} {
     return [expr {[regexp {^[1-9][0-9]*$} $value] && $value >= $low && $value <= $high}]
-}
-
-proc trim::on_grid {value} {
-    variable grid
-    return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
 }
 
 proc trim::check {parameters} {
@@ -111,33 +106,6 @@ proc trim::node {index} {
 }
 
 # BOXES
-proc trim::box_set {llx lly urx ury} {
-    box values [format %.3fum $llx] [format %.3fum $lly] [format %.3fum $urx] [format %.3fum $ury]
-}
-
-proc trim::fill {llx lly urx ury args} {
-    box_set $llx $lly $urx $ury
-    foreach layer $args {
-        paint $layer
-    }
-}
-
-# Tap along one side: diffusion, li and metal1, with a row of contacts
-# down the middle.
-proc trim::tap_side {llx lly urx ury width diffusion contact} {
-    fill $llx $lly $urx $ury $diffusion li m1
-    set inset [expr {($width - 0.27) / 2.0}]
-    fill [expr {$llx + $inset}] [expr {$lly + $inset}] \
-        [expr {$urx - $inset}] [expr {$ury - $inset}] $contact mcon
-}
-
-proc trim::tap_ring {llx lly urx ury width diffusion contact} {
-    tap_side $llx $lly $urx [expr {$lly + $width}] $width $diffusion $contact
-    tap_side $llx [expr {$ury - $width}] $urx $ury $width $diffusion $contact
-    tap_side $llx $lly [expr {$llx + $width}] $ury $width $diffusion $contact
-    tap_side [expr {$urx - $width}] $lly $urx $ury $width $diffusion $contact
-}
-
 proc trim::via {x y} {
     fill [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] via1
 }

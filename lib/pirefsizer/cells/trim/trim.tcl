@@ -6,17 +6,9 @@ namespace eval ::pirefsizer::trim {
 }
 
 # PARAMETERS
-# The generator's own procedures, run in a child interpreter so that the
-# schematic and the tests share its check without Magic.
 proc ::pirefsizer::trim::generator {args} {
     variable generator
-    set child [interp create]
-    try {
-        $child eval [list source $generator]
-        return [$child eval $args]
-    } finally {
-        interp delete $child
-    }
+    return [::pirefsizer::cell::generator $generator {*}$args]
 }
 
 proc ::pirefsizer::trim::check {parameters} {
@@ -83,19 +75,6 @@ proc ::pirefsizer::trim::drawing {parameters} {
 # NETLIST CHECK
 # Every switch by its gate: drain on the node above, source and body on the
 # node below, and the sizes asked for.
-proc ::pirefsizer::trim::read_devices {netlist} {
-    set text [::pirefsizer::contents $netlist netlist]
-    set joined {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && $joined ne {}} {
-            lset joined end "[lindex $joined end] [string range $line 1 end]"
-        } else {
-            lappend joined $line
-        }
-    }
-    return $joined
-}
-
 proc ::pirefsizer::trim::size {netlist device key value expected} {
     variable tolerance
     if {![string is double -strict $value]} {
@@ -111,7 +90,7 @@ proc ::pirefsizer::trim::check_netlist {netlist parameters} {
     set name [dict get $parameters name]
     set bits [dict get $parameters bits]
     set switches [dict get $parameters switches]
-    set lines [read_devices $netlist]
+    set lines [::pirefsizer::cell::read_devices $netlist]
 
     foreach line $lines {
         if {[regexp {^\*\s+(\S+) - .* IS MISSING} $line -> missing]} {
@@ -193,26 +172,5 @@ proc ::pirefsizer::trim::schematic {spec parameters} {
 proc ::pirefsizer::trim::layout {spec parameters} {
     variable generator
     agree $spec $parameters
-    set name [dict get $parameters name]
-    set folder [::pirefsizer::builddir $spec]
-    set work [file join $folder layout]
-
-    set gds [file join $folder $name.gds]
-    set mag [file join $folder $name.mag]
-    set drawn_gds [file join $work $name.gds]
-    set drawn_mag [file join $work $name.mag]
-    file delete $gds $mag $drawn_gds $drawn_mag
-
-    # The generator's namespace, not the cell name, names the Magic run.
-    dict set parameters gds $drawn_gds
-    dict set parameters mag $drawn_mag
-    set log [::pirefsizer::layout::magic $spec trim $generator $parameters $work]
-    foreach path [list $drawn_gds $drawn_mag] {
-        if {![file exists $path]} {
-            error "magic wrote no [file extension $path] for $name, see $log"
-        }
-    }
-    file copy -force $drawn_gds $gds
-    file copy -force $drawn_mag $mag
-    return $gds
+    return [::pirefsizer::cell::draw $spec $parameters trim $generator]
 }

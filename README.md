@@ -111,7 +111,7 @@ NaN, Inf, hexadecimal and octal values are refused.
 |---|---|
 | `bin/pirefsizer` | entry point |
 | `lib/pirefsizer/flow/` | the flow steps: spec, characterisation, sizing, layout driver, checks, measures, resistor law, calibration, the ngspice runner |
-| `lib/pirefsizer/cells/` | one folder per cell, with its netlist and schematic writer and, where it is drawn, its Magic generator (`magic.tcl`) |
+| `lib/pirefsizer/cells/` | one folder per cell, with its netlist and schematic writer and, where it is drawn, its Magic generator (`magic.tcl`); `cell.tcl` holds what the cells' writers share and `shapes.tcl` the drawing helpers their generators import |
 | `lib/pirefsizer/benches/` | the row, trim, PSRR, loop-gain and small-signal benches |
 | `lib/pirefsizer/studies/` | the core and start-up studies |
 | `specs/` | spec files |
