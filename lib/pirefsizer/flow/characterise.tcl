@@ -613,7 +613,6 @@ proc ::pirefsizer::characterise::section_include {library corner includes patter
 # The body TC of res_xhigh_po as the card gives it: the sheet value of the
 # corner's resistor parameters, then the resbody model inside the subckt.
 proc ::pirefsizer::characterise::card_read {library corner} {
-    variable resistor
     variable card_parameter
 
     set parameters [dict create]
@@ -653,37 +652,9 @@ proc ::pirefsizer::characterise::card_read {library corner} {
         error "card $values: no $card_parameter"
     }
 
-    # resbody inside the subckt
-    set body {}
-    set inside 0
-    foreach line [split [::pirefsizer::contents $models card] \n] {
-        set line [string trim $line]
-        if {!$inside && [regexp -nocase "^\\.subckt\\s+$resistor\\s" $line]} {
-            set inside 1
-        } elseif {$inside && [regexp -nocase {^\.ends\M} $line]} {
-            break
-        } elseif {$inside && [string index $line 0] eq "+" && [llength $body] > 0} {
-            lset body end "[lindex $body end] [string range $line 1 end]"
-        } elseif {$inside} {
-            lappend body $line
-        }
-    }
-    if {!$inside} {
-        error "card $models: no subckt $resistor"
-    }
-    set model [lsearch -inline -regexp -nocase $body {^\.model\s+resbody\s+r\M}]
-    if {$model eq ""} {
-        error "card $models: no .model resbody in $resistor"
-    }
     dict set parameters [string tolower $card_parameter] $sheet
-    set card [dict create sheet $sheet]
-    foreach name {tc1 tc2 tnom} {
-        if {![regexp -nocase "\\m$name\\s*=\\s*(\\{\[^\}\]*\\}|\[^\\s\{\]+)" $model -> value]} {
-            error "card $models: resbody has no $name"
-        }
-        dict set card $name [spice_value $value $parameters "card $models"]
-    }
-    return $card
+    return [dict merge [dict create sheet $sheet] \
+        [::pirefsizer::law::model_law $models resbody $parameters]]
 }
 
 # RESISTOR CHECKS
