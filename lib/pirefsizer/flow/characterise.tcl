@@ -19,7 +19,7 @@ namespace eval ::pirefsizer::characterise {
     variable resistor_corners {tt ll hh}
     variable resistor_current 50e-9
     variable widths {0.35 0.69 1.41 2.85}
-    variable lengths {10 40 160 640}
+    variable lengths {5 10 40 160 640}
     variable sheet_width 0.69       ;# narrowest width on the sheet fit
     variable length_loss 0.0592     ;# the card's leff = l - 0.0592
     variable law_tnom 27

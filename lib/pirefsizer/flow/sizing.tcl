@@ -1,8 +1,8 @@
 namespace eval ::pirefsizer::sizing {
     variable current 47e-9          ;# I2 at tt and 27 C
     variable output_ratio 1.5       ;# m = I3/I2, output leg of 6 units against 4
-    variable width 1.41             ;# um, R1 and R3 units
-    variable least_width 1.41       ;# a halved R3 must still be a drawn width
+    variable width 0.69             ;# um, R1 and R3 units
+    variable least_width 0.69       ;# halved, the kit draws 0.35 um, its narrowest
     variable grid 0.005             ;# um
     variable shortest 5.0           ;# um, shortest unit the array generator draws
     variable longest 200.0          ;# um
