@@ -250,7 +250,7 @@ test calibrate-5.4 {the predicted value is the hand prediction of the picked cod
 # TARGET FILE
 test calibrate-6.1 {a good target file} -body {
     ::pirefsizer::calibrate::target [file join $calibrate_cases target_card.tcl]
-} -result {law card target 1.2421 scale 1.0438 tc 9.12}
+} -result {law card target 1.2421 scale 1.0438 gain 24.192 tc 9.12}
 
 test calibrate-6.2 {a target file without tc fails} -body {
     ::pirefsizer::calibrate::target [file join $calibrate_cases target_no_tc.tcl]
@@ -263,6 +263,14 @@ test calibrate-6.3 {a garbled target fails} -body {
 test calibrate-6.4 {a missing target file fails} -body {
     ::pirefsizer::calibrate::target [file join $calibrate_cases absent.tcl]
 } -returnCodes error -match glob -result {target *absent.tcl: cannot read the file}
+
+test calibrate-6.6 {a target file without the gain of least TC fails} -body {
+    ::pirefsizer::calibrate::target [file join $calibrate_cases target_no_gain.tcl]
+} -returnCodes error -match glob -result {target *target_no_gain.tcl: no gain entry}
+
+test calibrate-6.7 {a gain of zero fails} -body {
+    ::pirefsizer::calibrate::target [file join $calibrate_cases target_zero_gain.tcl]
+} -returnCodes error -match glob -result {target *target_zero_gain.tcl: the gain 0.0 is not above zero}
 
 test calibrate-6.5 {a law other than sim or card fails} -body {
     ::pirefsizer::calibrate::target [file join $calibrate_cases target_bad_law.tcl]

@@ -73,6 +73,18 @@ test rows-2.2 {a sweep without 27 C fails} -body {
     ::pirefsizer::rows::target {-40 85} {1.2 1.2} {0.7 0.5}
 } -returnCodes error -result {target: the sweep holds no 27 C point}
 
+test rows-2.3 {the target file carries the gain of least TC and reads back} -setup {
+    set path [file join [::tcltest::temporaryDirectory] rows_target_sim.tcl]
+} -body {
+    set goal [dict create target 1.261029 scale 1.06156 gain 24.6031 tc 8.639]
+    set channel [open $path w]
+    puts -nonewline $channel [::pirefsizer::rows::target_text $goal sim]
+    close $channel
+    ::pirefsizer::calibrate::target $path
+} -cleanup {
+    file delete $path
+} -result {law sim target 1.261029 scale 1.06156 gain 24.6031 tc 8.639}
+
 # POINTS
 proc rows_values {args} {
     return [dict merge {p0_out 1.2150 p0_late 1.2150 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7} $args]

@@ -327,6 +327,52 @@ test sizing-9.5 {Q1 is K times Q2's units, the sink and reference follow the rat
     lmap name {Q2 Q1 MNS MNR MP3} {dict get $core devices $name units}
 } -result {4 12 9 17 6}
 
+# BENCH GAINS
+proc sizing_targets {name} {
+    return [file join $::sizing_cases targets $name]
+}
+
+test sizing-10.1 {both target files give the rows bench's gains of least TC} -body {
+    ::pirefsizer::sizing::bench_gains [sizing_targets both]
+} -result {gains {sim 24.6031 card 23.9918}}
+
+test sizing-10.2 {without the card's file the window stays on the equations} -body {
+    set record [::pirefsizer::sizing::bench_gains [sizing_targets sim_only]]
+    list [dict keys $record] [file tail [dict get $record missing]]
+} -result {missing target_card.tcl}
+
+test sizing-10.3 {a folder without either file names both} -body {
+    set record [::pirefsizer::sizing::bench_gains [sizing_targets absent]]
+    lmap path [dict get $record missing] {file tail $path}
+} -result {target_sim.tcl target_card.tcl}
+
+test sizing-10.4 {a sim-law target under the card's name fails} -body {
+    ::pirefsizer::sizing::bench_gains [sizing_targets swapped]
+} -returnCodes error -match glob -result {size: *swapped/target_card.tcl holds the sim-law target, not the card-law one}
+
+test sizing-10.5 {a garbled gain fails} -body {
+    ::pirefsizer::sizing::bench_gains [sizing_targets garbled]
+} -returnCodes error -match glob -result {target *garbled/target_card.tcl: the gain "23.99.18" is not a number}
+
+test sizing-10.6 {offsets of the bench over the equations, 1 without a record} -body {
+    set equations {sim 23.568 card 22.847}
+    list [dict map {name offset} [::pirefsizer::sizing::bench_offsets \
+            {gains {sim 24.6031 card 23.9918}} $equations] {format %.5f $offset}] \
+        [::pirefsizer::sizing::bench_offsets {missing x} $equations]
+} -result {{sim 1.04392 card 1.05011} {sim 1.0 card 1.0}}
+
+test sizing-10.7 {a bench gain just past 15 % above the equations fails} -body {
+    ::pirefsizer::sizing::bench_offsets {gains {sim 23.0 card 23.0001}} {sim 23.0 card 20.0}
+} -returnCodes error -result {hand check: the rows bench's gain (card law) 23 is +15.0 % from the hand figure 20, outside 15 %}
+
+test sizing-10.8 {a bench gain just past 15 % below the equations fails} -body {
+    ::pirefsizer::sizing::bench_offsets {gains {sim 16.9998 card 20.0}} {sim 20.0 card 20.0}
+} -returnCodes error -result {hand check: the rows bench's gain (sim law) 17 is -15.0 % from the hand figure 20, outside 15 %}
+
+test sizing-10.9 {a record of a law the equations lack fails} -body {
+    ::pirefsizer::sizing::bench_offsets {gains {sim 23.0 silicon 23.0}} {sim 23.0 card 23.0}
+} -returnCodes error -result {size: the equations give no gain for the silicon law}
+
 # CORNERS
 test sizing-8.1 {the locked corners with the resistor section of each} -body {
     set root [file dirname [file dirname [file normalize [info script]]]]

@@ -1,6 +1,6 @@
 namespace eval ::pirefsizer::calibrate {
     variable laws {sim card}
-    variable keys {law target scale tc}    ;# of a target file
+    variable keys {law target scale gain tc}    ;# of a target file
     variable temperature 27                ;# C, where a part is read, at 1.8 V
 }
 
@@ -120,7 +120,8 @@ proc ::pirefsizer::calibrate::pick {sizing reading target {law sim} {meter ""}} 
 
 # TARGET FILE
 # The rows bench's target under one law, one Tcl dict with comment lines:
-# law, target (V), scale of the PTAT part and the box TC it leaves (ppm/C).
+# law, target (V), scale of the PTAT part, the gain m*R3/R1 it means and
+# the box TC it leaves (ppm/C).
 proc ::pirefsizer::calibrate::target {path} {
     variable laws
     variable keys
@@ -135,15 +136,17 @@ proc ::pirefsizer::calibrate::target {path} {
     if {[dict get $goal law] ni $laws} {
         error "target $path: the law \"[dict get $goal law]\" is not [join $laws " or "]"
     }
-    foreach key {target scale tc} {
+    foreach key {target scale gain tc} {
         set value [::pirefsizer::measure::number [dict get $goal $key]]
         if {$value eq ""} {
             error "target $path: the $key \"[dict get $goal $key]\" is not a number"
         }
         dict set goal $key $value
     }
-    if {[dict get $goal target] <= 0} {
-        error "target $path: the target [dict get $goal target] is not above zero"
+    foreach key {target gain} {
+        if {[dict get $goal $key] <= 0} {
+            error "target $path: the $key [dict get $goal $key] is not above zero"
+        }
     }
     return $goal
 }

@@ -218,6 +218,50 @@ proc ::pirefsizer::sizing::gain_for {target emitter factor} {
     return [expr {$ptat / ($factor * [thermal_voltage 27])}]
 }
 
+# BENCH GAINS
+# The equations leave out the core's own errors and lie some 4 % below the
+# gain of least TC that the rows bench finds on the schematic. Where both
+# laws' target files exist, their gains place the window; without either,
+# the equations do. Returns gains (law -> gain) or the missing files.
+proc ::pirefsizer::sizing::bench_gains {folder} {
+    set gains [dict create]
+    set missing {}
+    foreach law {sim card} {
+        set path [file join $folder target_$law.tcl]
+        if {![file exists $path]} {
+            lappend missing $path
+            continue
+        }
+        set goal [::pirefsizer::calibrate::target $path]
+        if {[dict get $goal law] ne $law} {
+            error "size: $path holds the [dict get $goal law]-law target, not the $law-law one"
+        }
+        dict set gains $law [dict get $goal gain]
+    }
+    if {$missing ne {}} {
+        return [dict create missing $missing]
+    }
+    return [dict create gains $gains]
+}
+
+# Bench gain over the equations' gain for each law, 1 without a record. A
+# record past the hand tolerance is stale or broken, never a model error.
+proc ::pirefsizer::sizing::bench_offsets {record equations} {
+    set offsets [dict map {name gain} $equations {expr {1.0}}]
+    if {![dict exists $record gains]} {
+        return $offsets
+    }
+    dict for {name found} [dict get $record gains] {
+        if {![dict exists $equations $name]} {
+            error "size: the equations give no gain for the $name law"
+        }
+        set gain [dict get $equations $name]
+        hand_check "the rows bench's gain ($name law)" $found $gain
+        dict set offsets $name [expr {$found / $gain}]
+    }
+    return $offsets
+}
+
 # TRIM RANGE AND LSB
 # needs: the gains the trim must reach, over corners and laws.
 proc ::pirefsizer::sizing::trim_range {needs sigma ptat vref} {
@@ -525,6 +569,11 @@ proc ::pirefsizer::sizing::main {spec} {
     set target [dict get $gains sim target]
     set ptat [expr {$gain * $factor * $vt}]
 
+    # window placed on the rows bench's gains where they are recorded
+    set record [bench_gains [file join designs [dict get $spec block]]]
+    set offsets [bench_offsets $record [dict map {name best} $gains {dict get $best gain}]]
+    set centre [expr {[dict exists $record gains] ? "bench" : "equations"}]
+
     # gains the trim must reach: every corner, both laws
     set corners [corners $spec]
     set needs {}
@@ -535,7 +584,7 @@ proc ::pirefsizer::sizing::main {spec} {
             set scale [res_factor $width 20.0 [dict get $data res]]
             set i3 [expr {$output_ratio * $factor * $vt / ($r1 * $scale)}]
             set emitter [::pirefsizer::characterise::veb_at $i3 27 [dict get $data process]]
-            set need [gain_for $goal $emitter $factor]
+            set need [expr {[gain_for $goal $emitter $factor] * [dict get $offsets $name]}]
             dict set reach $name $corner [format %.5f $need]
             lappend needs $need
         }
@@ -624,7 +673,9 @@ proc ::pirefsizer::sizing::main {spec} {
             drawn [format %.1f $r1_drawn]] \
         gain [dict create sim [dict remove [dict get $gains sim] vrefs] \
             card [dict remove [dict get $gains card] vrefs]] \
-        trim [dict create bits $bits range $range lsb_limit $limit \
+        trim [dict create bits $bits centre $centre \
+            offsets [dict map {name offset} $offsets {format %.5f $offset}] \
+            range $range lsb_limit $limit \
             lsb [expr {$output_ratio * $unit / $r1_drawn / $gain}] \
             reach $reach sigma $mismatch_sigma tilt_budget $tilt_budget \
             open $open closed $closed steps $steps rons $rons nodes $nodes \
@@ -637,6 +688,15 @@ proc ::pirefsizer::sizing::main {spec} {
     set path [file join $folder sizing.tcl]
     write $path $spec $devices_path $sizing
     puts "size: 0 simulations; every figure is taken from the characterisation tables"
+    if {$centre eq "bench"} {
+        puts [format "size: trim window placed on the rows bench's gains of least TC, %.3f (sim)\
+            and %.3f (card), %+.2f %% and %+.2f %% from the equations" \
+            [dict get $record gains sim] [dict get $record gains card] \
+            [expr {([dict get $offsets sim] - 1.0) * 100}] [expr {([dict get $offsets card] - 1.0) * 100}]]
+    } else {
+        puts "size: trim window placed on the equations, since [join [dict get $record missing] { and }]\
+            [expr {[llength [dict get $record missing]] > 1 ? {are} : {is}}] not written yet"
+    }
     puts [format "size: R1 %d units of %.2f um (%.1f kohm), R3 %d + %d units, gain %.3f,\
         trim %.3f to %.3f, LSB %.3f %%, switches %s um wide, %s" $r1_units $length \
         [expr {$r1_drawn / 1e3}] $fixed [dict get $plan steps] $gain $low $high \

@@ -1,0 +1,5 @@
+# Target file in the form that pirefsizer bench rows writes, a case of the calibration tests.
+law card
+target 1.24210
+scale 1.04380
+tc 9.12
