@@ -154,6 +154,7 @@ proc row_end_report {counts} {
 # Tracks of one gap that share a track must keep the metal2 spacing, and
 # every port must reach a cell edge.
 proc track_report {counts} {
+    set space [dict get [::pirefsizer::r_array::generator defaults] track_space]
     set report {}
     foreach {r1 r3 bits} $counts {
         set route [route [parameters $r1 $r3 $bits]]
@@ -166,7 +167,7 @@ proc track_report {counts} {
             set end -1.0
             foreach segment [lsort -real -index 0 $list] {
                 lassign $segment low high name
-                if {$low < $end + 0.3 - 1e-9} {
+                if {$low < $end + $space - 1e-9} {
                     lappend report "$r1 $r3 $bits: $name in gap $key"
                 }
                 set end $high
@@ -266,8 +267,8 @@ test r_array-2.6 {an unknown parameter fails naming the key} -body {
 } -result {parameter 'lenght' is unknown}
 
 test r_array-2.7 {a width with no room for two fingers fails} -body {
-    plan_error [dict merge [parameters 16 232 5] {width 0.69}]
-} -result {width '0.69' is not one of 1.41, 2.85, 5.73 um}
+    plan_error [dict merge [parameters 16 232 5] {width 0.35}]
+} -result {width 0.35 um has a pitch of 0.56 um, too narrow for two fingers of 0.26 um}
 
 test r_array-2.8 {a length off the grid fails} -body {
     plan_error [dict merge [parameters 16 232 5] {length 21.802}]

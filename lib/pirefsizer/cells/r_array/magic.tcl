@@ -1,9 +1,22 @@
 namespace eval r_array {
-    # Kit generator for each drawn width. The pads of the two narrower
-    # widths have no room for the two fingers each pad carries.
-    variable generators {1.41 1p41 2.85 2p85 5.73 5p73}
+    # Kit generator of each drawn width, and its metal1 pad: the inset from
+    # the head's sides, and the reach along the unit from its end (um). A
+    # width is drawn only if its pitch holds two fingers, which 0.35 does not.
+    variable generators {
+        0.35 {device 0p35 inset 0.05 pad {0.03 2.135}}
+        0.69 {device 0p69 inset 0.05 pad {0.03 2.135}}
+        1.41 {device 1p41 inset 0.05 pad {0.03 2.135}}
+        2.85 {device 2p85 inset 0.02 pad {0.06 2.105}}
+        5.73 {device 5p73 inset 0.02 pad {0.06 2.105}}
+    }
     variable grid 0.005
-    variable head 4.16              ;# um, unit height over its drawn length
+    variable contact 2.16           ;# um, the kit's contact head at each end
+    variable shortening 0.08        ;# um, the kit draws the body this much short at each end
+    variable via 0.26               ;# um, via1 as Magic draws it
+    variable via_reach 0.03         ;# um, metal beyond via1 in one direction
+    variable metal_space 0.14       ;# um, metal1 and metal2
+    variable marker_merge 0.4       ;# um, rpm.3 on both rows; closer rows share one urpm
+    variable marker_gap 1.24        ;# um, urpm.2 plus rpm.3 on both rows
     variable most_bits 6            ;# the trim run must fit in the middle row
     variable most_units 500
 }
@@ -13,16 +26,16 @@ proc r_array::defaults {} {
     return {
         column_space 0.21
         finger_width 0.4
-        track_width  0.4
-        track_space  0.3
-        gap_margin   0.3
-        gap_least    0.6
-        slot_width   0.4
-        slot_space   0.3
-        slot_margin  0.5
-        ring_gap     0.6
-        ring_width   0.6
-        gap_estimate 3.5
+        track_width  0.26
+        track_space  0.14
+        gap_margin   0.14
+        gap_least    0.21
+        slot_width   0.26
+        slot_space   0.14
+        slot_margin  0.14
+        ring_gap     0.48
+        ring_width   0.41
+        gap_estimate 0.5
         gds          r_array.gds
         mag          r_array.mag
         positions    r_array.positions
@@ -40,6 +53,9 @@ proc r_array::number {value} {
 proc r_array::check {parameters} {
     variable generators
     variable grid
+    variable via
+    variable marker_merge
+    variable marker_gap
     foreach key [required] {
         if {![dict exists $parameters $key]} {
             error "parameter '$key' is missing"
@@ -76,6 +92,17 @@ proc r_array::check {parameters} {
             error "$key '$value' is not a positive number"
         }
     }
+    foreach key {track_width slot_width} {
+        if {[dict get $parameters $key] < $via - 1e-9} {
+            error "$key [dict get $parameters $key] um is narrower than via1 ($via um)"
+        }
+    }
+    set least [dict get $parameters gap_least]
+    if {$least > $marker_merge + 1e-9 && $least < $marker_gap - 1e-9} {
+        error "gap_least $least um lies between $marker_merge and $marker_gap um,\
+            where the rows' urpm leave notches at the row ends"
+    }
+    finger $parameters
     strings $parameters
     return
 }
@@ -514,14 +541,48 @@ proc r_array::is_port {net} {
 }
 
 # ROUTING PLAN
-# Fingers of metal1 run from the pads into the gaps between rows, from the
-# left half of a top pad and the right half of a bottom pad, so the two
-# rows that face a gap never meet. Metal2 tracks in the gaps join them,
-# and a string that changes gap on its way goes through a metal1 jumper in
-# the channel beside the array.
+# Metal2 tracks run along the gaps between rows, most of them over the
+# contact heads of one row, where the via sits on the pad itself. A net
+# whose pads in a gap lie on both rows takes a track over each row's heads,
+# and the two are joined by a metal1 jumper in the channel beside the
+# array, as is a string that changes gap on its way. Only when the tracks
+# over the heads are full does a net take an open track between the rows.
+# It is reached by a metal1 finger in the left quarter of the pitch at a
+# top pad and the right quarter at a bottom pad, so the fingers of the two
+# rows never meet.
 proc r_array::unit_height {parameters} {
-    variable head
-    return [expr {[dict get $parameters length] + $head}]
+    variable contact
+    variable shortening
+    variable grid
+    # The kit rounds each half of the shortened body up to the grid, so a
+    # length on an odd grid step draws 0.005 um longer than it says.
+    set body [expr {[dict get $parameters length] - 2 * $shortening}]
+    set halves [expr {ceil($body / (2 * $grid) - 1e-6)}]
+    return [format %.3f [expr {2 * $contact + 2 * $halves * $grid}]]
+}
+
+proc r_array::kit {parameters key} {
+    variable generators
+    return [dict get $generators [format %.2f [dict get $parameters width]] $key]
+}
+
+proc r_array::pitch {parameters} {
+    return [expr {[dict get $parameters width] + [dict get $parameters column_space]}]
+}
+
+# finger_width where two fingers and their spaces fit in a pitch, else the via's width
+proc r_array::finger {parameters} {
+    variable via
+    variable metal_space
+    set pitch [pitch $parameters]
+    set widest [expr {max([dict get $parameters finger_width], $via)}]
+    foreach width [list $widest $via] {
+        if {2 * ($width + $metal_space) <= $pitch + 1e-9} {
+            return $width
+        }
+    }
+    error "width [dict get $parameters width] um has a pitch of [format %.2f $pitch] um,\
+        too narrow for two fingers of $via um"
 }
 
 proc r_array::grid_snap {value} {
@@ -554,6 +615,45 @@ proc r_array::colour {intervals space} {
     return [list [llength $ends] $result]
 }
 
+# Tracks of one gap for segments {name low high side}, where side is below
+# or above, the row that the segment's pads lie on. A segment takes the
+# lowest free of the HEADS tracks over its row, else an open track between
+# the rows. Returns the number of open tracks and {name side} -> {band index}.
+proc r_array::stack {segments space heads} {
+    set ends [dict create below {} open {} above {}]
+    set result [dict create]
+    foreach segment [lsort -real -index 1 $segments] {
+        lassign $segment name low high side
+        if {$side ni {below above}} {
+            error "track segment $name lies on side '$side', not below or above"
+        }
+        set found {}
+        foreach band [list $side open] {
+            set taken [dict get $ends $band]
+            set limit [expr {$band eq "open" ? [llength $taken] + 1 : $heads}]
+            for {set index 0} {$index < $limit} {incr index} {
+                if {$index >= [llength $taken] || [lindex $taken $index] + $space <= $low + 1e-9} {
+                    set found [list $band $index]
+                    break
+                }
+            }
+            if {$found ne {}} {
+                break
+            }
+        }
+        lassign $found band index
+        set taken [dict get $ends $band]
+        if {$index == [llength $taken]} {
+            lappend taken $high
+        } else {
+            lset taken $index $high
+        }
+        dict set ends $band $taken
+        dict set result [list $name $side] $found
+    }
+    return [list [llength [dict get $ends open]] $result]
+}
+
 # Neighbouring units on one row whose ends on one side form a net share a
 # metal1 strap at pad level instead of a track.
 proc r_array::strap {terminals} {
@@ -566,7 +666,32 @@ proc r_array::strap {terminals} {
     return [expr {$row_a == $row_b && $end_a eq $end_b && abs($column_a - $column_b) == 1}]
 }
 
+# Segments of one gap with the port's segment run out to the edge of its side.
+proc r_array::exits {segments gap nets right} {
+    set result {}
+    foreach segment $segments {
+        lassign $segment name low high reached
+        if {[dict get $nets $name port] && [dict get $nets $name port_track] eq [list $gap $reached]} {
+            if {[dict get $nets $name side] eq "left"} {
+                set low 0.000
+            } else {
+                set high $right
+            }
+        }
+        lappend result [list $name $low $high $reached]
+    }
+    return $result
+}
+
+# Side of the gap that a terminal's pad lies on.
+proc r_array::reached {end} {
+    return [expr {$end eq "top" ? "below" : "above"}]
+}
+
 proc r_array::route {parameters plan} {
+    variable via
+    variable via_reach
+    variable marker_gap
     set columns [dict get $plan columns]
     set rows [dict get $plan rows]
     set centre_column [lindex [dict get $plan centre] 0]
@@ -574,9 +699,10 @@ proc r_array::route {parameters plan} {
     set terminals_of [nets $units]
 
     set width [dict get $parameters width]
-    set pitch [expr {$width + [dict get $parameters column_space]}]
+    set pitch [pitch $parameters]
     set height [unit_height $parameters]
-    set finger [dict get $parameters finger_width]
+    set finger [finger $parameters]
+    set quarter [expr {$pitch / 4.0}]
     set track_width [dict get $parameters track_width]
     set track_space [dict get $parameters track_space]
     set track_pitch [expr {$track_width + $track_space}]
@@ -587,22 +713,56 @@ proc r_array::route {parameters plan} {
     set ring_gap [dict get $parameters ring_gap]
     set ring_width [dict get $parameters ring_width]
 
+    # track positions about a gap
+    lassign [kit $parameters pad] inset far
+    set side_inset [kit $parameters inset]
+    set reach [expr {$via / 2.0 + $via_reach}]
+    set heads [expr {int(floor(($far - $inset - 2 * $reach) / $track_pitch + 1e-9)) + 1}]
+    set row_margin [expr {max($margin + $reach - $inset, $track_pitch - $inset - $reach)}]
+    set ring_margin [expr {$margin + $reach}]
+
     # sides, straps and jumpers
     set nets [dict create]
     set jumpers {left {} right {}}
+    set straps {}
     dict for {name terminals} $terminals_of {
-        set gaps {}
         set sum 0
         foreach terminal $terminals {
+            incr sum [lindex $terminal 0]
+        }
+        set side [expr {$sum < $centre_column * [llength $terminals] ? "left" : "right"}]
+        set port [is_port $name]
+        set used $terminals
+        if {[strap $terminals]} {
+            lappend straps [list $name {*}$terminals]
+            if {!$port} {
+                continue
+            }
+            set sorted [lsort -integer -index 0 $terminals]
+            set used [list [lindex $sorted [expr {$side eq "left" ? 0 : 1}]]]
+        }
+        set gaps {}
+        foreach terminal $used {
             lassign $terminal column row end
             lappend gaps [gap $row $end]
-            incr sum $column
         }
         set gaps [lsort -integer -unique $gaps]
-        set side [expr {$sum < $centre_column * [llength $terminals] ? "left" : "right"}]
-        dict set nets $name [dict create terminals $terminals gaps $gaps side $side \
-            port [is_port $name] strap [strap $terminals]]
-        if {[llength $gaps] > 1} {
+        dict set nets $name [dict create used $used gaps $gaps side $side port $port]
+        # a net with pads on both rows of a gap joins them through a jumper
+        set jumper [expr {[llength $gaps] > 1}]
+        foreach gap $gaps {
+            set reached {}
+            foreach terminal $used {
+                lassign $terminal column row end
+                if {[gap $row $end] == $gap} {
+                    lappend reached [reached $end]
+                }
+            }
+            if {[llength [lsort -unique $reached]] > 1} {
+                set jumper 1
+            }
+        }
+        if {$jumper} {
             dict lappend jumpers $side [list $name [lindex $gaps 0] [lindex $gaps end]]
         }
     }
@@ -611,24 +771,23 @@ proc r_array::route {parameters plan} {
     foreach side {left right} {
         lassign [colour [dict get $jumpers $side] 0.5] count assigned
         set slots [dict merge $slots $assigned]
-        dict set channel $side [expr {$count == 0 ? $ring_gap
-            : $ring_gap + $count * ($slot_width + $slot_space) - $slot_space + $slot_margin}]
+        dict set channel $side [grid_up [expr {$count == 0 ? $ring_gap : max($ring_gap,
+            $slot_margin - $side_inset + $count * ($slot_width + $slot_space) - $slot_space + $margin)}]]
     }
 
     # columns
     set x0 [expr {$ring_width + [dict get $channel left]}]
     set array_right [expr {$x0 + ($columns - 1) * $pitch + $width}]
-    set right [expr {$array_right + [dict get $channel right] + $ring_width}]
+    set right [grid_snap [expr {$array_right + [dict get $channel right] + $ring_width}]]
     set column_x {}
     for {set column 0} {$column < $columns} {incr column} {
         lappend column_x [grid_snap [expr {$x0 + $column * $pitch}]]
     }
-    set pad [expr {$width / 2.0 - 0.1}]
     dict for {name net} $nets {
         if {![dict exists $slots $name]} {
             continue
         }
-        set offset [expr {$slot_margin + $slot_width / 2.0
+        set offset [expr {$slot_margin - $side_inset + $slot_width / 2.0
             + [dict get $slots $name] * ($slot_width + $slot_space)}]
         if {[dict get $net side] eq "left"} {
             dict set nets $name slot [grid_snap [expr {$x0 - $offset}]]
@@ -637,77 +796,92 @@ proc r_array::route {parameters plan} {
         }
     }
 
-    # track segments in each gap as {name low high}, and fingers
+    # track segments in each gap as {name low high side}, and fingers
     set segments [dict create]
     set fingers {}
-    set straps {}
     dict for {name net} $nets {
-        set terminals [dict get $net terminals]
-        set side [dict get $net side]
-        set used $terminals
-        if {[dict get $net strap]} {
-            lappend straps [list $name {*}$terminals]
-            if {![dict get $net port]} {
-                continue
-            }
-            set sorted [lsort -integer -index 0 $terminals]
-            set used [list [lindex $sorted [expr {$side eq "left" ? 0 : 1}]]]
-        }
-        set port_gap [lindex [dict get $net gaps] 0]
         foreach gap [dict get $net gaps] {
-            set xs {}
-            foreach terminal $used {
+            set xs [dict create]
+            foreach terminal [dict get $net used] {
                 lassign $terminal column row end
                 if {[gap $row $end] != $gap} {
                     continue
                 }
                 set centre [expr {[lindex $column_x $column] + $width / 2.0}]
-                if {$end eq "top"} {
-                    set x [grid_snap [expr {$centre - $pad + $finger / 2.0}]]
-                } else {
-                    set x [grid_snap [expr {$centre + $pad - $finger / 2.0}]]
-                }
-                lappend xs $x
+                set x [grid_snap [expr {$end eq "top" ? $centre - $quarter : $centre + $quarter}]]
+                dict lappend xs [reached $end] $x
                 lappend fingers [list $name $gap $row $end $x]
             }
-            if {[dict exists $nets $name slot]} {
-                lappend xs [dict get $nets $name slot]
-            }
-            if {$xs eq {}} {
-                continue
-            }
-            set low [expr {[tcl::mathfunc::min {*}$xs] - $finger / 2.0 - 0.1}]
-            set high [expr {[tcl::mathfunc::max {*}$xs] + $finger / 2.0 + 0.1}]
-            if {[dict get $net port] && $gap == $port_gap} {
-                if {$side eq "left"} {
-                    set low 0.0
-                } else {
-                    set high $right
+            dict for {reached list} $xs {
+                if {[dict exists $net slot]} {
+                    lappend list [dict get $net slot]
                 }
-                dict set nets $name port_gap $gap
+                if {[dict get $net port] && ![dict exists $nets $name port_track]} {
+                    dict set nets $name port_track [list $gap $reached]
+                }
+                set low [grid_snap [expr {[tcl::mathfunc::min {*}$list] - $finger / 2.0 - 0.1}]]
+                set high [grid_snap [expr {[tcl::mathfunc::max {*}$list] + $finger / 2.0 + 0.1}]]
+                dict lappend segments $gap [list $name $low $high $reached]
             }
-            dict lappend segments $gap [list $name [grid_snap $low] [grid_snap $high]]
         }
     }
 
-    # tracks, and gap heights kept palindromic so the rows stay point symmetric
+    # tracks, with each port's track run out to its edge
+    set centre_x [expr {($x0 + $array_right) / 2.0}]
     set counts {}
     set tracks [dict create]
     for {set gap 0} {$gap <= $rows} {incr gap} {
         set list [expr {[dict exists $segments $gap] ? [dict get $segments $gap] : {}}]
-        lassign [colour $list $track_space] count assigned
+        set result [stack [exits $list $gap $nets $right] $track_space $heads]
+        # A port without a jumper may leave by either edge. Where its own
+        # side overfills the tracks over the heads, it takes the other
+        # edge, nearest the middle first, so the gap needs no open track.
+        if {[lindex $result 0] > 0} {
+            set movable {}
+            foreach segment $list {
+                lassign $segment name low high reached
+                if {[dict get $nets $name port] && ![dict exists $nets $name slot]
+                        && [dict get $nets $name port_track] eq [list $gap $reached]} {
+                    lappend movable [list $name [expr {abs(($low + $high) / 2.0 - $centre_x)}]]
+                }
+            }
+            foreach item [lsort -real -index 1 $movable] {
+                set name [lindex $item 0]
+                set side [dict get $nets $name side]
+                dict set nets $name side [expr {$side eq "left" ? "right" : "left"}]
+                set trial [stack [exits $list $gap $nets $right] $track_space $heads]
+                if {[lindex $trial 0] < [lindex $result 0]} {
+                    set result $trial
+                } else {
+                    dict set nets $name side $side
+                }
+                if {[lindex $result 0] == 0} {
+                    break
+                }
+            }
+        }
+        dict set segments $gap [exits $list $gap $nets $right]
+        lassign $result count assigned
         lappend counts $count
         dict set tracks $gap $assigned
     }
+
+    # Gap heights are kept palindromic so the rows stay point symmetric.
+    # Rows up to marker_merge apart share one urpm, rows marker_gap apart
+    # keep their own, and rows in between leave notches at the row ends
+    # that fail urpm.2. An inner gap is therefore gap_least, or wide enough
+    # for its open tracks and at least marker_gap.
     set heights {}
     for {set gap 0} {$gap <= $rows} {incr gap} {
         set count [expr {max([lindex $counts $gap], [lindex $counts [expr {$rows - $gap}]])}]
-        set needed [expr {$count * $track_pitch - $track_space + 2 * $margin}]
         if {$gap == 0 || $gap == $rows} {
-            set needed [expr {$count == 0 ? $ring_gap : max($ring_gap, $needed + $margin)}]
+            set least $ring_gap
+            set edges [expr {$row_margin + $ring_margin}]
         } else {
-            set needed [expr {max([dict get $parameters gap_least], $needed)}]
+            set least [expr {$count == 0 ? [dict get $parameters gap_least] : $marker_gap}]
+            set edges [expr {2 * $row_margin}]
         }
+        set needed [expr {$count == 0 ? $least : max($least, $edges + ($count - 1) * $track_pitch)}]
         lappend heights [grid_up $needed]
     }
 
@@ -725,21 +899,31 @@ proc r_array::route {parameters plan} {
 
     set wires {}
     dict for {gap list} $segments {
+        set floor [lindex $gap_y $gap]
         foreach segment $list {
-            lassign $segment name low high
-            set track [dict get $tracks $gap $name]
-            set bottom [expr {[lindex $gap_y $gap] + $margin + $track * $track_pitch}]
-            if {$gap == 0} {
-                set bottom [expr {$bottom + $margin}]
+            lassign $segment name low high reached
+            lassign [dict get $tracks $gap [list $name $reached]] band index
+            switch -- $band {
+                below {
+                    set centre [expr {$floor - $inset - $reach - $index * $track_pitch}]
+                }
+                above {
+                    set centre [expr {$floor + [lindex $heights $gap] + $inset + $reach
+                        + $index * $track_pitch}]
+                }
+                open {
+                    set centre [expr {$floor + ($gap == 0 ? $ring_margin : $row_margin)
+                        + $index * $track_pitch}]
+                }
             }
-            set bottom [grid_snap $bottom]
+            set bottom [grid_snap [expr {$centre - $track_width / 2.0}]]
             lappend wires [list $name $gap $low $high $bottom [grid_snap [expr {$bottom + $track_width}]]]
-            dict set nets $name track $gap $bottom
+            dict set nets $name track [list $gap $reached] $bottom
         }
     }
 
     return [dict create units $units nets $nets wires $wires fingers $fingers straps $straps \
-        column_x $column_x row_y $row_y gap_y $gap_y heights $heights counts $counts \
+        finger $finger column_x $column_x row_y $row_y gap_y $gap_y heights $heights counts $counts \
         extent [list 0 0 [grid_snap $right] $top] array [list $x0 $array_right]]
 }
 
@@ -753,9 +937,8 @@ proc r_array::box_draw {llx lly urx ury} {
 }
 
 proc r_array::unit_draw {parameters name x y} {
-    variable generators
     set width [dict get $parameters width]
-    set device sky130::sky130_fd_pr__res_xhigh_po_[dict get $generators [format %.2f $width]]
+    set device sky130::sky130_fd_pr__res_xhigh_po_[kit $parameters device]
     box_draw $x $y $x $y
     magic::gencell $device $name w $width l [dict get $parameters length] guard 0
 }
@@ -835,9 +1018,12 @@ proc r_array::via_draw {x y} {
 }
 
 proc r_array::wiring_draw {parameters route} {
+    variable via
+    variable via_reach
     set width [dict get $parameters width]
     set pad [expr {$width / 2.0 - 0.1}]
-    set finger [dict get $parameters finger_width]
+    set finger [dict get $route finger]
+    set reach [expr {$via / 2.0 + $via_reach}]
     set track [dict get $parameters track_width]
     set slot [dict get $parameters slot_width]
     set height [unit_height $parameters]
@@ -863,18 +1049,16 @@ proc r_array::wiring_draw {parameters route} {
         paint m2
     }
 
+    # fingers run from inside the pad to the via, which may lie on the pad
     foreach item [dict get $route fingers] {
         lassign $item name gap row end x
-        set bottom [dict get $nets $name track $gap]
-        set top [expr {$bottom + $track}]
+        set centre [expr {[dict get $nets $name track [list $gap [reached $end]]] + $track / 2.0}]
         set y [lindex $row_y $row]
-        if {$end eq "top"} {
-            box_draw [expr {$x - $finger / 2.0}] [expr {$y + $height - 0.5}] [expr {$x + $finger / 2.0}] $top
-        } else {
-            box_draw [expr {$x - $finger / 2.0}] $bottom [expr {$x + $finger / 2.0}] [expr {$y + 0.5}]
-        }
+        set anchor [expr {$end eq "top" ? $y + $height - 0.5 : $y + 0.5}]
+        box_draw [expr {$x - $finger / 2.0}] [expr {min($anchor, $centre - $reach)}] \
+            [expr {$x + $finger / 2.0}] [expr {max($anchor, $centre + $reach)}]
         paint m1
-        via_draw $x [expr {$bottom + $track / 2.0}]
+        via_draw $x $centre
     }
 
     dict for {name net} $nets {
@@ -882,13 +1066,14 @@ proc r_array::wiring_draw {parameters route} {
             continue
         }
         set x [dict get $net slot]
-        set ys {}
-        dict for {gap bottom} [dict get $net track] {
-            lappend ys $bottom
-            via_draw $x [expr {$bottom + $track / 2.0}]
+        set centres {}
+        dict for {key bottom} [dict get $net track] {
+            set centre [expr {$bottom + $track / 2.0}]
+            lappend centres $centre
+            via_draw $x $centre
         }
-        box_draw [expr {$x - $slot / 2.0}] [tcl::mathfunc::min {*}$ys] \
-            [expr {$x + $slot / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + $track}]
+        box_draw [expr {$x - $slot / 2.0}] [expr {[tcl::mathfunc::min {*}$centres] - $reach}] \
+            [expr {$x + $slot / 2.0}] [expr {[tcl::mathfunc::max {*}$centres] + $reach}]
         paint m1
     }
 }
@@ -914,10 +1099,10 @@ proc r_array::labels_draw {parameters route} {
             port_draw VSS $index metal1 $left $bottom [expr {$left + $ring}] [expr {$bottom + $ring}]
             continue
         }
-        if {![dict exists $nets $name port_gap]} {
+        if {![dict exists $nets $name port_track]} {
             error "port $name reaches no edge"
         }
-        set y [dict get $nets $name track [dict get $nets $name port_gap]]
+        set y [dict get $nets $name track [dict get $nets $name port_track]]
         if {[dict get $nets $name side] eq "left"} {
             port_draw $name $index metal2 $left $y [expr {$left + 0.5}] [expr {$y + $track}]
         } else {
