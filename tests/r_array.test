@@ -15,8 +15,13 @@ proc strings {r1 r3 bits} {
     return $strings
 }
 
-proc parameters {r1 r3 bits} {
-    return [list name r_array width 1.41 length 21.8 strings [strings $r1 $r3 $bits]]
+proc parameters {r1 r3 bits {width 1.41} {length 21.8}} {
+    return [list name r_array width $width length $length strings [strings $r1 $r3 $bits]]
+}
+
+# The sizing's unit: 0.69 x 8.725 um.
+proc narrow {r1 r3 bits} {
+    return [parameters $r1 $r3 $bits 0.69 8.725]
 }
 
 # The small array of the case files: R1 4, R3 10, two trim bits.
@@ -153,11 +158,11 @@ proc row_end_report {counts} {
 
 # Tracks of one gap that share a track must keep the metal2 spacing, and
 # every port must reach a cell edge.
-proc track_report {counts} {
+proc track_report {counts {width 1.41} {length 21.8}} {
     set space [dict get [::pirefsizer::r_array::generator defaults] track_space]
     set report {}
     foreach {r1 r3 bits} $counts {
-        set route [route [parameters $r1 $r3 $bits]]
+        set route [route [parameters $r1 $r3 $bits $width $length]]
         set tracks [dict create]
         foreach wire [dict get $route wires] {
             lassign $wire name gap low high bottom
@@ -175,7 +180,7 @@ proc track_report {counts} {
         }
         lassign [dict get $route extent] left bottom right top
         foreach port [::pirefsizer::r_array::generator ports \
-                [::pirefsizer::r_array::parameters [parameters $r1 $r3 $bits]]] {
+                [::pirefsizer::r_array::parameters [parameters $r1 $r3 $bits $width $length]]] {
             if {$port eq "VSS"} {
                 continue
             }
@@ -192,6 +197,117 @@ proc track_report {counts} {
         }
     }
     return $report
+}
+
+# Metal2 tracks of different nets, and metal1 fingers against the fingers,
+# straps and kit pads of other nets, must keep the metal spacing.
+proc apart {first second space} {
+    lassign $first low_x low_y high_x high_y
+    lassign $second other_low_x other_low_y other_high_x other_high_y
+    return [expr {$other_low_x >= $high_x + $space - 1e-9 || $low_x >= $other_high_x + $space - 1e-9
+        || $other_low_y >= $high_y + $space - 1e-9 || $low_y >= $other_high_y + $space - 1e-9}]
+}
+
+proc clash {report layer boxes others} {
+    foreach first $boxes {
+        lassign $first name box
+        foreach second $others {
+            lassign $second other_name other_box
+            if {$name ne $other_name && ![apart $box $other_box 0.14]} {
+                lappend report "$layer $name $box and $other_name $other_box"
+            }
+        }
+    }
+    return $report
+}
+
+proc metal_report {parameters} {
+    set full [::pirefsizer::r_array::parameters $parameters]
+    set route [route $parameters]
+    set width [dict get $full width]
+    set height [::pirefsizer::r_array::generator unit_height $full]
+    lassign [::pirefsizer::r_array::generator kit $full pad] inset far
+    set side [::pirefsizer::r_array::generator kit $full inset]
+    set column_x [dict get $route column_x]
+    set row_y [dict get $route row_y]
+    set finger [dict get $route finger]
+
+    set wires {}
+    foreach wire [dict get $route wires] {
+        lassign $wire name gap low high bottom top
+        lappend wires [list $name [list $low $bottom $high $top]]
+    }
+    set pads [dict create]
+    foreach unit [dict get $route units] {
+        lassign $unit name role column row top bottom
+        set x [lindex $column_x $column]
+        set y [lindex $row_y $row]
+        dict lappend pads $row [list $top [list [expr {$x + $side}] [expr {$y + $height - $far}] \
+            [expr {$x + $width - $side}] [expr {$y + $height - $inset}]]]
+        dict lappend pads $row [list $bottom [list [expr {$x + $side}] [expr {$y + $inset}] \
+            [expr {$x + $width - $side}] [expr {$y + $far}]]]
+    }
+    set pad [expr {$width / 2.0 - 0.1}]
+    foreach strap [dict get $route straps] {
+        lassign $strap name first second
+        lassign $first column_a row end
+        set column_b [lindex $second 0]
+        set y [lindex $row_y $row]
+        set low [expr {$end eq "top" ? $y + $height - 1.6 : $y + 0.6}]
+        dict lappend pads $row [list $name [list \
+            [expr {[lindex $column_x [expr {min($column_a, $column_b)}]] + $width / 2.0 - $pad}] $low \
+            [expr {[lindex $column_x [expr {max($column_a, $column_b)}]] + $width / 2.0 + $pad}] \
+            [expr {$low + 1.0}]]]
+    }
+    set fingers [dict create]
+    foreach item [dict get $route fingers] {
+        lassign $item name gap row end x
+        set reached [expr {$end eq "top" ? "below" : "above"}]
+        set centre [expr {[dict get $route nets $name track [list $gap $reached]] + 0.13}]
+        set y [lindex $row_y $row]
+        set anchor [expr {$end eq "top" ? $y + $height - 0.5 : $y + 0.5}]
+        dict lappend fingers $row [list $name [list [expr {$x - $finger / 2.0}] \
+            [expr {min($anchor, $centre - 0.16)}] [expr {$x + $finger / 2.0}] [expr {max($anchor, $centre + 0.16)}]]]
+    }
+
+    set report {}
+    for {set index 0} {$index < [llength $wires]} {incr index} {
+        set report [clash $report m2 [lrange $wires $index $index] [lrange $wires [expr {$index + 1}] end]]
+    }
+    dict for {row list} $fingers {
+        for {set index 0} {$index < [llength $list]} {incr index} {
+            set report [clash $report m1 [lrange $list $index $index] [lrange $list [expr {$index + 1}] end]]
+        }
+        foreach other [list [expr {$row - 1}] $row [expr {$row + 1}]] {
+            if {[dict exists $fingers $other] && $other > $row} {
+                set report [clash $report m1 $list [dict get $fingers $other]]
+            }
+            if {[dict exists $pads $other]} {
+                set report [clash $report m1 $list [dict get $pads $other]]
+            }
+        }
+    }
+    return $report
+}
+
+proc route_figures {parameters} {
+    set route [route $parameters]
+    set plan [::pirefsizer::r_array::plan $parameters]
+    return [list [dict get $plan columns] [dict get $plan rows] [dict get $route heights] \
+        [lrange [dict get $route extent] 2 3]]
+}
+
+proc exits {parameters} {
+    set route [route $parameters]
+    set result {}
+    foreach name {N6 N5 N4 N3 N2 N1} {
+        lappend result $name [dict get $route nets $name side]
+    }
+    return $result
+}
+
+proc stacked {segments {heads 5}} {
+    return [::pirefsizer::r_array::generator stack $segments 0.14 $heads]
 }
 
 proc trim_rows {parameters} {
@@ -234,6 +350,65 @@ test r_array-1.6 {an odd R3 beside an even R1 takes the centre} -body {
 test r_array-1.7 {the routing plan keeps its tracks apart and brings every port out} -body {
     track_report $counts
 } -result {}
+
+test r_array-1.8 {the routing plan at 0.69 um keeps its tracks apart and brings every port out} -body {
+    track_report $counts 0.69 8.725
+} -result {}
+
+test r_array-1.9 {tracks and fingers of different nets keep the metal spacing at 0.69 and 1.41 um} -body {
+    concat [metal_report [narrow 20 278 6]] [metal_report [narrow 20 293 6]] \
+        [metal_report [narrow 3 7 2]] [metal_report [parameters 22 260 6]] \
+        [metal_report [dict merge [narrow 20 278 6] {track_space 0.9}]] \
+        [metal_report [dict merge [narrow 17 231 5] {track_space 2.0}]]
+} -result {}
+
+test r_array-1.10 {the sizing's array at 0.69 um is 5 rows of 75 with no open track} -body {
+    route_figures [narrow 20 278 6]
+} -result {75 5 {0.480 0.210 0.210 0.210 0.210 0.480} {70.290 67.070}}
+
+test r_array-1.11 {R3 of 293 fixed units widens the array to 79 columns} -body {
+    route_figures [narrow 20 293 6]
+} -result {79 5 {0.480 0.210 0.210 0.210 0.210 0.480} {73.890 67.070}}
+
+test r_array-1.12 {a gap with an open track is at least 1.24 um, so the rows keep their own urpm} -body {
+    list [lindex [route_figures [dict merge [narrow 20 278 6] {track_space 0.34}]] 2] \
+        [lindex [route_figures [dict merge [narrow 20 278 6] {track_space 0.9}]] 2]
+} -result {{0.480 0.210 1.240 1.240 0.210 0.480} {0.480 0.210 3.100 3.100 0.210 0.480}}
+
+test r_array-1.13 {N5 leaves by the right edge, so the trim ports fit the tracks over the heads} -body {
+    exits [narrow 20 278 6]
+} -result {N6 right N5 right N4 left N3 left N2 left N1 left}
+
+test r_array-1.14 {a unit is as tall as the kit draws it, a length on an odd grid step 0.005 um more} -body {
+    lmap length {8.72 8.725 8.73 21.8} {
+        ::pirefsizer::r_array::generator unit_height [list length $length]
+    }
+} -result {12.880 12.890 12.890 25.960}
+
+test r_array-1.15 {fingers are 0.4 um at 1.41 um and the via's 0.26 um at 0.69 um} -body {
+    list [dict get [route [parameters 4 10 2]] finger] [dict get [route [narrow 4 10 2]] finger]
+} -result {0.4 0.26}
+
+# TRACK STACK
+test r_array-1.16 {five segments over one place take the five tracks over the heads, a sixth an open track} -body {
+    stacked {{a 0 1 below} {b 0 1 below} {c 0 1 below} {d 0 1 below} {e 0 1 below} {f 0.5 1 below}}
+} -result {1 {{a below} {below 0} {b below} {below 1} {c below} {below 2} {d below} {below 3} {e below} {below 4} {f below} {open 0}}}
+
+test r_array-1.17 {segments one space apart share a track, 0.005 um closer they do not} -body {
+    list [stacked {{a 0 1 above} {b 1.14 2 above}}] [stacked {{a 0 1 above} {b 1.135 2 above}}]
+} -result {{0 {{a above} {above 0} {b above} {above 0}}} {0 {{a above} {above 0} {b above} {above 1}}}}
+
+test r_array-1.18 {each row's segments take their own band, in either order} -body {
+    list [stacked {{a 0 1 below} {b 0 1 above}}] [stacked {{b 0 1 above} {a 0 1 below}}]
+} -result {{0 {{a below} {below 0} {b above} {above 0}}} {0 {{b above} {above 0} {a below} {below 0}}}}
+
+test r_array-1.19 {with no track over the heads every segment takes an open track} -body {
+    stacked {{a 0 1 below} {b 0 1 above} {c 2 3 below}} 0
+} -result {2 {{a below} {open 0} {b above} {open 1} {c below} {open 0}}}
+
+test r_array-1.20 {a segment on neither side of its gap fails} -body {
+    stacked {{a 0 1 below} {b 0 1 both}}
+} -returnCodes error -result {track segment b lies on side 'both', not below or above}
 
 # BAD PARAMETERS
 test r_array-2.1 {R1 of one unit beside an odd R3 cannot be placed symmetrically} -body {
@@ -304,6 +479,28 @@ test r_array-2.15 {a length snapped by arithmetic reaches the schematic as writt
 } -cleanup {
     unset -nocomplain text
 } -result {27 0}
+
+test r_array-2.16 {a width that the kit does not draw fails} -body {
+    plan_error [dict merge [parameters 16 232 5] {width 1.2}]
+} -result {width '1.2' is not one of 0.35, 0.69, 1.41, 2.85, 5.73 um}
+
+test r_array-2.17 {a track or jumper narrower than via1 fails, one as wide passes} -body {
+    list [plan_error [dict merge [narrow 16 232 5] {track_width 0.255}]] \
+        [plan_error [dict merge [narrow 16 232 5] {slot_width 0.255}]] \
+        [plan_error [dict merge [narrow 16 232 5] {track_width 0.26 slot_width 0.26}]] \
+        [plan_error [dict merge [narrow 16 232 5] {track_width wide}]]
+} -result {{track_width 0.255 um is narrower than via1 (0.26 um)} {slot_width 0.255 um is narrower than via1 (0.26 um)} accepted {track_width 'wide' is not a positive number}}
+
+test r_array-2.18 {a finger_width that fills the pitch with its spaces is drawn, 0.005 um more falls back to the via} -body {
+    list [dict get [route [dict merge [parameters 4 10 2] {finger_width 0.67}]] finger] \
+        [dict get [route [dict merge [parameters 4 10 2] {finger_width 0.675}]] finger]
+} -result {0.67 0.26}
+
+test r_array-2.19 {a gap_least between 0.4 and 1.24 um, where urpm leaves notches, fails} -body {
+    lmap least {0.4 0.405 1.235 1.24} {
+        plan_error [dict merge [narrow 16 232 5] [list gap_least $least]]
+    }
+} -result {accepted {gap_least 0.405 um lies between 0.4 and 1.24 um, where the rows' urpm leave notches at the row ends} {gap_least 1.235 um lies between 0.4 and 1.24 um, where the rows' urpm leave notches at the row ends} accepted}
 
 # CENTROID CHECK
 test r_array-3.1 {the drawn small array passes} -body {
@@ -404,9 +601,11 @@ test r_array-4.11 {a missing netlist fails} -body {
 # SCHEMATIC AND LAYOUT
 # One run of xschem and Magic on an array with an odd R3, so that R3 takes
 # the centre and the trim run opens around it. A missing tool fails here.
-proc build_small {folder} {
+proc build_small {folder {parameters {}}} {
     set spec {block vref kit sky130A}
-    set parameters [parameters 4 9 2]
+    if {$parameters eq {}} {
+        set parameters [parameters 4 9 2]
+    }
     set netlist [::pirefsizer::r_array::schematic $spec $parameters]
     set gds [::pirefsizer::r_array::layout $spec $parameters]
     set positions [file join $folder build vref layout r_array.positions]
@@ -480,5 +679,16 @@ test r_array-5.4 {a magic that fails is an error with its reason} -setup {
     cd $here
     file delete -force $folder
 } -returnCodes error -match glob -result {magic failed on r_array (no such layer), see *r_array.magic.log}
+
+test r_array-5.5 {the tool builds a small array of 0.69 um units} -setup {
+    set here [pwd]
+    set folder [scratch r_array_narrow]
+    cd $folder
+} -body {
+    build_small $folder [narrow 4 9 2]
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -result {r_array.spice 1 1 0.0000 1 7 27}
 
 cleanupTests
