@@ -69,7 +69,10 @@ proc ::pirefsizer::bench::branch {sizing models arrays switches temperature supp
     set array_ports [ports $arrays r_array]
     set switch_ports [ports $switches trim]
 
-    set lines [list $models ".include $arrays" ".include $switches"]
+    # Every op goes straight to gmin stepping. A direct Newton step from zero
+    # across the string of behavioural resistor bodies can overflow one (an
+    # error at -35 C), and a point recovered after it sat 0.14 mV off.
+    set lines [list $models ".options noopiter" ".include $arrays" ".include $switches"]
     lappend lines "VDD vdd 0 $supply"
     lappend lines [format "VPTAT t 0 %.9g" [expr {$factor * $vt}]] "VR1 e1 0 0"
     lappend lines "FOUT 0 vref VR1 $ratio"
