@@ -7,22 +7,24 @@ BUILD = build/$(BLOCK)
 
 all: characterise size emit check layout bench
 
+# Each step reads what the one before it wrote, so a bench or a study on a
+# fresh clone makes its inputs first; characterisation is reused when current.
 characterise:
 	$(PIREFSIZER) characterise $(SPEC)
 
-size:
+size: characterise
 	$(PIREFSIZER) size $(SPEC)
 
-emit:
+emit: size
 	$(PIREFSIZER) emit $(SPEC)
 
-check:
+check: emit
 	$(PIREFSIZER) check $(SPEC)
 
-layout:
+layout: emit
 	$(PIREFSIZER) layout $(SPEC)
 
-bench:
+bench: emit
 	$(PIREFSIZER) bench trim $(SPEC)
 
 # Committed copies of the generated views; signoff's rebuilt check compares them with a fresh build.
