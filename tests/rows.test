@@ -87,7 +87,7 @@ test rows-2.3 {the target file carries the gain of least TC and reads back} -set
 
 # POINTS
 proc rows_values {args} {
-    return [dict merge {p0_out 1.2150 p0_late 1.2150 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7} $args]
+    return [dict merge {p0_out 1.2150 p0_late 1.2150 p0_outpp 0.0001 p0_e3pp 0.0001 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7} $args]
 }
 
 test rows-3.1 {a running point gives Vref, Q3's emitter and the supply current} -body {
@@ -120,6 +120,32 @@ test rows-3.6 {every node within the supplies passes; just past either rail fail
 test rows-3.7 {Vref held above the supply, as a spurious state of the kit resistor, fails} -body {
     ::pirefsizer::rows::point [rows_values p0_out 4.4944 p0_late 4.4944] 0 ss_cold 3.3
 } -returnCodes error -result {rows: ss_cold has out at 4.494 V, outside the supplies (0 to 3.3 V)}
+
+# 0.05 % of 1.215 V is 0.6075 mV and of 0.61 V 0.305 mV.
+test rows-3.8 {E3 ringing under a still Vref, as the trapezoidal rule left it, fails just past 0.05 %} -body {
+    list [dict get [::pirefsizer::rows::point [rows_values p0_e3pp 0.000304] 0 tt 1.8] e3] \
+        [catch {::pirefsizer::rows::point [rows_values p0_e3pp 0.000306] 0 tt 1.8} message] $message
+} -result {0.61 1 {rows: tt swings 0.306 mV on E3 over the last 100 us}}
+
+test rows-3.9 {Vref swinging just past 0.05 % fails, and a swing is never negative} -body {
+    list [dict get [::pirefsizer::rows::point [rows_values p0_outpp 0.000607] 0 tt 1.8] vref] \
+        [catch {::pirefsizer::rows::point [rows_values p0_outpp 0.000608] 0 tt 1.8} message] $message \
+        [catch {::pirefsizer::rows::point [rows_values p0_e3pp -0.0001] 0 tt 1.8} message] $message \
+        [catch {::pirefsizer::rows::point [dict remove [rows_values] p0_e3pp] 0 tt 1.8} message] $message
+} -result {1.2150 1 {rows: tt swings 0.608 mV on Vref over the last 100 us} 1 {rows: tt swings -0.100 mV on E3 over the last 100 us} 1 {rows: tt has no e3pp}}
+
+test rows-3.10 {the points deck integrates by gear and measures both swings at every point} -setup {
+    rename ::pirefsizer::bench::harness ::rows_saved_harness
+    proc ::pirefsizer::bench::harness {args} {return {{* circuit}}}
+} -body {
+    set deck [dict get [::pirefsizer::rows::points_deck {} {} {} 2 {{27 1.8} {85 3.3}} "" t] deck]
+    list [regexp -all {option method=gear} $deck] \
+        [regexp -all {meas tran p\d_e3pp pp v\(xv.e3\) from=0.0029 to=3m} $deck] \
+        [regexp -all {meas tran p\d_outpp pp v\(vref\) from=0.0029 to=3m} $deck]
+} -cleanup {
+    rename ::pirefsizer::bench::harness {}
+    rename ::rows_saved_harness ::pirefsizer::bench::harness
+} -result {1 2 2}
 
 # PSRR
 test rows-4.1 {2 mV peak-to-peak from a 10 mV ripple is 20 dB} -body {
@@ -229,7 +255,7 @@ proc rows_stub_batch {outcomes} {
             if {$outcome eq "aborted"} {
                 dict set failures $name "run $name: measure p0_out failed"
             } else {
-                dict set results $name {p0_out 1.2153 p0_late 1.2153 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7}
+                dict set results $name {p0_out 1.2153 p0_late 1.2153 p0_outpp 0.0001 p0_e3pp 0.0001 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7}
             }
         }
         return $results

@@ -163,7 +163,7 @@ proc small_stub_batch {outcomes} {
         dict for {name job} $jobs {
             file mkdir [dict get $job folder]
             file copy -force [small_case real.raw] [file join [dict get $job folder] state.raw]
-            set values {p0_out 1.2153 p0_late 1.2153 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7}
+            set values {p0_out 1.2153 p0_late 1.2153 p0_outpp 0.0001 p0_e3pp 0.0001 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7}
             if {$outcome eq "stopped"} {
                 dict set values p0_e2 0.05
                 dict set values p0_t 0.05

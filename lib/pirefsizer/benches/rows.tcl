@@ -12,7 +12,7 @@ namespace eval ::pirefsizer::rows {
     variable attempts {{100u 3m} {300u 5m} {1m 6m}}
     variable load 2p                ;# rated load on VREF
     variable offset_limit 20e-3     ;# V(T) - V(E2) of a running core
-    variable stillness 5e-4         ;# Vref over the last 100 us, of Vref
+    variable stillness 5e-4         ;# Vref and E3 over the last 100 us, of their value
     variable rail 0.05              ;# every probed node within the supplies by this, V
     variable sweep_seed 1           ;# the sample whose codes are all swept
     variable ripple 0.01            ;# V, amplitude on the supply for PSRR
@@ -30,7 +30,9 @@ proc ::pirefsizer::rows::points_deck {sizing models netlist code points seed tit
     set lines [::pirefsizer::bench::harness $sizing $models $netlist $code $load $seed]
     lappend lines "VDD vdd 0 pwl 0 0 $ramp 1"
 
-    set control {}
+    # Gear, because the trapezoidal rule left E3 and the segment nodes
+    # ringing from step to step (40 mV at 1.8 V and -40 C) under a still Vref.
+    set control [list "option method=gear"]
     set names {}
     set index 0
     foreach point $points {
@@ -41,12 +43,21 @@ proc ::pirefsizer::rows::points_deck {sizing models netlist code points seed tit
             lappend control "meas tran p${index}_$name find $probe at=$stop"
             lappend names p${index}_$name
         }
-        lappend control "meas tran p${index}_late find v(vref) at=$late"
-        lappend names p${index}_late
+        lassign [tail_measures p$index $late $stop] tail measured
+        lappend control {*}$tail
+        lappend names {*}$measured
         incr index
     }
     return [dict create names $names points $points deck \
         [::pirefsizer::run::deck $title [join $lines \n] [join $control \n]]]
+}
+
+# Vref 100 us before the end, and the swing of Vref and E3 over that time.
+proc ::pirefsizer::rows::tail_measures {prefix late stop} {
+    set lines [list "meas tran ${prefix}_late find v(vref) at=$late" \
+        "meas tran ${prefix}_outpp pp v(vref) from=$late to=$stop" \
+        "meas tran ${prefix}_e3pp pp v(xv.e3) from=$late to=$stop"]
+    return [list $lines [list ${prefix}_late ${prefix}_outpp ${prefix}_e3pp]]
 }
 
 # One point from a run: a running, settled core, else an error. With the
@@ -56,7 +67,7 @@ proc ::pirefsizer::rows::point {values index what {supply ""}} {
     variable offset_limit
     variable stillness
     variable rail
-    foreach name {out e3 t e2 idd late} {
+    foreach name {out e3 t e2 idd late outpp e3pp} {
         if {![dict exists $values p${index}_$name]} {
             error "rows: $what has no $name"
         }
@@ -81,6 +92,12 @@ proc ::pirefsizer::rows::point {values index what {supply ""}} {
     if {abs($out - $late) > $stillness * abs($out)} {
         error [format "rows: %s still moves %.2f mV over the last 100 us" $what \
             [expr {($out - $late) * 1e3}]]
+    }
+    foreach {name swing level} [list Vref $outpp $out E3 $e3pp $e3] {
+        if {$swing < 0 || $swing > $stillness * abs($level)} {
+            error [format "rows: %s swings %.3f mV on %s over the last 100 us" $what \
+                [expr {$swing * 1e3}] $name]
+        }
     }
     return [dict create vref $out e3 $e3 idd [expr {-$idd}]]
 }

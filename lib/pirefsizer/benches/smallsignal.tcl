@@ -226,12 +226,12 @@ proc ::pirefsizer::smallsignal::state_deck {point attempt} {
     set start [format %.6g [expr {$end - $window}]]
     set lines [dict get $point lines]
     lappend lines [supply $point $ramp]
-    set control [list "option temp=[dict get $point temp]" "tran 2u $stop $start 10u uic" \
-        "set filetype=ascii" "write state.raw"]
+    set control [list "option temp=[dict get $point temp]" "option method=gear" \
+        "tran 2u $stop $start 10u uic" "set filetype=ascii" "write state.raw"]
     foreach {name probe} {out v(vref) e3 v(xv.e3) t v(xv.t) e2 v(xv.e2) idd i(vdd)} {
         lappend control "meas tran p0_$name find $probe at=$stop"
     }
-    lappend control "meas tran p0_late find v(vref) at=$late"
+    lappend control {*}[lindex [::pirefsizer::rows::tail_measures p0 $late $stop] 0]
     return [::pirefsizer::run::deck "[dict get $point title], settling" \
         [join $lines \n] [join $control \n]]
 }
@@ -249,7 +249,7 @@ proc ::pirefsizer::smallsignal::settle {points} {
             set point [dict get $points $name]
             dict set jobs $name [dict create folder [file join [dict get $point folder] state] \
                 deck [state_deck $point $attempt] \
-                names {p0_out p0_e3 p0_t p0_e2 p0_idd p0_late}]
+                names {p0_out p0_e3 p0_t p0_e2 p0_idd p0_late p0_outpp p0_e3pp}]
         }
         set results [::pirefsizer::run::batch $jobs]
         set pending {}
