@@ -156,14 +156,16 @@ here on the output branch alone.
      - The R3-width fault at 0.69 um halves to 0.345 um, below Magic's 0.35 um minimum
        for this resistor, so the faulted layout cannot be built.
      - minor
-     - R3 is drawn 1.41 um wide or wider, so that the halved width (0.69 um) exists.
-     - Build of the fault entry. The sizing draws R1 and R3 units 1.41 um wide and
-       refuses a narrower R3; ``r_array`` is drawn and signed off at that width. The
-       fault patch itself is not written yet, and the array generator cannot build it
-       yet: it draws one width for every unit and only 1.41, 2.85 and 5.73 um, because
-       its pad wiring does not fit the narrower kit widths. The faulted R3 at 0.69 um
-       beside R1 at 1.41 um needs both changed.
-     - fix in the sizing; open until the fault entry is built
+     - First fix, since withdrawn: R3 drawn 1.41 um wide so that the halved width
+       (0.69 um) exists. It made the design larger for the sake of a fault (finding 32).
+       R1 and R3 are drawn 0.69 um wide again, and the fault draws the kit's 0.35 um, 1.4 %
+       from an exact half and the nearest width the kit draws.
+     - Build of the fault entry. ``r_array`` is drawn and signed off with 0.69 um units
+       (4908 um²). The array generator draws one width for every unit and refuses 0.35 um,
+       whose 0.56 um pitch holds no two metal1 fingers, so the faulted array (R3 at
+       0.35 um beside R1 at 0.69 um) needs a width for each string first. The fault patch
+       and its two entries wait for the sign-off tc bench.
+     - open until the fault entry is built
    * - 11
      - VREF has about 8.35 MΩ of output resistance and no rated load. A 1 GΩ meter
        reads 0.83 % (10 mV) low, so ``calibrate`` would add 10 mV of PTAT voltage and
@@ -301,7 +303,8 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
      - Redo the area table with the devices of finding 13 before layout.
      - ``vref.area_um2``. The first cells are drawn and signed off: ``r_array`` takes
        17091 um², ``trim`` 1876 um² and ``pnp_array`` 1459 um² on the changed core's sizing
-       (``signoff run`` of 2026-12-23; *Sizing of the resistors and the trim*, "Cells"). The
+       (``signoff run`` of 2026-12-23; *Sizing of the resistors and the trim*, "Cells"). With
+       0.69 um units ``r_array`` takes 4908 um² (``signoff run`` of 2026-12-23). The
        core study puts the changed core at 34190 um² with 25 % for wiring, before the sink
        reference's own 21.3 MΩ resistor, the trim, the start-up and the filter.
      - open
@@ -494,3 +497,101 @@ samples; TC after trim 9.1 to 20.4 ppm/C at the corners; the untrimmed spread 0.
 the 0.667 % stretch row; and the kit's nfet model continuous across L = 8 um. Not checked by
 the reviewer: layout and extraction, the resistor's card law, trim quantisation and switch
 resistance, PSRR, noise, MN6, mismatch at corners other than tt, and the bias block.
+
+Review of the area step
+-----------------------
+
+The plan's area step, the card-law TC bench and the changed order of work were reviewed by
+one reviewer who had no part in them and got only the requirements and the plan. The
+reviewer worked cases on the drawn schematic in small ngspice decks. Findings 28 to 32 are
+the reviewer's cases as reported, taken into the plan before the area work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 28
+     - The operating point with every supply at 0 V is spurious for some fixed seeds: at
+       tt_mm and 1.8 V, seeds 10 and 19 put 84.5 kV on RSU's inner node at 27 C and seed 7
+       puts 19.2 kV on RSN's at 85 C. Vref ends at 0.19 to 0.93 V, and seed 10 draws
+       50 uA. A sign-off bench that starts its transient from the op would fail those
+       samples in every 30-sample row. With ``uic`` all three start.
+     - blocker
+     - Every transient starts from zero with ``uic``, and the supply check stays as the
+       guard.
+     - Every sign-off bench, and a scan of the start of all 30 seeds at each TC
+       temperature in the step that measures the rows after extraction. The rows,
+       settling, PSRR and start-up benches of the project already start every transient
+       with ``uic`` (finding 24). No sign-off bench exists yet.
+     - open until the sign-off benches
+   * - 29
+     - LVS cannot see one unit shorted inside R3's 278-unit fixed string: the merged
+       string is 2420.4 um against 2429.2 um (0.36 %), inside LVS's 1 % size tolerance.
+     - serious
+     - The segment fault shorts a whole trim segment, joining two named nets. The
+       single-unit short is kept as a fault entry that is not caught, a listed miss.
+     - Fault entries ``r3_segment`` and ``r3_unit`` of the sign-off on ``lvs:r_array``.
+       Run (``signoff run`` of 2026-12-23 on the 0.69 um array): metal1 across the one unit
+       of segment S0 fails LVS (the ports N1 and E3 are shorted); metal1 across one unit of
+       the fixed string, 1 of 276 units, passes LVS and stays on the open list as a miss.
+     - fixed; the single-unit short is a listed miss
+   * - 30
+     - The spread entry of the halved-width fault passes at 1.8 V: the output pins about
+       0.22 V below VDD, 1.5788 to 1.5818 V over 13 samples, 3 sigma 0.15 %. At 3.3 V it
+       is caught (3 sigma 2.1 %), and TC catches it at both supplies (about 200 ppm/C by
+       hand).
+     - serious
+     - The spread entry stays, and if it passes it is a listed miss. The design is not
+       changed to catch it.
+     - The two fault entries of the width fault, which need the sign-off tc bench. R3 is
+       drawn 0.69 um wide again, so the fault draws the kit's 0.35 um.
+     - open
+   * - 31
+     - One card-law deck per temperature does not fit CI: a settled 600 us transient takes
+       16.4 s on one thread, so 35 points with a reading and 7 temperatures take about 38
+       minutes on 2 cores for the TC bench alone. A plain override of the sheet is ignored
+       and ``alterparam`` on the kit's name fails, but the override in the kit's own form
+       with a deck parameter inside it follows ``alterparam rs_scale`` and ``reset`` and
+       keeps every mismatch draw.
+     - serious
+     - One deck per point sweeps temperature through that parameter, prints one resistor's
+       value at each temperature and scales the corner's own sheet at the resistor
+       corners.
+     - The sign-off TC bench and the CI time on 2 cores.
+     - open until the sign-off tc bench
+   * - 32
+     - The area budget did not close: its target column summed to 36509 um², the dense
+       device figures to 21000 um² rather than 20000, and the resistor array shrinks to
+       0.32 of its size at 1.41 um (its 2.16 um heads stay), not to a quarter. RSPB, RSN
+       and RSR reach I2 through the sink, so they are not free bias resistors, and a 1 %
+       probe of one resistor reads near zero because its ratio is trimmed. By hand the
+       constant error of the core is 0.18 mV sigma against 0.25 mV, enough to give up half
+       the PMOS gate area or 30 % of the degeneration, not both.
+     - serious
+     - The core is redrawn densely first and its target is taken from the fill it reaches.
+       A cut is measured by a gate offset on each MOS group at each candidate size and is
+       accepted only while the total stays within 0.25 mV.
+     - ``vref.area_um2`` and the cells' areas in the sign-off. Run (``signoff run`` of
+       2026-12-23): ``r_array`` at 0.69 um takes 4908 um² against 17091 um² at 1.41 um,
+       below the plan's 5450 um², so the drawn cells add up to 62739 um²; the core is
+       still the sparse one of 52616 um². The weight table is not made yet.
+     - open until the dense core and the cut
+
+The reviewer also found to hold: the trim range and LSB at 0.69 um (a unit of 27.56 kΩ and
+an LSB of 1.94 mV), the switch Ron at ss and -40 C (0.45 mV), the halved-width fault at
+0.35 um (R3 2.33 times), headroom at 1.8 V at ss and sf and -40 C (MP3 0.37 V), line
+regulation at tt, a ``.temp`` after the header's, and the MIM over the arrays (no kit rule
+against it, bottom plate on VSS, about 9 fF). Minor findings taken into the plan: the drawn
+core draws 239 nA at 1.8 V and 285 nA at the low-resistance corner and 3.3 V; the card-law
+target moves 16.1 mV and the gain 2.5 %; the card's body tc1 depends on the sheet (-2.32e-3
+at the low corner, -2.62e-3 at the high one) with tnom 25 C. Not checked by the reviewer:
+the 0.69 um design itself, any extracted netlist, the real fill, start-up at 1 ms and cold
+corners, PSRR and noise, and the group weights by simulation. The sizing later placed the
+window on the rows bench's gains, which let R1 drop to 19 units (a unit of 28.96 kΩ, an LSB
+of 0.335 % of the gain); the review did not see that change.

@@ -36,7 +36,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | Step | Command | Writes |
 |---|---|---|
 | characterise | `pirefsizer characterise SPEC` | `build/NAME/devices.tcl`: PNP IS ratio and VEB table, `res_xhigh_po` sheet, heads and TC, MOS VGS and VSG tables, trim switch Ron |
-| size | `pirefsizer size SPEC` | `build/NAME/sizing.tcl`: R1, the gain m·R3/R1, the trim range, LSB and segments, switch widths, the sink ratio, the core's devices and degeneration resistors |
+| size | `pirefsizer size SPEC` | `build/NAME/sizing.tcl`: R1, the gain m·R3/R1, the trim range, LSB and segments, switch widths, the sink ratio, the core's devices and degeneration resistors; the trim window is placed on the gains of least TC in `designs/NAME/target_sim.tcl` and `target_card.tcl` where both exist, else on the equations |
 | emit | `pirefsizer emit SPEC` | xschem schematics and netlists of `pnp_array`, `r_array`, `trim`, `startup`, `filter` and `core`, their symbols, and the `vref` schematic with the sized core |
 | check | `pirefsizer check SPEC` | the four invariants on the emitted schematic: the drawn mirror ratio, the peak bench, I2·R1 = VT at five corners and start-up from zero; exits non-zero when one fails |
 | layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array`, `trim`, `startup`, `filter` and `core`, centroid checks |
@@ -51,8 +51,8 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 
 `pirefsizer calibrate` takes one reading of VREF at the middle code (TRIM5..TRIM0 = 100000)
 at 27 C and 1.8 V, read through a buffer, or corrected with `--meter-ohm` for the meter's
-input resistance, since VREF has about 8.9 MOhm of output resistance (R3 and Q3's VT/I3): a
-10 MOhm meter reads it 47 % low, a 1 GOhm one 0.9 % low, some five codes. It prints the code
+input resistance, since VREF has about 9.3 MOhm of output resistance (R3 and Q3's VT/I3): a
+10 MOhm meter reads it 48 % low, a 1 GOhm one 0.9 % low, some five codes. It prints the code
 whose predicted VREF lies nearest the target, and fails when the target needs a code past
 either end of the range. The law is card unless given, since silicon follows the model
 card's resistor law. `make laws` writes `designs/NAME/target_card.tcl` and `make rows`
@@ -81,7 +81,9 @@ CI, but its measurement code is in the test suite. The decision it supports is i
 `doc/core_study.md`.
 
 `make` runs characterise, size, emit, check, layout and bench in that order; each step reads
-only what the step before it wrote. Characterisation reuses `devices.tcl` while the spec,
+only what the step before it wrote, except that the sizing also reads the committed target
+files, so a `make rows` or `make laws` that moves a gain of least TC can move the trim
+window of the next `make`. A bench target (`make rows` and the others) makes its inputs first. Characterisation reuses `devices.tcl` while the spec,
 the text of every bench deck it writes and the contents of every file the kit library
 reads are all unchanged; any change to one of them reruns every bench. `make views` copies the generated schematics and
 netlists into `designs/vref/`, where they are committed, and the trim bench figures into
@@ -118,5 +120,5 @@ NaN, Inf, hexadecimal and octal values are refused.
 | `designs/vref/` | committed views, each written by the tool |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
 | `study/` | study decks; `study/core/` holds the candidate cores, each a netlist and a description read as data |
-| `tests/` | tcltest suite; `cases/` holds inputs written here, `misses` the failing cases kept in |
+| `tests/` | tcltest suite; `cases/` holds inputs written here, `misses` the failing cases kept in, `faults/` the patches that the sign-off plants in a copy of the project |
 | `doc/` | block description and the design review table |

@@ -1,11 +1,13 @@
 # Sizing of the resistors and the trim
 
-R1 and R3 are built from one unit of `res_xhigh_po`, 1.41 um wide and 18.595 um long
-(27.52 kΩ at 27 C), so that their ratio is set by counts. R1 is 20 units (550.3 kΩ). R3
-is 278 fixed units and six binary segments of 1 to 32 units at Q3's end, each shorted by
-an `nfet_g5v0d10v5` switch in its own isolated p-well. One unit is the LSB, 0.318 % of
-the gain m·R3/R1, which the code moves from 20.9 to 25.6 around the sized 23.57. The trim
-therefore has six bits, one more than the first spec file named.
+R1 and R3 are built from one unit of `res_xhigh_po`, 0.69 um wide and 9.18 um long
+(28.96 kΩ at 27 C), so that their ratio is set by counts. R1 is 19 units (550.2 kΩ). R3
+is 276 fixed units and six binary segments of 1 to 32 units at Q3's end, each shorted by
+an `nfet_g5v0d10v5` switch in its own isolated p-well. One unit is the LSB, 0.335 % of
+the gain m·R3/R1, which the code moves from 21.8 to 26.8. The window is placed on the
+gains of least TC that the rows bench finds on the schematic (24.60 under the simulator's
+law and 23.99 under the card's). The trim has six bits, one more than the first spec file
+named.
 
 Every figure below was made by `make` (characterise, size, emit, layout and bench) on
 2026-12-23 from `specs/vref.spec`, on the changed core with I2 at 47 nA, unless a line
@@ -20,9 +22,10 @@ tables into `build/vref/devices.tcl`. The sizing reads only that file.
 
 | Figure | Bench | tt | low resistance (`ll`) | high resistance (`hh`) |
 |---|---|---|---|---|
-| sheet resistance (Ω/sq) | 0.69, 1.41 and 2.85 um wide, 10 to 640 um long, fitted | 2000.0 | 1700.0 | 2300.0 |
+| sheet resistance (Ω/sq) | 0.69, 1.41 and 2.85 um wide, 5 to 640 um long, fitted | 2000.0 | 1700.0 | 2300.0 |
 | width loss (um) | same fit | 0.056 | 0.056 | 0.056 |
 | head at 1.41 um (Ω, 27 C) | intercept of the length fit | 68.0 | 59.5 | 76.5 |
+| unit of 0.69 x 9.18 um (Ω, 27 C) | the length fit at 0.69 um | 28956 | 24617 | 33295 |
 | TC1 fitted on the simulator (/K) | -40 to 85 C in 5 C steps | -1.2e-9 | 1.9e-10 | 5.9e-10 |
 | TC1 of the model card, at 27 C (/K) | read from the kit's resistor card | -2.471e-3 | -2.320e-3 | -2.623e-3 |
 
@@ -54,7 +57,7 @@ I2 was lowered to keep the supply current at about 282 nA at the ff corner (3.3 
 
 R1 comes from the peaking condition I2·R1 = VT at 27 C, and 25.865 mV over 47 nA is
 550.3 kΩ. By hand, 25.85 mV over 47 nA is 550.0 kΩ (the plan's 517 kΩ was for 50 nA).
-The drawn 20 units give 550.3 kΩ.
+The drawn 19 units give 550.2 kΩ.
 
 The emitter-form IS ratio of one to two units is 2.0210 at tt and 27 C, not 2. At the peak
 this puts I2·R1 at x·VT with x = 1 + ln(2.0210/2) = 1.0104. The sizing carries x in the
@@ -78,9 +81,11 @@ The hand figure cancels the slope of VEB3 at 27 C with the PTAT slope and leaves
 curvature. With m = 1.5 the equations give R3/R1 = 15.71 for the least TC under the
 simulated law and 15.23 under the card's, whose resistor TC enters through I3(T). On the
 emitted schematic the rows bench finds the least TC of the nominal part at a gain of
-24.603 (R3/R1 = 16.40) under the simulated law and 23.991 (15.99) under the card's, which
-it emulates (*vref*, "Resistor laws and the trim target"): the equations lie 4.2 % and
-4.8 % below the benches, and the trim takes up the offset. The raised-base core of the core study, run at 50 nA, reached its least TC at
+24.603 (R3/R1 = 16.40) under the simulated law and 23.992 (15.99) under the card's, which
+it emulates (*vref*, "Resistor laws and the trim target"): the equations lie 4.4 % and
+5.0 % below the benches. The bench figures come from the target files that the rows bench
+writes (`designs/vref/target_sim.tcl` and `target_card.tcl`), and the sizing places the
+trim window on them (see "Trim range and LSB"). The raised-base core of the core study, run at 50 nA, reached its least TC at
 a gain of 24.2 (R3 of 8.34 MΩ over 517 kΩ), 2.7 % above the simulated-law figure here,
 because its loop does not hold I2·R1 at exactly x·VT and its legs are not ideal. The trim
 covers that as well.
@@ -91,23 +96,35 @@ The calibration picks the code at 27 C and 1.8 V that brings Vref nearest the ta
 Vref of least box TC. The range must reach, for both laws, the gain that meets the target
 at each of the five locked corners (their resistor corner moves I3 and so VEB3), widened
 by 3 sigma of the untrimmed spread. We take that spread as sigma/mean = 0.75 % of Vref,
-above the 0.70 % that the review of the changed core measured on 30 samples. The needed
-range is 21.68 to 24.76, 14.2 % of the gain.
+above the 0.70 % that the review of the changed core measured on 30 samples.
+
+The equations leave out the core's own errors, so the gains they give for each law are
+scaled by the bench's gain of least TC over the equations' (1.0439 under the simulator's
+law and 1.0501 under the card's) before the range is taken. When either target file is
+missing, as for a new block, the sizing places the window on the equations alone and says
+so. A bench gain more than 15 % from the equations' is refused as a stale or broken
+record. The needed range is 22.77 to 25.84, 13.5 % of the gain.
+
+Placed on the equations alone, the window of the 1.41 um design left the nominal part at
+code 13 of 63 under the simulator's law, and the 61 samples of `make rows` (2026-12-23)
+needed 13.2 steps below it. On the bench gains the nominal part sits near the middle of
+the window under either law (*vref*, "Resistor laws and the trim target").
 
 The LSB is set by what half of it costs after the trim. A gain error d moves Vref by d
 times the PTAT part (0.616 V) at 27 C, and that error grows with absolute temperature, so
 it tilts Vref. We hold the tilt at half an LSB to 3 ppm/K of Vref, which adds about
 1.5 ppm/C to the box TC. That limits the LSB to 0.359 % of the gain. Five bits would need
 40 steps, so the spec file now names six. The sizing takes the fewest units per R1 that
-meet the limit (20), which gives an LSB of one unit, 0.318 % of the sized gain and 0.346 %
-at the low end of the range, a tilt of at most 2.9 ppm/K. The 63 segment units span 20 %
-of the gain, so the window is centred on the needed range with about 3.5 % spare at each
-end. Code 0 gives 25.575, and code 63 gives 20.85 plus the closed switches' Ron, 20.87 in
-all.
+meet the limit at the low end of the range (19), which gives an LSB of one unit, 0.335 %
+of the sized gain and 0.347 % at the low end, a tilt of at most 2.9 ppm/K. With the
+window on the equations the low end was lower and R1 needed 20 units. The 63 segment
+units span 20 % of the gain, so the window is centred on the needed range with 4.2 %
+spare below and 3.6 % above. Code 0 gives 26.763, and code 63 gives 21.79 plus the closed
+switches' Ron, 21.806 in all.
 
 With a switch closed, its Ron stays in series, so each step is 2^k units less the Ron of
-switch k at tt, 27 C and its own node. Those Ron values (0.59 to 1.18 kΩ) are in the
-sizing file, from which `calibrate` will take the steps.
+switch k at tt, 27 C and its own node. Those Ron values (0.59 to 1.19 kΩ) are in the
+sizing file, from which `pirefsizer calibrate` takes the steps.
 
 ## Switches
 
@@ -118,7 +135,7 @@ where a 10/0.5 switch reads 5.4 kΩ (fs) at 0.75 V but 41 kΩ at 0.85 V. That sl
 hazard of finding 3, so every switch is sized at its own source node with all switches
 below it open, the highest that node gets, at ss_cold and fs_cold.
 
-We hold every switch's Ron at 1.8 V, -40 C and that node to 25 % of the LSB (6.88 kΩ).
+We hold every switch's Ron at 1.8 V, -40 C and that node to 25 % of the LSB (7.24 kΩ).
 At code 63 the closed switches then add at most 6 x 25 % of an LSB in series, and far
 less at 3.3 V. The trim bench below measures what that moves between supplies. What the
 spread of Ron over temperature adds to the TC at the extreme codes is not measured yet;
@@ -127,11 +144,11 @@ the tc bench of the whole block will show it.
 | Bit | Segment (units) | Source node, worst (V) | W/L (um), fingers | Ron at the node, fs, -40 C (kΩ) | Ron at tt, 27 C (kΩ) |
 |---|---|---|---|---|---|
 | 0 | 1 | 0.7461 | 7.5/0.5, 1 | 6.87 | 1.18 |
-| 1 | 2 | 0.7476 | 8/0.5, 1 | 6.58 | 1.11 |
-| 2 | 4 | 0.7507 | 8.5/0.5, 1 | 6.47 | 1.06 |
-| 3 | 8 | 0.7568 | 9/0.5, 1 | 6.85 | 1.02 |
-| 4 | 16 | 0.7690 | 12/0.5, 2 | 6.45 | 0.80 |
-| 5 | 32 | 0.7933 | 18/0.5, 2 | 6.77 | 0.59 |
+| 1 | 2 | 0.7477 | 7.5/0.5, 1 | 7.02 | 1.19 |
+| 2 | 4 | 0.7509 | 8/0.5, 1 | 6.91 | 1.12 |
+| 3 | 8 | 0.7573 | 9/0.5, 1 | 6.92 | 1.02 |
+| 4 | 16 | 0.7702 | 11/0.5, 2 | 7.20 | 0.88 |
+| 5 | 32 | 0.7958 | 18/0.5, 2 | 7.10 | 0.59 |
 
 ## Trim bench
 
@@ -143,46 +160,53 @@ at ss_cold (high resistance) and fs_cold, at 1.8 and 3.3 V, with codes 0 and 63 
 the top bit alone, which puts the top switch's source at the highest node any closed switch
 sees.
 
-The limit is 25 % of the LSB for every switch at 1.8 V. The worst is 23.2 % (fs_cold,
-switch 0 at code 63), a margin of 1.8 % of the LSB. The top switch alone reads 22.8 %
-there, with its source at 0.793 V.
+The limit is 25 % of the LSB for every switch at 1.8 V. The worst is 22.8 % (fs_cold,
+the top switch alone with its source at 0.796 V), a margin of 2.2 % of the LSB. At code 63
+the worst is switch 1 at 22.2 %.
 
 | Corner | Code 63, Ron per switch at 1.8 V, bit 0 first (% of the LSB) | top switch alone at 1.8 V (% of the LSB) | code 63 at 3.3 V, worst (% of the LSB) | Vref at code 63, 1.8 V minus 3.3 V (mV) |
 |---|---|---|---|---|
-| ss_cold | 9.9 9.3 8.9 8.4 6.2 4.2 | 7.3 | 1.0 | 0.62 |
-| fs_cold | 23.2 22.2 21.3 20.4 14.6 10.1 | 22.8 | 1.1 | 1.50 |
+| ss_cold | 9.4 9.4 8.9 8.0 6.5 4.0 | 7.2 | 0.9 | 0.65 |
+| fs_cold | 22.1 22.2 21.2 19.4 15.5 9.6 | 22.8 | 1.0 | 1.56 |
 
-The 1.50 mV at fs_cold is 0.09 %/V of line regulation that the closed switches add at the
+The 1.56 mV at fs_cold is 0.09 %/V of line regulation that the closed switches add at the
 extreme code, against the 1.5 %/V row. The margin is thin by design: the sizing took each
 switch as narrow as the limit allows. At fs_cold and -40 C, 50 mV more on the top switch's
-source (0.843 V against 0.793 V) multiplies its Ron by about 3 (switch table), so a core
+source (0.846 V against 0.796 V) multiplies its Ron by about 3 (switch table), so a core
 whose E3 sits higher than this branch's must be rechecked here.
 
-The bench's Ron for the top switch alone at ss_cold reads 4.4 % below the switch table at
+The bench's Ron for the top switch alone at ss_cold reads 3.9 % below the switch table at
 the same node, which checks the table and its width scaling against a second simulation.
 
 ### Q3 law
 
 After sizing, the same branch runs at tt and 1.8 V over -40 to 85 C with the code nearest
-the sized gain (code 27, gain 23.561) and x·VT across R1 at every temperature. Vref stays
-within 0.365 mV of the sizing's curve from the interpolated VEB table. The box TC is 18.2
-ppm/C on the bench and 17.7 ppm/C predicted, both for the ideal branch with a flat
-resistor law.
+the sized gain (code 41, gain 23.534) and x·VT across R1 at every temperature. Vref stays
+within 0.344 mV of the sizing's curve from the interpolated VEB table. The box TC is 19.1
+ppm/C on the bench and 18.7 ppm/C predicted, both for the ideal branch with a flat
+resistor law. Every operating point of the trim and Q3-law benches goes straight to gmin
+stepping (`noopiter`): on the 0.69 um string a direct Newton step from zero overflowed
+one resistor body's expression at -35 C, and the point recovered after it sat 0.14 mV off
+its neighbours.
 
 ## Cells
 
 | Cell | Contents | Size (um) | Area (um²) |
 |---|---|---|---|
-| `r_array` | 375 units in 5 rows of 75, 14 of them dummies, 1.62 um pitch; R1's and R3's centroids on one point; segments in the middle row | 127.1 x 134.4 | 17091 |
+| `r_array` | 375 units in 5 rows of 75, 17 of them dummies, 0.9 um pitch; R1's and R3's centroids on one point; segments in the middle row; metal2 tracks over the contact heads | 70.5 x 69.6 | 4907.5 |
 | `trim` | six switches, each in its own deep n-well with an n-well ring on VDD and its isolated p-well tapped to its source | 84.7 x 22.1 | 1876 |
 
 The contents are those of the layout step of the 2026-12-23 run. The areas are from
 `signoff run` on 2026-12-23 on this sizing, in which both cells passed DRC, LVS and
-extraction, and the sizes are the bounding boxes of the same GDS. Before the change to
-47 nA the cells were 16469 um² and 1961 um² (`signoff run` of 2026-12-22). The resistor
-array is 43 % of the 40000 um² area row, because R3 (9.38 MΩ at code 0) is drawn 1.41 um
-wide so that the halved-width fault can be built (finding 10). The deep n-well of every switch and the 6.3 um spacing between deep
-n-wells set the trim cell's size.
+extraction, and the sizes are the bounding boxes of the same GDS. With units 1.41 um wide
+the array took 17091 um², 43 % of the 40000 um² area row; at 0.69 um it takes 12 %. The
+halved-width fault now draws R3 at the kit's 0.35 um, the drawable width nearest half.
+
+The array's metal2 tracks run over the contact heads of the rows, with each via on its
+pad, so the rows stand 0.21 um apart. A row gap that needed tracks between the rows would
+be drawn 1.24 um or more, because the KLayout deck fails urpm.2 for gaps from 0.4 to
+1.24 um; no count the sizing gives needs one. The deep n-well of every switch and the
+6.3 um spacing between deep n-wells set the trim cell's size.
 
 Two things the sign-off does not show. Magic extracts no diode for the junctions of the
 isolated p-wells and deep n-wells, so their leakage is in no extracted netlist, only their
@@ -190,9 +214,9 @@ capacitance (about 9 fF from each segment node to VDD in the 2026-12-22 extracti
 the kit's `diode_pw2dn` model it is a few pA for each switch at 85 C, against at least
 48 nA in R3 (ss_cold in the trim bench). And LVS cannot show the deep n-wells tied to VDD
 or the ring to VSS, because no device sits on those nets in either netlist; the extracted
-capacitances do show the deep n-wells on VDD. In `r_array`, R1 and R3 now have even
-counts, so the trim run is centred in the middle row and S0 sits at its west end, 50.2 um
-from R1's centroid (positions file of the layout step). The segments' mismatch is a
+capacitances do show the deep n-wells on VDD. In `r_array`, R1 has an odd count and takes
+the centre, the trim run opens around it, and S0 sits 32.4 um from R1's centroid
+(positions file of the layout step). The segments' mismatch is a
 resistor ratio, so the trim removes it with the rest of the gain.
 
 ## Sink ratio
@@ -248,4 +272,5 @@ simulation of its own; it prints that count.
 | gain | first-order hand figure | 0.44 % (simulated law) and 0.35 % (card law) from it, within 15 % |
 | LSB limit | 3 ppm/K from half an LSB by hand | tcltest |
 | resistor | drawn 1.41 x 100 um by hand | 0.00008 % |
+| window | bench gain over the equations' gain, within 15 % | 4.4 % (simulated law) and 5.0 % (card law) |
 | Ron | square law at 3.3 V gate | factor 0.785, within 0.6 to 1.4 |

@@ -18,8 +18,8 @@ The specification table is `signoff/vref.limits.toml` in the project.
 
 ## Trim
 
-R3 ends at Q3's emitter in six binary segments of 1 to 32 units (one unit, 27.52 kΩ, is
-the LSB: 0.318 % of the gain m·R3/R1). TRIM[k] high closes the switch across segment k and
+R3 ends at Q3's emitter in six binary segments of 1 to 32 units (one unit, 28.96 kΩ, is
+the LSB: 0.335 % of the gain m·R3/R1). TRIM[k] high closes the switch across segment k and
 shorts it, so code 0 gives the highest Vref and code 63 the lowest. The default spec names
 six bits. How the range and LSB were chosen is in *Sizing of the resistors and the trim*.
 
@@ -215,8 +215,8 @@ the transient and within the supplies, else the bench fails. Figures from `make 
 
 ## Rated load
 
-VREF is the top of R3 and has an output resistance of about 8.9 MΩ at the middle code
-(R3 of 309 units of 27.52 kΩ plus VT/I3 at 70.5 nA, by hand from the sizing). It must drive
+VREF is the top of R3 and has an output resistance of about 9.3 MΩ at the middle code
+(R3 of 307 units of 28.96 kΩ plus VT/I3 at 70.5 nA, from the sizing). It must drive
 no DC load: a 1 GΩ meter already pulls it about 0.9 % low, and a 10 MΩ meter collapses it. It may drive at most 2 pF beside its own filter, because the output time
 constant sets the settling row. A user that needs more drives a buffer from VREF.
 
@@ -228,14 +228,15 @@ buffer, or be corrected for the stated resistance of the meter.
 | Cell | Contents | State |
 |---|---|---|
 | `pnp_array` | Q1 (8 units) and Q2 (4 units) of `pnp_05v5_W3p40L3p40` in a common-centroid array, bases on VB, with a ring of dummies and a substrate guard ring | drawn, in sign-off |
-| `r_array` | R1 (20 units) and R3 (278 fixed units and six binary trim segments of 1 to 32 units) of `res_xhigh_po`, 1.41 x 18.595 um, interdigitated in 5 rows with R1's and R3's centroids on one point, dummies at every row end and a substrate guard ring | drawn, in sign-off |
+| `r_array` | R1 (19 units) and R3 (276 fixed units and six binary trim segments of 1 to 32 units) of `res_xhigh_po`, 0.69 x 9.18 um, interdigitated in 5 rows with R1's and R3's centroids on one point, dummies at every row end and a substrate guard ring | drawn, in sign-off (4908 um²) |
 | `trim` | six `nfet_g5v0d10v5` switches (7.5 to 18 um wide, 0.5 um long), each in its own deep n-well and isolated p-well with its body on its source | drawn, in sign-off |
 | `core` | raised-base core with the faster loop: the NPN pair QA and QB (`npn_05v5`) on E2 and T in a p+ ring of its own, and the tail mirror MND and MNT interleaved; the PMOS legs MP1, MP2 and MP3 mirrored about one centre between dummies, beside the bias units MPB, MPT and MPV and the loads MLA and MLB in one n-well; the sink MNS interleaved with its reference MNR between two dummies; the ten degeneration and bias resistors (`res_xhigh_po` 0.35 um wide, each drawn in straight pieces in series, one resistor after another between two dummy pieces); a substrate guard ring. Q1 and Q2 are in `pnp_array` | drawn, in sign-off (52616 um²); in the `vref` schematic as flat devices, not yet as the cell |
 | `startup` | one-shot start-up: MCX (`pfet_g5v0d10v5` 20/10 as a capacitor, in an n-well of its own on X), MNX, MS1 and MS4 (`nfet_g5v0d10v5`), and RSU (`res_xhigh_po` 0.35 x 271.18 um, drawn in 21 straight pieces in series) in two bays of a substrate guard ring | drawn, in sign-off (1174 um²); in the `vref` schematic as flat devices, not yet as the cell |
 | `filter` | the 22 x 22 um `cap_mim_m3_1` from VREF (top plate) to VSS, with its bottom plate tied to a substrate guard ring | drawn, in sign-off (706 um²); in the `vref` schematic as a flat device, not yet as the cell |
 
-The drawn cells add up to 74922 um² (`signoff run` of 2026-12-23) before any top-level
-wiring, against the 40000 um² area row, so the row will be missed as the cells are drawn. The
-core takes 52616 um², set by its ten long resistors (11471 um of 0.35 um strip in all) and
-by its NMOS row of 41 units, about 480 um wide. The core study's estimate of 37437 um² for the
+The drawn cells add up to 62739 um² (`signoff run` of 2026-12-23) before any top-level
+wiring, against the 40000 um² area row, so the row will be missed as the cells are drawn.
+With units 0.69 um wide `r_array` went from 17091 to 4908 um². The core takes 52616 um²,
+84 % of the sum, set by its ten long resistors (11471 um of 0.35 um strip in all) and by
+its NMOS row of 41 units, about 480 um wide. The core study's estimate of 37437 um² for the
 core with 25 % for wiring was low by about a third.
