@@ -87,7 +87,7 @@ test rows-2.3 {the target file carries the gain of least TC and reads back} -set
 
 # POINTS
 proc rows_values {args} {
-    return [dict merge {p0_out 1.2150 p0_late 1.2150 p0_outpp 0.0001 p0_e3pp 0.0001 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7} $args]
+    return [dict merge {p0_out 1.2150 p0_late 1.2150 p0_outpp 0.0001 p0_e3pp 0.0001 p0_e1 0.7080 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7} $args]
 }
 
 test rows-3.1 {a running point gives Vref, Q3's emitter and the supply current} -body {
@@ -133,6 +133,27 @@ test rows-3.9 {Vref swinging just past 0.05 % fails, and a swing is never negati
         [catch {::pirefsizer::rows::point [rows_values p0_e3pp -0.0001] 0 tt 1.8} message] $message \
         [catch {::pirefsizer::rows::point [dict remove [rows_values] p0_e3pp] 0 tt 1.8} message] $message
 } -result {1.2150 1 {rows: tt swings 0.608 mV on Vref over the last 100 us} 1 {rows: tt swings -0.100 mV on E3 over the last 100 us} 1 {rows: tt has no e3pp}}
+
+# R3 drops 0.605 V and R1 25 mV: 24.2 times.
+test rows-3.11 {R3's drop within 10 % of the drawn gain passes on both sides, just past fails} -body {
+    set out {}
+    foreach gain {22.0 21.99 26.88 26.89} {
+        lappend out [catch {::pirefsizer::rows::point [rows_values] 0 tt 1.8 $gain} message] $message
+    }
+    set out
+} -cleanup {
+    unset out
+} -result {0 {vref 1.2150 e3 0.61 idd 2.4e-7} 1 {rows: tt has 24.20 times R1's drop across R3, where the drawn gain is 21.99} 0 {vref 1.2150 e3 0.61 idd 2.4e-7} 1 {rows: tt has 24.20 times R1's drop across R3, where the drawn gain is 26.89}}
+
+test rows-3.12 {Vref below E3 under a running core, as a spurious state inside R3 left it, fails} -body {
+    ::pirefsizer::rows::point [rows_values p0_out 0.1852 p0_late 0.1852 p0_outpp 0 p0_e3 0.6844] 0 mc_12 1.8 24.64
+} -returnCodes error -result {rows: mc_12 has -19.97 times R1's drop across R3, where the drawn gain is 24.64}
+
+test rows-3.13 {with a gain, a missing E1 or no drop across R1 fails} -body {
+    list [catch {::pirefsizer::rows::point [dict remove [rows_values] p0_e1] 0 tt 1.8 24.2} message] $message \
+        [catch {::pirefsizer::rows::point [rows_values p0_e1 0.7331] 0 tt 1.8 24.2} message] $message \
+        [dict get [::pirefsizer::rows::point [dict remove [rows_values] p0_e1] 0 tt 1.8] e3]
+} -result {1 {rows: tt has no e1} 1 {rows: tt has -0.100 mV across R1} 0.61}
 
 test rows-3.10 {the points deck integrates by gear and measures both swings at every point} -setup {
     rename ::pirefsizer::bench::harness ::rows_saved_harness
@@ -255,7 +276,7 @@ proc rows_stub_batch {outcomes} {
             if {$outcome eq "aborted"} {
                 dict set failures $name "run $name: measure p0_out failed"
             } else {
-                dict set results $name {p0_out 1.2153 p0_late 1.2153 p0_outpp 0.0001 p0_e3pp 0.0001 p0_e3 0.61 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7}
+                dict set results $name {p0_out 1.2153 p0_late 1.2153 p0_outpp 0.0001 p0_e3pp 0.0001 p0_e3 0.61 p0_e1 0.6938 p0_t 0.7330 p0_e2 0.7332 p0_idd -2.4e-7}
             }
         }
         return $results
@@ -267,9 +288,12 @@ proc rows_restore_batch {} {
     rename ::rows_saved_batch ::pirefsizer::run::batch
 }
 
+# Code 0 draws a gain of 1.5 x 103 / 10 = 15.45; the stub's R3 drops 0.6053 V over
+# 39.2 mV across R1.
 proc rows_job {} {
+    set sizing [dict merge [rows_sizing] {design {peak_factor 1.0 output_ratio 1.5} r1 {drawn 1e5}}]
     return [dict create folder /nonexistent deck {} names {} points {{27 1.8}} \
-        remake {sizing models netlist 0 {{27 1.8}} "" title}]
+        remake [list $sizing models netlist 0 {{27 1.8}} "" title]]
 }
 
 test rows-7.1 {a run that ngspice aborts is run again with the next ramp and kept} -setup {

@@ -14,6 +14,7 @@ namespace eval ::pirefsizer::rows {
     variable offset_limit 20e-3     ;# V(T) - V(E2) of a running core
     variable stillness 5e-4         ;# Vref and E3 over the last 100 us, of their value
     variable rail 0.05              ;# every probed node within the supplies by this, V
+    variable branch_band 0.1        ;# R3's drop over R1's, against the drawn gain
     variable sweep_seed 1           ;# the sample whose codes are all swept
     variable ripple 0.01            ;# V, amplitude on the supply for PSRR
 }
@@ -39,7 +40,8 @@ proc ::pirefsizer::rows::points_deck {sizing models netlist code points seed tit
         lassign $point temperature supply
         lappend control "option temp=$temperature" \
             "alter @vdd\[pwl\] = \[ 0 0 $ramp $supply \]" "tran 2u $stop 0 10u uic"
-        foreach {name probe} [list out v(vref) e3 v(xv.e3) t v(xv.t) e2 v(xv.e2) idd i(vdd)] {
+        foreach {name probe} [list out v(vref) e3 v(xv.e3) t v(xv.t) e2 v(xv.e2) e1 v(xv.e1) \
+                idd i(vdd)] {
             lappend control "meas tran p${index}_$name find $probe at=$stop"
             lappend names p${index}_$name
         }
@@ -63,11 +65,18 @@ proc ::pirefsizer::rows::tail_measures {prefix late stop} {
 # One point from a run: a running, settled core, else an error. With the
 # supply given, every probed node must lie within the supplies, since the
 # kit resistor's spurious states can hold a running-looking core above VDD.
-proc ::pirefsizer::rows::point {values index what {supply ""}} {
+# With the drawn gain given, R3's drop must follow R1's: a spurious state
+# inside R3 left Vref at 0.19 V under a running core and a still E3.
+proc ::pirefsizer::rows::point {values index what {supply ""} {gain ""}} {
     variable offset_limit
     variable stillness
     variable rail
-    foreach name {out e3 t e2 idd late outpp e3pp} {
+    variable branch_band
+    set required {out e3 t e2 idd late outpp e3pp}
+    if {$gain ne ""} {
+        lappend required e1
+    }
+    foreach name $required {
         if {![dict exists $values p${index}_$name]} {
             error "rows: $what has no $name"
         }
@@ -97,6 +106,16 @@ proc ::pirefsizer::rows::point {values index what {supply ""}} {
         if {$swing < 0 || $swing > $stillness * abs($level)} {
             error [format "rows: %s swings %.3f mV on %s over the last 100 us" $what \
                 [expr {$swing * 1e3}] $name]
+        }
+    }
+    if {$gain ne ""} {
+        if {$t - $e1 <= 0} {
+            error [format "rows: %s has %.3f mV across R1" $what [expr {($t - $e1) * 1e3}]]
+        }
+        set ratio [expr {($out - $e3) / ($t - $e1)}]
+        if {abs($ratio / $gain - 1.0) > $branch_band} {
+            error [format "rows: %s has %.2f times R1's drop across R3, where the drawn gain is %.2f" \
+                $what $ratio $gain]
         }
     }
     return [dict create vref $out e3 $e3 idd [expr {-$idd}]]
@@ -186,11 +205,16 @@ proc ::pirefsizer::rows::execute {jobsvar} {
 }
 
 proc ::pirefsizer::rows::values {results name job} {
+    set gain ""
+    if {[dict exists $job remake]} {
+        lassign [dict get $job remake] sizing models netlist code
+        set gain [gain_at $sizing $code]
+    }
     set list {}
     set index 0
     foreach point [dict get $job points] {
         lappend list [dict merge [point [dict get $results $name] $index "$name at $point" \
-            [lindex $point 1]] \
+            [lindex $point 1] $gain] \
             [dict create temp [lindex $point 0] supply [lindex $point 1]]]
         incr index
     }
