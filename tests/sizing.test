@@ -359,7 +359,15 @@ test sizing-10.6 {offsets of the bench over the equations, 1 without a record} -
     list [dict map {name offset} [::pirefsizer::sizing::bench_offsets \
             {gains {sim 24.6031 card 23.9918}} $equations] {format %.5f $offset}] \
         [::pirefsizer::sizing::bench_offsets {missing x} $equations]
-} -result {{sim 1.04392 card 1.05011} {sim 1.0 card 1.0}}
+} -result {{sim 1.04379 card 1.05047} {sim 1.0 card 1.0}}
+
+test sizing-10.10 {gains that differ in the last digits give one window, a step apart do not} -body {
+    set equations {sim 23.568 card 22.847}
+    set first [::pirefsizer::sizing::bench_offsets {gains {sim 24.6031 card 23.9918}} $equations]
+    set second [::pirefsizer::sizing::bench_offsets {gains {sim 24.6175 card 24.0066}} $equations]
+    set third [::pirefsizer::sizing::bench_offsets {gains {sim 24.6600 card 23.9918}} $equations]
+    list [expr {$first eq $second}] [expr {$first eq $third}]
+} -result {1 0}
 
 test sizing-10.7 {a bench gain just past 15 % above the equations fails} -body {
     ::pirefsizer::sizing::bench_offsets {gains {sim 23.0 card 23.0001}} {sim 23.0 card 20.0}

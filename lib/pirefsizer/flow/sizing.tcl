@@ -11,6 +11,11 @@ namespace eval ::pirefsizer::sizing {
     # the 0.70 % that the review of the changed core measured on 30 samples.
     variable mismatch_sigma 0.0075
 
+    # The rows bench's gains of least TC place the window to this step (about
+    # 1.3 LSB), so that a rerun whose gain moves in the last digits (24.603
+    # against 24.618 with the other integration method) does not move it.
+    variable gain_step 0.1
+
     # Half an LSB left by the calibration tilts Vref by this much at most
     # (per kelvin, of Vref); the box TC grows by about half of it.
     variable tilt_budget 3e-6
@@ -244,9 +249,11 @@ proc ::pirefsizer::sizing::bench_gains {folder} {
     return [dict create gains $gains]
 }
 
-# Bench gain over the equations' gain for each law, 1 without a record. A
-# record past the hand tolerance is stale or broken, never a model error.
+# Bench gain, to the gain step, over the equations' gain for each law, 1
+# without a record. A record past the hand tolerance is stale or broken,
+# never a model error.
 proc ::pirefsizer::sizing::bench_offsets {record equations} {
+    variable gain_step
     set offsets [dict map {name gain} $equations {expr {1.0}}]
     if {![dict exists $record gains]} {
         return $offsets
@@ -257,6 +264,7 @@ proc ::pirefsizer::sizing::bench_offsets {record equations} {
         }
         set gain [dict get $equations $name]
         hand_check "the rows bench's gain ($name law)" $found $gain
+        set found [expr {round($found / $gain_step) * $gain_step}]
         dict set offsets $name [expr {$found / $gain}]
     }
     return $offsets
@@ -690,8 +698,10 @@ proc ::pirefsizer::sizing::main {spec} {
     puts "size: 0 simulations; every figure is taken from the characterisation tables"
     if {$centre eq "bench"} {
         puts [format "size: trim window placed on the rows bench's gains of least TC, %.3f (sim)\
-            and %.3f (card), %+.2f %% and %+.2f %% from the equations" \
+            and %.3f (card), taken as %.1f and %.1f, %+.2f %% and %+.2f %% from the equations" \
             [dict get $record gains sim] [dict get $record gains card] \
+            [expr {[dict get $offsets sim] * [dict get $gains sim gain]}] \
+            [expr {[dict get $offsets card] * [dict get $gains card gain]}] \
             [expr {([dict get $offsets sim] - 1.0) * 100}] [expr {([dict get $offsets card] - 1.0) * 100}]]
     } else {
         puts "size: trim window placed on the equations, since [join [dict get $record missing] { and }]\

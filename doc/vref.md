@@ -192,26 +192,27 @@ offset; the trim covers it.
 The small-signal benches take their operating point from the end of a settled transient:
 its node voltages go to `.op` as nodesets, and every node of the op must lie within 1 mV of
 the transient and within the supplies, else the bench fails. Figures from `make rows` of
-2026-12-23, generated into *Loop gain figures*, *Small-signal figures* and *PSRR figures*.
+2026-12-23 on the 0.69 um array, generated into *Loop gain figures*, *Small-signal figures*
+and *PSRR figures*.
 
 - Loop gain, broken at PG by double injection, at the five corners and 1.8 and 3.3 V: DC
-  gain 35.8 to 37.3 dB, unity gain at 1.31 to 1.80 kHz, phase margin 71.5 to 73.2 degrees,
-  the pole at PG at 21.0 to 24.9 Hz and at CB at 6.09 to 8.41 kHz. The dominant pole at tt
+  gain 35.8 to 37.3 dB, unity gain at 1.30 to 1.80 kHz, phase margin 71.7 to 73.6 degrees,
+  the pole at PG at 21.0 to 24.9 Hz and at CB at 6.10 to 8.41 kHz. The dominant pole at tt
   and 1.8 V is 0.94 of the hand figure from the pair's gm and PG's capacitance.
-- PSRR at 1 kHz from AC at the middle code: 24.3 to 25.1 dB (23.5 to 24.1 dB at code 0).
+- PSRR at 1 kHz from AC at the middle code: 23.9 to 24.6 dB (22.8 to 23.7 dB at code 0).
   At tt it agrees with the ripple transient of `pirefsizer bench psrr` within 0.01 dB. The
   stretch row asks 40 dB; the 1 pF filter is sized for settling, and about 20 pF would be
   needed for the row.
-- Output noise from 0.1 to 10 Hz at code 0: 821 (ff_hot) to 1421 uV rms (sf_cold), led by
+- Output noise from 0.1 to 10 Hz at code 0: 851 (ff_hot) to 1483 uV rms (sf_cold), led by
   the 1/f noise of the PNP base currents at VB. The kit's resistor body is noiseless in
   this ngspice, so the resistors' thermal noise is not in the figure.
 - DC temperature sweep at tt, 1.8 V and the middle code, from the op at -40 C, in steps of
-  1 C: at the ten temperatures of the rows benches every node lies within 0.49 mV of the
-  settled transient, and the box TC of the untrimmed part is 96.9 ppm/C from the sweep
-  against 97.4 ppm/C from the ten transients. The sweep left the running branch at one of
-  its 126 points, 83 C (T at -174 V, R1's nodes near 1 kV), and came back at 84 C: a DC
-  sweep of this core is not safe between checked points, so the rows stay on transients,
-  and the bench names every point off the branch and keeps it out of its figure.
+  1 C: at the ten temperatures of the rows benches every node lies within 0.51 mV of the
+  settled transient, and the box TC of the untrimmed part is 25.6 ppm/C from the sweep
+  against 25.4 ppm/C from the ten transients. The sweep left the running branch at one of
+  its 126 points, 62 C, and came back at the next: a DC sweep of this core is not safe
+  between checked points, so the rows stay on transients, and the bench names every point
+  off the branch and keeps it out of its figure.
 
 ## Rated load
 
