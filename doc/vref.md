@@ -69,56 +69,62 @@ peak's position.
 ## Rows on the schematic
 
 `make rows` (`pirefsizer bench rows`) measures the rows of the table on the emitted
-schematic; the figures below are from its run of 2026-12-23 on the core with the faster
-loop (275 ngspice runs, about 20 minutes on eight cores), generated in full into *Schematic
-row figures*. Every point is the end of a transient from a
-supply ramp with the rated 2 pF on VREF, checked to be a running, settled core with every
-probed node within the supplies. Settling is taken from a 10 us supply ramp, as the row
+schematic; the figures below are from its run of 2026-12-23 on the 0.69 um array with the
+window on the bench gains (275 ngspice runs, about 60 minutes on eight cores shared with
+`make laws`), generated in full into *Schematic row figures*. Every point is the end of a
+transient from a supply ramp with the rated 2 pF on VREF, integrated by gear. A point
+counts only if the core runs, every probed node lies within the supplies, Vref and E3 swing
+by less than 0.05 % over the last 100 us, and R3's drop over R1's lies within 10 % of the
+drawn gain at the part's code. Settling is taken from a 10 us supply ramp, as the row
 states. Each part is read once at 27 C and 1.8 V at the middle code, and the calibration
 picks its code from that one reading; the part keeps the code at every supply and
-temperature. The target is 1.26103 V, the Vref of least box TC of the nominal schematic.
+temperature. The target is 1.26118 V, the Vref of least box TC of the nominal schematic.
 TC is the box TC over ten temperatures from -40 to 85 C; line regulation is the box figure
 over 1.8, 2.3, 2.8 and 3.3 V at the corner's temperature. The mismatch samples are tt_mm
 seeds 1 to 60 and 114, the seed that failed the TC row at the review of the old core.
 
 | Corner | code | TC 1.8 / 3.3 V (ppm/C) | line regulation (%/V) | Idd 3.3 V, 27 C (nA) | settling 1.8 / 3.3 V (us) | trimmed Vref (V) |
 |---|---|---|---|---|---|---|
-| tt | 13 | 9.5 / 10.1 | 0.038 | 235.6 | 265.5 / 245.1 | 1.26086 |
-| ss_cold | 13 | 12.3 / 11.6 | 0.016 | 210.7 | 265.1 / 279.2 | 1.25996 |
-| ff_hot | 15 | 22.0 / 17.3 | 0.057 | 281.3 | 260.1 / 214.5 | 1.26043 |
-| sf_cold | 12 | 16.6 / 22.1 | 0.023 | 238.5 | 227.1 / 257.9 | 1.26120 |
-| fs_cold | 13 | 12.8 / 9.8 | 0.029 | 237.5 | 242.7 / 247.6 | 1.26128 |
+| tt | 27 | 8.7 / 11.2 | 0.035 | 239.0 | 276.5 / 242.8 | 1.26176 |
+| ss_cold | 27 | 11.2 / 12.7 | 0.015 | 207.6 | 283.5 / 275.3 | 1.26087 |
+| ff_hot | 29 | 20.5 / 15.7 | 0.057 | 282.3 | 264.3 / 212.6 | 1.26105 |
+| sf_cold | 27 | 14.3 / 19.5 | 0.018 | 239.6 | 227.7 / 253.8 | 1.26018 |
+| fs_cold | 27 | 11.8 / 9.4 | 0.043 | 238.6 | 265.4 / 244.8 | 1.26222 |
 
 | Row | Limit | Schematic figure | State |
 |---|---|---|---|
-| tc | 50 ppm/C | 22.1 ppm/C (sf_cold, 3.3 V) | met on the schematic |
-| tc_mc | 50 ppm/C, 30 samples | 43.0 ppm/C worst over 61 samples (seed 26, 1.8 V); mean plus 3 sigma 37.3 (1.8 V) and 38.3 (3.3 V); none above 50 | met on the schematic |
-| spread | sigma/mean 0.1667 % | 0.045 % (61 samples) | met on the schematic |
-| supply_current | 300 nA | 281.3 nA (ff_hot) | met on the schematic |
-| supply_current_mc | 300 nA, 30 samples | 248.1 nA worst | met on the schematic |
+| tc | 50 ppm/C | 20.5 ppm/C (ff_hot, 1.8 V) | met on the schematic |
+| tc_mc | 50 ppm/C, 30 samples | 40.9 ppm/C worst over 61 samples (seed 26, 1.8 V); mean plus 3 sigma 36.4 (1.8 V) and 38.3 (3.3 V); none above 50 | met on the schematic |
+| spread | sigma/mean 0.1667 % | 0.053 % (61 samples) | met on the schematic |
+| supply_current | 300 nA | 282.3 nA (ff_hot) | met on the schematic |
+| supply_current_mc | 300 nA, 30 samples | 246.9 nA worst | met on the schematic |
 | line_regulation | 1.5 %/V | 0.057 %/V (ff_hot) | met on the schematic |
-| line_regulation_mc | 1.5 %/V, 30 samples | 0.141 %/V worst | met on the schematic |
-| settling | 500 us | 214.5 to 279.2 us | met on the schematic |
-| settling_mc | 500 us, 30 samples at 1.8 V, 27 C | 231.7 to 287.6 us | met on the schematic |
+| line_regulation_mc | 1.5 %/V, 30 samples | 0.138 %/V worst | met on the schematic |
+| settling | 500 us | 212.6 to 283.5 us | met on the schematic |
+| settling_mc | 500 us, 30 samples at 1.8 V, 27 C | 246.5 to 297.9 us | met on the schematic |
 | startup | every run | 20 of 20 (`pirefsizer check`) | met on the schematic |
-| spread_untrimmed (stretch) | sigma/mean 0.667 % | 0.623 % | met on the schematic |
-| psrr (stretch) | 40 dB at 1 kHz | 24.3 to 25.1 dB (`pirefsizer bench psrr`, middle code) | missed |
-| noise (stretch) | none | 821 to 1421 uV rms from 0.1 to 10 Hz at code 0 (`pirefsizer bench smallsignal`), without the resistor bodies' thermal noise | measured, no limit |
+| spread_untrimmed (stretch) | sigma/mean 0.667 % | 0.661 % | met on the schematic, by 0.006 % |
+| psrr (stretch) | 40 dB at 1 kHz | 23.9 to 24.6 dB (`pirefsizer bench psrr`, middle code) | missed |
+| noise (stretch) | none | 851 to 1483 uV rms from 0.1 to 10 Hz at code 0 (`pirefsizer bench smallsignal`), without the resistor bodies' thermal noise | measured, no limit |
 | area | 40000 um² | no layout of vref yet | not measured |
 
-The old core settled in 466.2 to 718.2 us at the corners and 547.9 to 579.5 us over seeds 1 to
-30 on the same bench; *Faster core loop* records the change and its attempts. The trimmed
-codes of the 61 samples run from 5 to 22 of 0 to 63, so the window keeps 5 steps below the
-lowest code reached and 41 above the highest.
+The trimmed codes of the 61 samples run from 19 to 37 of 0 to 63 (sigma 4.05 steps), and
+the corners pick 27 to 29, so the window keeps 19 steps below the lowest code reached and
+26 above the highest. On the 1.41 um design, with the window placed on the equations, the
+nominal part picked code 13 and the samples 5 to 22.
 
 The calibration was compared with a sweep of every code at sample 1: the reading picks code
-15 (predicted 1.26067 V), and the sweep puts code 15 nearest the target (1.26039 V).
+29 (predicted 1.26119 V), and the sweep puts code 29 nearest the target (1.26118 V).
 
-Seven of the 61 samples needed the second, slower ramp (300 us) before every point showed a
-running core; the kit's behavioural resistor body can leave a transient on a spurious state,
-and the bench retries such a run at most three times. A run of the same bench earlier in the
-day, before the rail check, took two spurious points at -126 V as data; every probed node is
-now checked within the supplies (finding 24 of the design review). The rows are still to be
+Seven of the 61 samples needed the second, slower ramp (300 us) before every point passed
+the checks; the kit's behavioural resistor body can leave a transient on a spurious state,
+and the bench retries such a run at most three times. Two checks were added in this run's
+work (findings 33 and 34 of the design review). Under the trapezoidal rule E3 and the
+segment nodes rang from step to step by some 40 mV under a still Vref, which took one
+sample to 75 ppm/C and held one corner point at VDD; and under the card's law one point
+settled with Vref 0.5 V below E3. On the same design the supply current at tt reads
+239.0 nA by gear and read 235.5 nA by the trapezoidal rule; the 1.41 um design read
+235.6 nA by the trapezoidal rule. The rows are still to be
 measured after extraction, by the sign-off's own benches.
 
 ## Resistor laws and the trim target

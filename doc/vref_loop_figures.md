@@ -10,19 +10,19 @@ The poles at PG and CB are node impedance times capacitance. At PG the admittanc
 
 | Corner | VDD (V) | DC loop gain (dB) | -3 dB point (Hz) | unity gain (Hz) | phase margin (deg) | pole at PG (Hz) | R, C at PG | pole at CB (Hz) | R, C at CB | op match (uV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 36.4 | 23.1 | 1.51e+03 | 72.0 | 23.1 | 2.47e+03 Mohm, 2.79 pF | 7.05e+03 | 14.2 Mohm, 1.39 pF | 17.7 |
-| tt | 3.3 | 36.5 | 23.3 | 1.53e+03 | 72.0 | 23.3 | 2.47e+03 Mohm, 2.76 pF | 7.13e+03 | 14.2 Mohm, 1.38 pF | 24.9 |
-| ss_cold | 1.8 | 35.8 | 21.3 | 1.31e+03 | 72.7 | 21.3 | 2.66e+03 Mohm, 2.8 pF | 6.09e+03 | 15.9 Mohm, 1.39 pF | 12.9 |
-| ss_cold | 3.3 | 35.9 | 21.4 | 1.33e+03 | 72.7 | 21.4 | 2.68e+03 Mohm, 2.77 pF | 6.18e+03 | 15.9 Mohm, 1.38 pF | 93.3 |
-| ff_hot | 1.8 | 37.2 | 24.7 | 1.78e+03 | 71.6 | 24.7 | 2.32e+03 Mohm, 2.78 pF | 8.34e+03 | 12.7 Mohm, 1.39 pF | 7.1 |
-| ff_hot | 3.3 | 37.3 | 24.9 | 1.8e+03 | 71.5 | 24.9 | 2.32e+03 Mohm, 2.75 pF | 8.41e+03 | 12.7 Mohm, 1.38 pF | 4.8 |
-| sf_cold | 1.8 | 37.0 | 21.3 | 1.5e+03 | 73.2 | 21.3 | 2.66e+03 Mohm, 2.81 pF | 7.13e+03 | 14.6 Mohm, 1.37 pF | 12.3 |
-| sf_cold | 3.3 | 37.2 | 21.2 | 1.52e+03 | 73.2 | 21.3 | 2.69e+03 Mohm, 2.79 pF | 7.19e+03 | 14.6 Mohm, 1.36 pF | 79.4 |
-| fs_cold | 1.8 | 36.8 | 20.9 | 1.44e+03 | 72.8 | 21 | 2.69e+03 Mohm, 2.82 pF | 6.93e+03 | 14.9 Mohm, 1.4 pF | 23.0 |
-| fs_cold | 3.3 | 36.9 | 21.2 | 1.46e+03 | 72.8 | 21.2 | 2.69e+03 Mohm, 2.79 pF | 7.02e+03 | 14.9 Mohm, 1.38 pF | 19.7 |
+| tt | 1.8 | 36.4 | 23 | 1.51e+03 | 72.3 | 23.1 | 2.47e+03 Mohm, 2.8 pF | 7.05e+03 | 14.2 Mohm, 1.39 pF | 0.0 |
+| tt | 3.3 | 36.5 | 23.2 | 1.53e+03 | 72.3 | 23.3 | 2.47e+03 Mohm, 2.77 pF | 7.13e+03 | 14.2 Mohm, 1.38 pF | 0.0 |
+| ss_cold | 1.8 | 35.8 | 21.2 | 1.3e+03 | 73.0 | 21.3 | 2.66e+03 Mohm, 2.81 pF | 6.1e+03 | 15.9 Mohm, 1.39 pF | 0.1 |
+| ss_cold | 3.3 | 35.9 | 21.4 | 1.32e+03 | 73.0 | 21.4 | 2.68e+03 Mohm, 2.78 pF | 6.18e+03 | 15.9 Mohm, 1.38 pF | 0.1 |
+| ff_hot | 1.8 | 37.2 | 24.6 | 1.77e+03 | 71.9 | 24.6 | 2.31e+03 Mohm, 2.79 pF | 8.34e+03 | 12.7 Mohm, 1.39 pF | 0.0 |
+| ff_hot | 3.3 | 37.3 | 24.9 | 1.8e+03 | 71.7 | 24.9 | 2.32e+03 Mohm, 2.76 pF | 8.41e+03 | 12.7 Mohm, 1.38 pF | 0.0 |
+| sf_cold | 1.8 | 37.0 | 21.2 | 1.49e+03 | 73.5 | 21.3 | 2.66e+03 Mohm, 2.82 pF | 7.13e+03 | 14.6 Mohm, 1.37 pF | 0.0 |
+| sf_cold | 3.3 | 37.2 | 21.2 | 1.52e+03 | 73.6 | 21.2 | 2.69e+03 Mohm, 2.79 pF | 7.19e+03 | 14.6 Mohm, 1.36 pF | 0.0 |
+| fs_cold | 1.8 | 36.8 | 20.9 | 1.43e+03 | 73.0 | 21 | 2.69e+03 Mohm, 2.82 pF | 6.94e+03 | 14.9 Mohm, 1.4 pF | 0.0 |
+| fs_cold | 3.3 | 36.9 | 21.1 | 1.46e+03 | 73.0 | 21.2 | 2.69e+03 Mohm, 2.79 pF | 7.02e+03 | 14.9 Mohm, 1.38 pF | 0.0 |
 
 ## Dominant pole by hand
 
-At tt_1.8 the pair's NPN with its collector on PG (XQA) carries 10.92 nA, so gm = Ic/VT = 0.4222 uS at VT = 25.865 mV. The series run gives beta = 0.06731 V/V from the gates to the pair's inputs (E2 against T) and C = 2.794 pF at PG. The gain-bandwidth gm*beta/(2*pi*C) = 1619 Hz over the DC loop gain 66.2 gives a dominant pole of 24.45 Hz; the loop gain's -3 dB point is 23.07 Hz, 0.94 times the hand figure. The bench fails outside 0.7 to 1.3.
+At tt_1.8 the pair's NPN with its collector on PG (XQA) carries 10.92 nA, so gm = Ic/VT = 0.4224 uS at VT = 25.865 mV. The series run gives beta = 0.06729 V/V from the gates to the pair's inputs (E2 against T) and C = 2.799 pF at PG. The gain-bandwidth gm*beta/(2*pi*C) = 1616 Hz over the DC loop gain 66.2 gives a dominant pole of 24.41 Hz; the loop gain's -3 dB point is 23.03 Hz, 0.94 times the hand figure. The bench fails outside 0.7 to 1.3.
 
 The loop-gain arithmetic is proved in the test suite on a two-pole loop of ideal elements with a known loop gain.

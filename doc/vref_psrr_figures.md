@@ -6,8 +6,8 @@ A 0.01 V, 1 kHz ripple on the supply from 3 ms, Vref's peak-to-peak from 5 to 6 
 
 | Corner | PSRR at 1 kHz (dB) | Vref peak-to-peak (uV) |
 |---|---|---|
-| tt | 24.6 | 1173.0 |
-| ss_cold | 24.3 | 1222.0 |
-| ff_hot | 25.1 | 1108.0 |
-| sf_cold | 24.9 | 1143.0 |
-| fs_cold | 24.8 | 1153.0 |
+| tt | 24.2 | 1230.0 |
+| ss_cold | 23.9 | 1277.0 |
+| ff_hot | 24.6 | 1176.0 |
+| sf_cold | 24.5 | 1194.0 |
+| fs_cold | 24.4 | 1203.0 |

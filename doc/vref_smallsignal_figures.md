@@ -8,15 +8,15 @@ Every point starts from the end of a settled transient (the rows benches' checks
 
 ## PSRR at 1 kHz
 
-AC 1 on the supply source (the trim inputs follow it), PSRR = -20 log |v(vref)| at 1 kHz, middle code. At tt the transient bench of `pirefsizer bench psrr` (10 mV, 1 kHz ripple) gives 24.63 dB against 24.64 dB from AC, +0.01 dB apart; the bench fails beyond 1.5 dB.
+AC 1 on the supply source (the trim inputs follow it), PSRR = -20 log |v(vref)| at 1 kHz, middle code. At tt the transient bench of `pirefsizer bench psrr` (10 mV, 1 kHz ripple) gives 24.22 dB against 24.22 dB from AC, +0.00 dB apart; the bench fails beyond 1.5 dB.
 
 | Corner | PSRR at 1 kHz, AC (dB) | PSRR at 1 kHz, code 0 (dB) |
 |---|---|---|
-| tt | 24.64 | 23.75 |
-| ss_cold | 24.28 | 23.46 |
-| ff_hot | 25.14 | 23.86 |
-| sf_cold | 24.86 | 24.07 |
-| fs_cold | 24.79 | 23.77 |
+| tt | 24.22 | 23.24 |
+| ss_cold | 23.90 | 23.05 |
+| ff_hot | 24.62 | 22.81 |
+| sf_cold | 24.48 | 23.67 |
+| fs_cold | 24.42 | 23.37 |
 
 ## Output noise, 0.1 to 10 Hz
 
@@ -26,22 +26,22 @@ A fully-on `nfet_g5v0d10v5` (a closed trim switch) can show negative thermal noi
 
 | Corner | code | noise (uV rms) | five largest devices (uV rms) | below zero |
 |---|---|---|---|---|
-| tt | 0 | 916.5 | xv.xpnp.xq2_1 304.5, xv.xpnp.xq2_2 304.5, xv.xpnp.xq2_3 304.5, xv.xpnp.xq2_4 304.5, xv.xpnp.xq1_1 241.5 | none |
-| ss_cold | 0 | 1054.7 | xv.xpnp.xq2_1 345.1, xv.xpnp.xq2_2 345.1, xv.xpnp.xq2_3 345.1, xv.xpnp.xq2_4 345.1, xv.xpnp.xq1_1 281.4 | none |
-| ff_hot | 0 | 821.0 | xv.xpnp.xq2_1 276.0, xv.xpnp.xq2_2 276.0, xv.xpnp.xq2_3 276.0, xv.xpnp.xq2_4 276.0, xv.xpnp.xq1_1 213.9 | none |
-| sf_cold | 0 | 1421.0 | xv.xpnp.xq2_1 483.8, xv.xpnp.xq2_2 483.8, xv.xpnp.xq2_3 483.8, xv.xpnp.xq2_4 483.8, xv.xpnp.xq1_1 367.1 | none |
-| fs_cold | 0 | 875.2 | xv.xpnp.xq2_1 282.8, xv.xpnp.xq2_2 282.8, xv.xpnp.xq2_3 282.8, xv.xpnp.xq2_4 282.8, xv.xpnp.xq1_1 235.2 | none |
-| tt | 32 | 835.6 | xv.xpnp.xq2_1 277.6, xv.xpnp.xq2_2 277.6, xv.xpnp.xq2_3 277.6, xv.xpnp.xq2_4 277.6, xv.xpnp.xq1_1 220.1 | none |
-| ss_cold | 32 | 961.0 | xv.xpnp.xq2_1 314.4, xv.xpnp.xq2_2 314.4, xv.xpnp.xq2_3 314.4, xv.xpnp.xq2_4 314.4, xv.xpnp.xq1_1 256.4 | none |
-| ff_hot | 32 | 751.1 | xv.xpnp.xq2_1 252.5, xv.xpnp.xq2_2 252.5, xv.xpnp.xq2_3 252.5, xv.xpnp.xq2_4 252.5, xv.xpnp.xq1_1 195.6 | none |
-| sf_cold | 32 | 1294.3 | xv.xpnp.xq2_1 440.7, xv.xpnp.xq2_2 440.7, xv.xpnp.xq2_3 440.7, xv.xpnp.xq2_4 440.7, xv.xpnp.xq1_1 334.4 | none |
-| fs_cold | 32 | 798.5 | xv.xpnp.xq2_1 258.0, xv.xpnp.xq2_2 258.0, xv.xpnp.xq2_3 258.0, xv.xpnp.xq2_4 258.0, xv.xpnp.xq1_1 214.5 | none |
+| tt | 0 | 955.7 | xv.xpnp.xq2_1 317.5, xv.xpnp.xq2_2 317.5, xv.xpnp.xq2_3 317.5, xv.xpnp.xq2_4 317.5, xv.xpnp.xq1_1 251.8 | none |
+| ss_cold | 0 | 1101.0 | xv.xpnp.xq2_1 360.2, xv.xpnp.xq2_2 360.2, xv.xpnp.xq2_3 360.2, xv.xpnp.xq2_4 360.2, xv.xpnp.xq1_1 293.7 | none |
+| ff_hot | 0 | 851.3 | xv.xpnp.xq2_1 286.2, xv.xpnp.xq2_2 286.2, xv.xpnp.xq2_3 286.2, xv.xpnp.xq2_4 286.2, xv.xpnp.xq1_1 221.7 | none |
+| sf_cold | 0 | 1483.4 | xv.xpnp.xq2_1 505.1, xv.xpnp.xq2_2 505.1, xv.xpnp.xq2_3 505.1, xv.xpnp.xq2_4 505.1, xv.xpnp.xq1_1 383.2 | none |
+| fs_cold | 0 | 913.6 | xv.xpnp.xq2_1 295.2, xv.xpnp.xq2_2 295.2, xv.xpnp.xq2_3 295.2, xv.xpnp.xq2_4 295.2, xv.xpnp.xq1_1 245.5 | none |
+| tt | 32 | 871.5 | xv.xpnp.xq2_1 289.5, xv.xpnp.xq2_2 289.5, xv.xpnp.xq2_3 289.5, xv.xpnp.xq2_4 289.5, xv.xpnp.xq1_1 229.6 | none |
+| ss_cold | 32 | 1002.6 | xv.xpnp.xq2_1 328.0, xv.xpnp.xq2_2 328.0, xv.xpnp.xq2_3 328.0, xv.xpnp.xq2_4 328.0, xv.xpnp.xq1_1 267.5 | none |
+| ff_hot | 32 | 782.6 | xv.xpnp.xq2_1 263.1, xv.xpnp.xq2_2 263.1, xv.xpnp.xq2_3 263.1, xv.xpnp.xq2_4 263.1, xv.xpnp.xq1_1 203.8 | none |
+| sf_cold | 32 | 1350.3 | xv.xpnp.xq2_1 459.8, xv.xpnp.xq2_2 459.8, xv.xpnp.xq2_3 459.8, xv.xpnp.xq2_4 459.8, xv.xpnp.xq1_1 348.8 | none |
+| fs_cold | 32 | 833.1 | xv.xpnp.xq2_1 269.2, xv.xpnp.xq2_2 269.2, xv.xpnp.xq2_3 269.2, xv.xpnp.xq2_4 269.2, xv.xpnp.xq1_1 223.8 | none |
 
 ## Noise against a second simulation
 
-The largest BJT at tt, code 0, is xv.xpnp.xq2_1. Its base shot noise from `.noise` integrates to 0.8166 uV rms. An AC current between its base and emitter, in a second run from the same settled state, gives the transfer to VREF; 2qIb (Ib = 1.026 nA) through it integrates to 0.8166 uV rms, so the bench is 1.000 times the hand figure. The bench fails outside 0.7 to 1.3.
+The largest BJT at tt, code 0, is xv.xpnp.xq2_1. Its base shot noise from `.noise` integrates to 0.8516 uV rms. An AC current between its base and emitter, in a second run from the same settled state, gives the transfer to VREF; 2qIb (Ib = 1.026 nA) through it integrates to 0.8516 uV rms, so the bench is 1.000 times the hand figure. The bench fails outside 0.7 to 1.3.
 
 ## DC temperature sweep
 
-At tt, its supply and the middle code 32 (untrimmed), `dc temp` runs from -40 to 85 C in steps of 1 C, after the op at -40 C from that temperature's settled state (0.006 mV at worst from it, at v(xv.su)). At each of the ten temperatures of the rows benches every node of the sweep lies within 1 mV of the settled transient there (0.4871 mV at worst, v(vref) at -10 C) and within the supplies; else the bench fails. Points between them with a node outside the supplies have left the running branch; they are named here and kept out of the sweep's figure: 1 (83 C). Box TC from the ten settled transients 97.44 ppm/C, from the sweep at the same ten temperatures 96.92 ppm/C, from the 125 of 126 points of the sweep on the branch 100.05 ppm/C.
+At tt, its supply and the middle code 32 (untrimmed), `dc temp` runs from -40 to 85 C in steps of 1 C, after the op at -40 C from that temperature's settled state (0.000 mV at worst from it, at v(vref)). At each of the ten temperatures of the rows benches every node of the sweep lies within 1 mV of the settled transient there (0.5078 mV at worst, v(vref) at -10 C) and within the supplies; else the bench fails. Points between them with a node outside the supplies have left the running branch; they are named here and kept out of the sweep's figure: 1 (62 C). Box TC from the ten settled transients 25.36 ppm/C, from the sweep at the same ten temperatures 25.60 ppm/C, from the 125 of 126 points of the sweep on the branch 26.84 ppm/C.
 
