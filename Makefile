@@ -66,8 +66,9 @@ rows: emit
 
 # The TC, spread and line rows under both resistor laws over seeds 1 to 30,
 # each part trimmed to its own law's target, and both crossed: about 1100
-# short ngspice runs, some 25 minutes on eight cores, not part of CI. The
-# card-law target is what pirefsizer calibrate trims a part to.
+# short ngspice runs, 76 minutes on eight cores shared with make rows on
+# 2026-12-23, not part of CI. The card-law target is what pirefsizer
+# calibrate trims a part to.
 laws: emit
 	$(PIREFSIZER) bench rows $(SPEC) --law sim --seeds 1-30
 	$(PIREFSIZER) bench rows $(SPEC) --law card --seeds 1-30

@@ -327,7 +327,8 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
        "Rows on the schematic"): 19.3 to 20.1 dB at the five corners, as the review found.
        On the changed core with the faster loop: 24.3 to 25.1 dB from AC at the middle
        code, and 24.6 dB at tt from the ripple transient against 24.64 dB from AC
-       (``pirefsizer bench smallsignal``, ``pirefsizer bench psrr``).
+       (``pirefsizer bench smallsignal``, ``pirefsizer bench psrr``). On the 0.69 um array
+       (``make rows`` of 2026-12-23): 23.9 to 24.6 dB from AC, and 24.22 dB at tt by both.
      - run on the schematic; open
    * - 19
      - The untrimmed spread sigma/mean is 0.70 % against the 0.667 % stretch row. The trim
@@ -335,12 +336,13 @@ holds: a 517 kΩ ``res_xhigh_po`` reads 517.032, 517.035 and 517.026 kΩ at -40,
      - minor
      - The trim range spans at least x1.015 to x1.093.
      - ``spread_untrimmed`` and the trim range in sizing. The sizing now covers both
-       resistor laws at the five corners widened by 3 sigma of a 0.75 % spread; the
-       drawn window runs from a gain of 20.8 to 25.5, which holds the review's R3 of +2.6
-       to +8.4 % on 7.9 MΩ (gains 23.5 to 24.9). The ``spread_untrimmed`` bench is still
-       to come. Run on the emitted schematic (*vref*, "Rows on the schematic"): the untrimmed
-       spread is 0.535 % over seeds 1 to 30, within the 0.667 % stretch row, and every
-       sample found its code inside the range (codes 7 to 22 of 0 to 63 at tt_mm).
+       resistor laws at the five corners widened by 3 sigma of a 0.75 % spread, placed on
+       the rows bench's gains of least TC. The drawn window runs from a gain of 21.8 to
+       26.8, which holds the review's R3 of +2.6 to +8.4 % on 7.9 MΩ (gains 23.5 to 24.9).
+       The sign-off ``spread_untrimmed`` bench is still to come. Run on the emitted
+       schematic with the 0.69 um array (*vref*, "Rows on the schematic"): the untrimmed
+       spread is 0.661 % over 61 samples, just within the 0.667 % stretch row, and every
+       sample found its code inside the range (codes 19 to 37 of 0 to 63 at tt_mm).
      - run on the schematic; open until extraction
    * - 20
      - During start-up the tail node floats above VDD while both NPNs are off (2.62 V at
@@ -595,3 +597,43 @@ the 0.69 um design itself, any extracted netlist, the real fill, start-up at 1 m
 corners, PSRR and noise, and the group weights by simulation. The sizing later placed the
 window on the rows bench's gains, which let R1 drop to 19 units (a unit of 28.96 kΩ, an LSB
 of 0.335 % of the gain); the review did not see that change.
+
+Found in the area step
+----------------------
+
+Two weaknesses of the rows bench came to light when the rows were run again on the 0.69 um
+array. Neither comes from a review; both are kept here with their failing cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 33
+     - Under the trapezoidal rule the end point of a transient can ring from step to step
+       under a still Vref: at tt_mm seed 8, -40 C and 1.8 V, E3, N1 and N2 swung by about
+       40 mV every step and the trim gates carried 12 uA, so the part read 75.0 ppm/C; at
+       ss_cold, 3.3 V and -10 C one point held Vref at VDD (11144 ppm/C). Both passed the
+       point checks, which looked at Vref's stillness only.
+     - serious (benches)
+     - The rows and small-signal settling decks integrate by gear, and a point fails when
+       Vref or E3 swings by more than 0.05 % over the last 100 us. Rerun by gear, seed 8
+       reads 10.5 ppm/C at 1.8 V.
+     - tcltest rows-3.8 to 3.10; ``make rows`` of 2026-12-23: no sample above 50 ppm/C.
+     - fixed on the schematic
+   * - 34
+     - Under the card's law one point settled with Vref at 0.19 V, below E3 at 0.68 V, under
+       a running core and with every probed node still and within the supplies (tt_mm seed
+       12, -10 C, 1.8 V, gear): a spurious state inside R3 that the point checks passed.
+     - serious (benches)
+     - A point fails when R3's drop over R1's lies more than 10 % from the drawn gain at
+       its code (about 1 % from it on a running part); the run is then repeated with the
+       next ramp.
+     - tcltest rows-3.11 to 3.13; ``make laws`` of 2026-12-23. No bench checks the string's
+       inner nodes, so a spurious state that keeps R3's total drop is still unseen.
+     - fixed on the schematic; inner nodes open

@@ -65,9 +65,9 @@ figures to `doc/vref_rows_sim_figures.md`, `doc/vref_rows_card_figures.md`,
 and the card-law target to `designs/NAME/target_card.tcl`. It is not part of CI either.
 
 `make rows` runs these schematic-level row benches, the PSRR bench, the loop-gain bench and
-the small-signal benches (about 340 ngspice runs, some 35 minutes on eight cores on
-2026-12-23, of which the rows bench took about 20 and the DC temperature sweep of the
-small-signal bench about 9 on one core) and copies their figures to
+the small-signal benches (about 340 ngspice runs; on 2026-12-23 it took 59 minutes on
+eight cores that `make laws` shared, and alone some 35, of which the DC temperature sweep
+of the small-signal bench takes about 9 on one core) and copies their figures to
 `doc/vref_rows_figures.md`, `doc/vref_psrr_figures.md`, `doc/vref_loop_figures.md` and
 `doc/vref_smallsignal_figures.md`; it is not part of `make` or CI, since its 61 samples
 alone take longer than CI allows on two cores. `make loop` and `make smallsignal` run one

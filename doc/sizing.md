@@ -5,8 +5,8 @@ R1 and R3 are built from one unit of `res_xhigh_po`, 0.69 um wide and 9.18 um lo
 is 276 fixed units and six binary segments of 1 to 32 units at Q3's end, each shorted by
 an `nfet_g5v0d10v5` switch in its own isolated p-well. One unit is the LSB, 0.335 % of
 the gain m·R3/R1, which the code moves from 21.8 to 26.8. The window is placed on the
-gains of least TC that the rows bench finds on the schematic (24.60 under the simulator's
-law and 23.99 under the card's). The trim has six bits, one more than the first spec file
+gains of least TC that the rows bench finds on the schematic (24.62 under the simulator's
+law and 24.01 under the card's). The trim has six bits, one more than the first spec file
 named.
 
 Every figure below was made by `make` (characterise, size, emit, layout and bench) on
@@ -81,9 +81,9 @@ The hand figure cancels the slope of VEB3 at 27 C with the PTAT slope and leaves
 curvature. With m = 1.5 the equations give R3/R1 = 15.71 for the least TC under the
 simulated law and 15.23 under the card's, whose resistor TC enters through I3(T). On the
 emitted schematic the rows bench finds the least TC of the nominal part at a gain of
-24.603 (R3/R1 = 16.40) under the simulated law and 23.992 (15.99) under the card's, which
-it emulates (*vref*, "Resistor laws and the trim target"): the equations lie 4.4 % and
-5.0 % below the benches. The bench figures come from the target files that the rows bench
+24.618 (R3/R1 = 16.41) under the simulated law and 24.007 (16.00) under the card's, which
+it emulates (*vref*, "Resistor laws and the trim target"): the equations lie 4.3 % and
+4.8 % below the benches. The bench figures come from the target files that the rows bench
 writes (`designs/vref/target_sim.tcl` and `target_card.tcl`), and the sizing places the
 trim window on them (see "Trim range and LSB"). The raised-base core of the core study, run at 50 nA, reached its least TC at
 a gain of 24.2 (R3 of 8.34 MΩ over 517 kΩ), 2.7 % above the simulated-law figure here,
@@ -99,8 +99,11 @@ by 3 sigma of the untrimmed spread. We take that spread as sigma/mean = 0.75 % o
 above the 0.70 % that the review of the changed core measured on 30 samples.
 
 The equations leave out the core's own errors, so the gains they give for each law are
-scaled by the bench's gain of least TC over the equations' (1.0439 under the simulator's
-law and 1.0501 under the card's) before the range is taken. When either target file is
+scaled by the bench's gain of least TC over the equations' before the range is taken. The
+bench gains are taken to 0.1 (24.6 and 24.0, so 1.0438 under the simulator's law and
+1.0505 under the card's), because a rerun moves them in the last digits (24.603 by the
+trapezoidal rule against 24.618 by gear) and the fixed count sat 0.1 unit from a rounding
+step. When either target file is
 missing, as for a new block, the sizing places the window on the equations alone and says
 so. A bench gain more than 15 % from the equations' is refused as a stale or broken
 record. The needed range is 22.77 to 25.84, 13.5 % of the gain.
@@ -272,5 +275,5 @@ simulation of its own; it prints that count.
 | gain | first-order hand figure | 0.44 % (simulated law) and 0.35 % (card law) from it, within 15 % |
 | LSB limit | 3 ppm/K from half an LSB by hand | tcltest |
 | resistor | drawn 1.41 x 100 um by hand | 0.00008 % |
-| window | bench gain over the equations' gain, within 15 % | 4.4 % (simulated law) and 5.0 % (card law) |
+| window | bench gain over the equations' gain, within 15 % | 4.4 % (simulated law) and 5.05 % (card law), bench gains taken to 0.1 |
 | Ron | square law at 3.3 V gate | factor 0.785, within 0.6 to 1.4 |

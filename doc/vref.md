@@ -137,61 +137,61 @@ from a flat resistor body. Silicon follows the model card (tc1 -2.47e-3 /K and t
 `pirefsizer bench rows --law card` emulates the card: at each temperature it sets the kit's
 own sheet parameter `sw_sky130_fd_pr__res_xhigh_po_rs` to the card's law, in a `.param`
 that keeps the kit's variation term, and runs each temperature in a deck of its own. The
-heads already follow their own law in ngspice. One drawn unit reads 32219.8 Ω at -40 C and
-23714.0 Ω at 85 C against 32219.9 Ω and 23714.1 Ω by hand (within 0.0003 %, against a
-0.1 % limit); without the heads' law the hand figure would be 0.01 % and 0.04 % higher.
+heads already follow their own law in ngspice. One drawn unit (0.69 x 9.18 um) reads
+33898.7 Ω at -40 C and 24958.4 Ω at 85 C against 33899.0 Ω and 24958.6 Ω by hand (within
+0.0009 %, against a 0.1 % limit); without the heads' law the hand figure would be 0.02 % and
+0.05 % higher.
 
-The figures below are from `make laws` of 2026-12-23 on seeds 1 to 30 (179, 402, 392 and 86
-ngspice runs), each generated into a file titled *Schematic row figures* whose first line
-names its command and options. Each part is trimmed to the target of its
-own law unless the row says otherwise.
+The figures below are from `make laws` of 2026-12-23 on the 0.69 um array with the
+recentred window, on seeds 1 to 30 (180, 404, 393 and 89 ngspice runs), each generated into
+a file titled *Schematic row figures* whose first line names its command and options. Each
+part is trimmed to the target of its own law unless the row says otherwise.
 
 | Figure | simulator's law | card's law |
 |---|---|---|
-| target: Vref of least box TC of the nominal part | 1.26103 V | 1.24496 V |
-| nominal box TC at that target | 8.64 ppm/C | 2.59 ppm/C |
-| code of the nominal part (of 0 to 63) | 13 | 21 |
-| codes of the corners; of the samples | 12 to 15; 6 to 20 | 20 to 23; 14 to 28 |
-| TC at the five corners, worst | 22.1 ppm/C (sf_cold, 3.3 V) | 22.4 ppm/C (sf_cold, 3.3 V) |
-| TC over 30 samples, worst; mean + 3 sigma | 43.0; 40.8 ppm/C | 41.1; 43.7 ppm/C |
-| spread after trim, sigma/mean | 0.052 % | 0.049 % |
-| line regulation, worst over corners and samples | 0.130 %/V | 0.127 %/V |
-| Idd at ff_hot, 3.3 V, 27 C (the row) | 281.3 nA | 284.5 nA |
-| Idd at ff_hot, 3.3 V, 85 C | 336.6 nA | 385.5 nA |
-| Idd over 30 samples at 3.3 V, worst over temperature | 293.1 nA at 85 C | 339.3 nA at 85 C |
+| target: Vref of least box TC of the nominal part | 1.26118 V | 1.24514 V |
+| nominal box TC at that target | 8.73 ppm/C | 2.71 ppm/C |
+| code of the nominal part (of 0 to 63) | 27 | 35 |
+| codes of the corners; of the samples | 27 to 29; 20 to 33 | 34 to 37; 28 to 41 |
+| TC at the five corners, worst | 20.5 ppm/C (ff_hot, 1.8 V) | 22.7 ppm/C (sf_cold, 3.3 V) |
+| TC over 30 samples, worst; mean + 3 sigma | 40.9; 39.8 ppm/C | 41.2; 42.6 ppm/C |
+| spread after trim, sigma/mean | 0.056 % | 0.052 % |
+| line regulation, worst over corners and samples | 0.127 %/V | 0.127 %/V |
+| Idd at ff_hot, 3.3 V, 27 C (the row) | 282.3 nA | 283.7 nA |
+| Idd at ff_hot, 3.3 V, 85 C | 335.1 nA | 384.3 nA |
+| Idd over 30 samples at 3.3 V, worst over temperature | 289.5 nA at 85 C | 335.5 nA at 85 C |
 
-Both laws meet the TC, spread and line rows. The target under the card's law lies 16.1 mV
+Both laws meet the TC, spread and line rows. The target under the card's law lies 16.0 mV
 below the simulator's, and the nominal part takes 8 codes more. The card's law lowers the
-resistors when hot, so the current at 85 C and 3.3 V rises to 385.5 nA at ff_hot. The supply
+resistors when hot, so the current at 85 C and 3.3 V rises to 384.3 nA at ff_hot. The supply
 current row is taken at 27 C, where it is met; over temperature the block draws up to
-336.6 nA under the simulator's law and 385.5 nA under the card's.
+335.1 nA under the simulator's law and 384.3 nA under the card's.
 
 A wrong target costs the TC row. A card-law part trimmed to the simulator's target keeps
-39.0 / 43.6 ppm/C at tt and 61.7 ppm/C at sf_cold, and over the samples reaches 79.5 ppm/C with
-10 of 30 above 50. A flat-law part trimmed to the card's target reaches 61.7 ppm/C at ff_hot
-and 82.8 ppm/C over the samples, with 13 of 30 above 50.
+41.1 / 45.8 ppm/C at tt and 59.2 ppm/C at sf_cold, and over the samples reaches 79.5 ppm/C with
+12 of 30 above 50. A flat-law part trimmed to the card's target reaches 62.2 ppm/C at ff_hot
+and 82.5 ppm/C over the samples, with 12 of 30 above 50.
 
 A part is therefore trimmed to the card's target, `designs/vref/target_card.tcl`, which
 `pirefsizer calibrate` uses by default. The sign-off judges the simulator's law, so its
 benches must trim to the simulator's target, `designs/vref/target_sim.tcl`
 (`pirefsizer calibrate --law sim`); trimmed to the card's target, its TC bench would fail.
 
-The trim window holds both laws. Three sigma of the samples' codes is 11.7 to 11.9 steps, and
-the corners reach one step below the nominal code and two above it. That needs 12.9 steps
-below the nominal code and 13.9 above. The simulator's law leaves 13 below and 50 above,
-and the card's law 21 and 42. Under the simulator's law the margin below is a tenth of a
-step on these 30 samples, and on the 61 samples of `make rows` (codes 5 to 22, 3 sigma 12.2
-steps) it is 0.2 steps short: 13.2 steps are needed below code 13 and 13 are left. Silicon
-follows the card's law, which leaves 21, but the sign-off trims under the simulator's law.
-Moving the window up by two or more fixed R3 units would cover both; it changes `r_array`
-and every row run, and was not done here, so it stays on the open list.
+The trim window holds both laws with room on either side. The sizing places it on the gains
+of least TC that these benches find (*Sizing of the resistors and the trim*, "Trim range
+and LSB"). Under the simulator's law the nominal part picks code 27: 3 sigma of the
+samples' codes plus the corners' reach needs 11.1 steps below it and 13.1 above, and the
+window leaves 27 and 36. Under the card's law it picks code 35, needs 11.8 and 12.8, and
+leaves 35 and 28. On the 61 samples of `make rows` 12.2 steps are needed below code 27. With
+the window on the equations the 1.41 um design had left 13 steps below code 13 where 13.2
+were needed.
 
 The sizing's equations put the gain of least TC (G = m·R3/R1) at 23.568 under the
 simulator's law and 22.847 under the card's (*Sizing of the resistors and the trim*,
-"Gain"). The benches find 24.603 and 23.991 on the nominal schematic: the equations lie
-4.2 % and 4.8 % low under either law, while the difference between the laws, 2.5 % from the
-benches, is 3.1 % in the equations. The nominal code of 13 rather than 32 comes from that
-offset; the trim covers it.
+"Gain"). The benches find 24.618 and 24.007 on the nominal schematic: the equations lie
+4.3 % and 4.8 % low under either law, while the difference between the laws, 2.5 % from the
+benches, is 3.2 % in the equations. The sizing takes the bench gains to 0.1 (24.6 and 24.0)
+to place the window, so the nominal codes sit near the middle of the range under either law.
 
 ## Small-signal benches
 
