@@ -103,8 +103,8 @@ test rows-3.3 {the loop's inputs just past 20 mV apart fail} -body {
 } -returnCodes error -result {rows: tt has not started (E2 0.733 V, V(T) - V(E2) 20.1 mV)}
 
 test rows-3.4 {Vref still moving fails} -body {
-    ::pirefsizer::rows::point [rows_values p0_late 1.2142] 0 tt
-} -returnCodes error -result {rows: tt still moves 0.80 mV over the last 100 us}
+    ::pirefsizer::rows::point [rows_values p0_outpp 0.0008] 0 tt
+} -returnCodes error -result {rows: tt swings 0.800 mV on Vref over the last 100 us}
 
 test rows-3.5 {a missing or garbled value fails} -body {
     list [catch {::pirefsizer::rows::point [dict remove [rows_values] p0_idd] 0 tt} message] $message \

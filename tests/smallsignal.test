@@ -73,7 +73,7 @@ test smallsignal-2.2 {the settling deck writes its raw file before its measures}
     set deck [::pirefsizer::smallsignal::state_deck $point 1]
     list [regexp {VDD vdd 0 dc 1.8 ac 1 pwl\(0 0 300u 1.8\)} $deck] \
         [regexp {tran 2u 5m 0.00489 10u uic\nset filetype=ascii\nwrite state.raw\nmeas tran p0_out} $deck] \
-        [regexp {meas tran p0_late find v\(vref\) at=0.0049\n} $deck]
+        [regexp {meas tran p0_outpp pp v\(vref\) from=0.0049 to=5m\n} $deck]
 } -result {1 1 1}
 
 test smallsignal-2.3 {the op deck holds the nodesets and writes the op before the analysis} -body {

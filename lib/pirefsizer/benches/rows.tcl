@@ -12,7 +12,7 @@ namespace eval ::pirefsizer::rows {
     variable attempts {{100u 3m} {300u 5m} {1m 6m}}
     variable load 2p                ;# rated load on VREF
     variable offset_limit 20e-3     ;# V(T) - V(E2) of a running core
-    variable stillness 5e-4         ;# Vref and E3 over the last 100 us, of their value
+    variable stillness 5e-4         ;# swing of Vref and E3 over the last 100 us, of their value
     variable rail 0.05              ;# every probed node within the supplies by this, V
     variable branch_band 0.1        ;# R3's drop over R1's, against the drawn gain
     variable sweep_seed 1           ;# the sample whose codes are all swept
@@ -54,12 +54,11 @@ proc ::pirefsizer::rows::points_deck {sizing models netlist code points seed tit
         [::pirefsizer::run::deck $title [join $lines \n] [join $control \n]]]
 }
 
-# Vref 100 us before the end, and the swing of Vref and E3 over that time.
+# The swing of Vref and E3 from LATE to the end.
 proc ::pirefsizer::rows::tail_measures {prefix late stop} {
-    set lines [list "meas tran ${prefix}_late find v(vref) at=$late" \
-        "meas tran ${prefix}_outpp pp v(vref) from=$late to=$stop" \
+    set lines [list "meas tran ${prefix}_outpp pp v(vref) from=$late to=$stop" \
         "meas tran ${prefix}_e3pp pp v(xv.e3) from=$late to=$stop"]
-    return [list $lines [list ${prefix}_late ${prefix}_outpp ${prefix}_e3pp]]
+    return [list $lines [list ${prefix}_outpp ${prefix}_e3pp]]
 }
 
 # One point from a run: a running, settled core, else an error. With the
@@ -72,7 +71,7 @@ proc ::pirefsizer::rows::point {values index what {supply ""} {gain ""}} {
     variable stillness
     variable rail
     variable branch_band
-    set required {out e3 t e2 idd late outpp e3pp}
+    set required {out e3 t e2 idd outpp e3pp}
     if {$gain ne ""} {
         lappend required e1
     }
@@ -86,7 +85,7 @@ proc ::pirefsizer::rows::point {values index what {supply ""} {gain ""}} {
         }
     }
     if {$supply ne ""} {
-        foreach name {out e3 t e2 late} {
+        foreach name {out e3 t e2} {
             set value [set $name]
             if {$value < -$rail || $value > $supply + $rail} {
                 error [format "rows: %s has %s at %.3f V, outside the supplies (0 to %s V)" \
@@ -97,10 +96,6 @@ proc ::pirefsizer::rows::point {values index what {supply ""} {gain ""}} {
     if {abs($t - $e2) > $offset_limit || $e2 < 0.3} {
         error [format "rows: %s has not started (E2 %.3f V, V(T) - V(E2) %.1f mV)" \
             $what $e2 [expr {($t - $e2) * 1e3}]]
-    }
-    if {abs($out - $late) > $stillness * abs($out)} {
-        error [format "rows: %s still moves %.2f mV over the last 100 us" $what \
-            [expr {($out - $late) * 1e3}]]
     }
     foreach {name swing level} [list Vref $outpp $out E3 $e3pp $e3] {
         if {$swing < 0 || $swing > $stillness * abs($level)} {

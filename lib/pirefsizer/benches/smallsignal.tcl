@@ -249,7 +249,7 @@ proc ::pirefsizer::smallsignal::settle {points} {
             set point [dict get $points $name]
             dict set jobs $name [dict create folder [file join [dict get $point folder] state] \
                 deck [state_deck $point $attempt] \
-                names {p0_out p0_e3 p0_t p0_e2 p0_idd p0_late p0_outpp p0_e3pp}]
+                names {p0_out p0_e3 p0_t p0_e2 p0_idd p0_outpp p0_e3pp}]
         }
         set results [::pirefsizer::run::batch $jobs]
         set pending {}
