@@ -1,7 +1,7 @@
 SPEC ?= specs/vref.spec
-BLOCK ?= vref
+DESIGN ?= $(basename $(notdir $(SPEC)))
 PIREFSIZER = tclsh bin/pirefsizer
-BUILD = build/$(BLOCK)
+BUILD = build/$(DESIGN)
 
 .PHONY: all characterise size emit check layout bench views test signoff rows laws loop smallsignal study-core study-startup clean
 
@@ -29,15 +29,15 @@ bench: emit
 
 # Committed copies of the generated views; signoff's rebuilt check compares them with a fresh build.
 views: all
-	cp $(BUILD)/pnp_array.sch $(BUILD)/pnp_array.spice designs/$(BLOCK)/
-	cp $(BUILD)/r_array.sch $(BUILD)/r_array.spice designs/$(BLOCK)/
-	cp $(BUILD)/trim.sch $(BUILD)/trim.spice designs/$(BLOCK)/
-	cp $(BUILD)/startup.sch $(BUILD)/startup.spice designs/$(BLOCK)/
-	cp $(BUILD)/filter.sch $(BUILD)/filter.spice designs/$(BLOCK)/
-	cp $(BUILD)/core.sch $(BUILD)/core.spice designs/$(BLOCK)/
-	cp $(BUILD)/vref.sch $(BUILD)/vref.spice designs/$(BLOCK)/
-	cp $(BUILD)/pnp_array.sym $(BUILD)/r_array.sym $(BUILD)/trim.sym designs/$(BLOCK)/
-	cp $(BUILD)/startup.sym $(BUILD)/filter.sym $(BUILD)/core.sym designs/$(BLOCK)/
+	cp $(BUILD)/pnp_array.sch $(BUILD)/pnp_array.spice designs/$(DESIGN)/
+	cp $(BUILD)/r_array.sch $(BUILD)/r_array.spice designs/$(DESIGN)/
+	cp $(BUILD)/trim.sch $(BUILD)/trim.spice designs/$(DESIGN)/
+	cp $(BUILD)/startup.sch $(BUILD)/startup.spice designs/$(DESIGN)/
+	cp $(BUILD)/filter.sch $(BUILD)/filter.spice designs/$(DESIGN)/
+	cp $(BUILD)/core.sch $(BUILD)/core.spice designs/$(DESIGN)/
+	cp $(BUILD)/vref.sch $(BUILD)/vref.spice designs/$(DESIGN)/
+	cp $(BUILD)/pnp_array.sym $(BUILD)/r_array.sym $(BUILD)/trim.sym designs/$(DESIGN)/
+	cp $(BUILD)/startup.sym $(BUILD)/filter.sym $(BUILD)/core.sym designs/$(DESIGN)/
 	cp $(BUILD)/trim_bench.md doc/trim_bench_figures.md
 
 test:
@@ -59,7 +59,7 @@ rows: emit
 	$(PIREFSIZER) bench loop $(SPEC)
 	$(PIREFSIZER) bench smallsignal $(SPEC)
 	cp $(BUILD)/rows/report.md doc/vref_rows_figures.md
-	cp $(BUILD)/rows/target_sim.tcl designs/$(BLOCK)/target_sim.tcl
+	cp $(BUILD)/rows/target_sim.tcl designs/$(DESIGN)/target_sim.tcl
 	cp $(BUILD)/rows/psrr.md doc/vref_psrr_figures.md
 	cp $(BUILD)/rows/loop.md doc/vref_loop_figures.md
 	cp $(BUILD)/rows/smallsignal.md doc/vref_smallsignal_figures.md
@@ -78,7 +78,7 @@ laws: emit
 	cp $(BUILD)/rows_card/report.md doc/vref_rows_card_figures.md
 	cp $(BUILD)/rows_card_sim_target/report.md doc/vref_rows_card_sim_target_figures.md
 	cp $(BUILD)/rows_sim_card_target/report.md doc/vref_rows_sim_card_target_figures.md
-	cp $(BUILD)/rows_card/target_card.tcl designs/$(BLOCK)/target_card.tcl
+	cp $(BUILD)/rows_card/target_card.tcl designs/$(DESIGN)/target_card.tcl
 
 # Loop gain at the five corners and both supplies: 20 ngspice runs, under a
 # minute on eight cores, not part of CI.
@@ -100,7 +100,7 @@ study-startup:
 	cp $(BUILD)/study_startup/report.md doc/startup_study_figures.md
 
 signoff: all
-	signoff run signoff/$(BLOCK).toml
+	signoff run signoff/$(DESIGN).toml
 
 clean:
 	rm -rf build

@@ -82,6 +82,10 @@ test spec-2.hex_message {a hexadecimal integer is refused before any use} -body 
     spec_error ratio_hex
 } -match glob -result {*key emitter_ratio: '0x2' is not a decimal integer}
 
+test spec-2.ratio_message {K above e is refused with the core's reason} -body {
+    spec_error ratio_high
+} -match glob -result {*key emitter_ratio: 3 is not 2, since the core's sink takes (1 - K/e) of I2 out of Q1's emitter, so K must stay below e}
+
 # BROKEN INPUT
 test spec-3.1 {a garbled line stops the reader at that line} -body {
     spec_error garbled

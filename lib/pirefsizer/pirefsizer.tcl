@@ -32,7 +32,7 @@ proc ::pirefsizer::dict_file {path what} {
 }
 
 foreach module {
-    flow/spec flow/run flow/characterise flow/sizing cells/cell cells/pnp_array/pnp_array flow/layout
+    flow/spec flow/run flow/characterise flow/sizing flow/area cells/cell cells/pnp_array/pnp_array flow/layout
     cells/r_array/r_array cells/trim/trim cells/startup/startup cells/filter/filter cells/core/core
     benches/bench cells/vref/vref flow/check flow/measure
     studies/study studies/startup_study flow/law benches/rows benches/smallsignal flow/calibrate
@@ -50,8 +50,23 @@ proc ::pirefsizer::usage {} {
         or pirefsizer study core SPEC ?CANDIDATE ...?"
 }
 
+# A design is named after its spec file, so that several specs of one block
+# keep their builds and records apart; the block names the cells and the
+# limits table.
+proc ::pirefsizer::design {spec} {
+    if {![dict exists $spec path]} {
+        return [dict get $spec block]
+    }
+    set name [file rootname [file tail [dict get $spec path]]]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "spec [dict get $spec path]: the file name '$name' names the build folder and must\
+            be lower-case letters, digits and underscores, starting with a letter"
+    }
+    return $name
+}
+
 proc ::pirefsizer::builddir {spec} {
-    set dir [file join [pwd] build [dict get $spec block]]
+    set dir [file join [pwd] build [design $spec]]
     file mkdir $dir
     return $dir
 }

@@ -196,13 +196,13 @@ proc ::pirefsizer::calibrate::options {words} {
 # target of the law, designs/NAME/target_LAW.tcl, printed on one line.
 proc ::pirefsizer::calibrate::main {spec args} {
     lassign [options $args] volts law meter
-    set block [dict get $spec block]
-    set path [file join [pwd] build $block sizing.tcl]
+    set design [::pirefsizer::design $spec]
+    set path [file join [pwd] build $design sizing.tcl]
     if {![file exists $path]} {
         error "calibrate: no $path, run pirefsizer size first"
     }
     set sizing [::pirefsizer::sizing::load $path]
-    set file [file join designs $block target_$law.tcl]
+    set file [file join designs $design target_$law.tcl]
     if {![file exists $file]} {
         error "calibrate: no $file in [pwd], run make rows to write the $law-law target"
     }

@@ -14,6 +14,11 @@ namespace eval ::pirefsizer::check {
     variable start_emitter 0.3      ;# E2 of a running core is near 0.7 V
     variable start_stillness 5e-4   ;# Vref over the last 100 us
 
+    # The simulated supply current against the sizing's figure: the figure
+    # leaves out base currents and leakage (1.1 % at the default budget), so
+    # a wider miss is a wrong corner, a lost leg or a broken budget.
+    variable supply_tolerance 0.1
+
     # Each dip against 1 - x*e^(1-x). The kit's PNP puts the peak of the
     # emitter current about 2 % above I2*R1 = VT, mostly through its
     # recombination base current (NE 1.64), which deepens the low dip and
@@ -448,8 +453,9 @@ proc ::pirefsizer::check::main {spec} {
     set peak [peak $spec]
     set loop [loop $spec]
     set start [startup $spec [dict get $loop vrefs]]
-    puts "check: the four invariants hold"
-    return [dict create mirror $ratio peak $peak loop $loop startup $start]
+    set current [supply $spec]
+    puts "check: the four invariants hold, and the supply current is within the budget"
+    return [dict create mirror $ratio peak $peak loop $loop startup $start supply $current]
 }
 
 # I2*R1 IN THE CLOSED LOOP
@@ -633,4 +639,76 @@ proc ::pirefsizer::check::startup {spec references} {
     }
     puts "start-up check: started at [dict size $results] corners, supplies and ramps"
     return [dict size $results]
+}
+
+# SUPPLY CURRENT
+# The emitted vref at the sizing's worst corner, 27 C and the highest
+# supply, from a ramp; the current is read over the last 100 us.
+proc ::pirefsizer::check::supply_deck {sizing models netlist corner supply} {
+    variable loop_ramp
+    variable loop_stop
+    set code [expr {1 << ([dict get $sizing trim bits] - 1)}]
+    set lines [::pirefsizer::bench::harness $sizing $models $netlist $code]
+    lappend lines "VDD vdd 0 pwl 0 0 $loop_ramp $supply"
+    set late [format %.6g [expr {[string map {u e-6 m e-3} $loop_stop] - 100e-6}]]
+    set control [list "option temp=27" "option method=gear" \
+        "tran 2u $loop_stop 0 10u uic" \
+        "meas tran idd avg i(vdd) from=$late to=$loop_stop" \
+        "meas tran e2 find v(xv.e2) at=$loop_stop" \
+        "meas tran vout find v(vref) at=$loop_stop"]
+    set title "Supply current, [dict get $corner name], 27 C, $supply V"
+    return [dict create names {idd e2 vout} deck [::pirefsizer::run::deck $title \
+        [join $lines \n] [join $control \n]]]
+}
+
+# Fails over the budget, or off the sizing's figure past the tolerance.
+proc ::pirefsizer::check::supply_check {current budget figure tolerance} {
+    foreach {name value} [list current $current budget $budget figure $figure] {
+        if {![::pirefsizer::run::number $value] || $value <= 0} {
+            error "supply check: the $name is \"$value\", not a positive number"
+        }
+    }
+    if {$current > $budget} {
+        error [format "supply check: %.1f nA drawn, over the budget of %.1f nA" \
+            [expr {$current * 1e9}] [expr {$budget * 1e9}]]
+    }
+    set excess [expr {$current / $figure - 1.0}]
+    if {abs($excess) > $tolerance} {
+        error [format "supply check: %.1f nA drawn is %+.1f %% from the sizing's %.1f nA,\
+            outside %.0f %%" [expr {$current * 1e9}] [expr {$excess * 100}] \
+            [expr {$figure * 1e9}] [expr {$tolerance * 100}]]
+    }
+    return $excess
+}
+
+proc ::pirefsizer::check::supply {spec} {
+    variable supply_tolerance
+    set folder [::pirefsizer::builddir $spec]
+    set sizing [::pirefsizer::sizing::load [file join $folder sizing.tcl]]
+    set netlist [file join $folder vref.spice]
+    if {![dict exists $sizing supply corner] || ![dict exists $sizing supply worst]} {
+        error "supply check: [file join $folder sizing.tcl] has no supply budget, run pirefsizer size"
+    }
+    set name [dict get $sizing supply corner]
+    set corners [::pirefsizer::bench::corner_models $spec]
+    if {![dict exists $corners $name]} {
+        error "supply check: the corner $name is not in the limits table"
+    }
+    set corner [dict get $corners $name]
+    set supply [lindex [dict get $spec vdd] 1]
+    set job [supply_deck $sizing [dict get $corner models] $netlist $corner $supply]
+    dict set job folder [::pirefsizer::run::folder $spec supply_$name]
+    set values [dict get [::pirefsizer::run::batch [dict create $name $job]] $name]
+    if {[dict get $values e2] < 0.3} {
+        error [format "supply check: the core at %s did not start (E2 at %.3f V)" $name \
+            [dict get $values e2]]
+    }
+    set current [expr {-[dict get $values idd]}]
+    set budget [dict get $spec current_max]
+    set figure [dict get $sizing supply worst]
+    set excess [supply_check $current $budget $figure $supply_tolerance]
+    puts [format "supply check: %.1f nA at %s, 27 C, %s V, against the budget of %.1f nA\
+        (sizing's figure %.1f nA, %+.1f %%)" [expr {$current * 1e9}] $name $supply \
+        [expr {$budget * 1e9}] [expr {$figure * 1e9}] [expr {$excess * 100}]]
+    return $current
 }

@@ -1,5 +1,25 @@
 namespace eval ::pirefsizer::sizing {
-    variable current 47e-9          ;# I2 at tt and 27 C
+    # I2 follows the spec's current_max. The supply draws a unit current for
+    # every leg unit and the tail again through the loads, at the resistor
+    # corner that raises every current most. The margin covers what that
+    # leaves out (NPN base currents and leakage at ff, 1.1 % at the default
+    # budget, and mismatch), and I2 is taken down to two figures.
+    variable budget_margin 0.05
+    variable current_digits 2
+
+    # Least headroom at 1.8 V of the devices that lose headroom as the PMOS
+    # VSG rises with the current (QA under PG, QB under CB), from the core
+    # study's raised_fast run at a unit current of 11.75 nA (I2 of 47 nA).
+    # The tail MNT (0.110 V at fs_cold) does not move with the current to
+    # first order, since TL follows VEB2 - VBE of QA.
+    variable headroom_base {
+        QA {corner sf temp -40 volts 0.295}
+        QB {corner sf temp -40 volts 0.442}
+    }
+    variable headroom_unit 11.75e-9
+    variable headroom_supply 1.8
+    variable headroom_least 0.1
+
     variable output_ratio 1.5       ;# m = I3/I2, output leg of 6 units against 4
     variable width 0.69             ;# um, R1 and R3 units
     variable least_width 0.69       ;# halved, the kit draws 0.35 um, its narrowest
@@ -49,7 +69,7 @@ namespace eval ::pirefsizer::sizing {
     variable leg_drop 0.25          ;# V across a leg's source resistor
     variable sink_drop 0.1          ;# V across the sink's and reference's resistors
     variable load_drop 0.103        ;# V across each load resistor at half the tail
-    variable base_ohms 8e6          ;# RB, holds VB with one bias unit
+    variable base_drop 0.094        ;# V across RB from MPV alone; Q1's and Q2's bases add about as much
     variable degeneration_width 0.35
     # A long resistor is drawn in equal pieces no longer than this (um). The
     # loads as 23 pieces of 97 um let a start-up transient at ss_cold settle
@@ -478,7 +498,7 @@ proc ::pirefsizer::sizing::core {current law sink units} {
     variable leg_drop
     variable sink_drop
     variable load_drop
-    variable base_ohms
+    variable base_drop
     variable q2_units
     variable degeneration_width
     variable startup
@@ -499,7 +519,7 @@ proc ::pirefsizer::sizing::core {current law sink units} {
         RSN [expr {$sink_drop * $reference / ($sinking * [dict get $leg_units MPB] * $unit)}] \
         RLA [expr {$load_drop / ($tail / 2.0)}] \
         RLB [expr {$load_drop / ($tail / 2.0)}] \
-        RB $base_ohms \
+        RB [expr {$base_drop / ([dict get $leg_units MPV] * $unit)}] \
         RSU $startup_ohms]
     set resistors [dict map {name ohms} $wanted {pieces $ohms $law}]
     set devices [dict create]
@@ -525,9 +545,118 @@ proc ::pirefsizer::sizing::core {current law sink units} {
         resistors $resistors filter $filter]
 }
 
+# SUPPLY BUDGET
+# PMOS units that draw from VDD: every leg, and the tail (MPT) once more
+# through the loads.
+proc ::pirefsizer::sizing::supply_units {} {
+    variable leg_units
+    set units 0
+    dict for {name count} $leg_units {
+        incr units $count
+    }
+    return [expr {$units + [dict get $leg_units MPT]}]
+}
+
+proc ::pirefsizer::sizing::round_down {value digits} {
+    positive round_down value $value
+    set step [expr {pow(10.0, floor(log10($value)) - $digits + 1)}]
+    return [format %.*g $digits [expr {floor($value / $step + 1e-9) * $step}]]
+}
+
+# The resistor section of the locked corners that raises the currents most,
+# as R1's unit at tt over the same unit at that section.
+proc ::pirefsizer::sizing::worst_scale {corners width} {
+    set worst {}
+    dict for {name data} $corners {
+        set scale [expr {1.0 / [res_factor $width 20.0 [dict get $data res]]}]
+        if {$worst eq {} || $scale > [lindex $worst 2]} {
+            set worst [list $name [dict get $data res] $scale]
+        }
+    }
+    if {$worst eq {}} {
+        error "size: the limits table gives no corner"
+    }
+    return $worst
+}
+
+# I2 from the budget: units of I2/legs each, times the peak factor and the
+# worst resistor scale, within the margin.
+proc ::pirefsizer::sizing::budget_current {budget units peak scale} {
+    variable budget_margin
+    variable current_digits
+    variable leg_units
+    positive size current_max $budget
+    positive size "supply units" $units
+    positive size "peak factor" $peak
+    positive size "resistor scale" $scale
+    set per [expr {double($units) / [dict get $leg_units MP2] * $peak * $scale}]
+    set current [round_down [expr {$budget * (1.0 - $budget_margin) / $per}] $current_digits]
+    return [dict create current $current per_i2 [format %.4f $per] \
+        worst [format %.4g [expr {$current * $per}]] budget $budget margin $budget_margin]
+}
+
+# Headroom at the spec's lowest supply, each base figure moved by the rise of
+# the PMOS unit's VSG from the base unit current to UNIT at its corner and
+# temperature. Returns device -> volts.
+proc ::pirefsizer::sizing::headroom {unit supply} {
+    variable headroom_base
+    variable headroom_unit
+    variable headroom_supply
+    positive headroom "unit current" $unit
+    set room [dict create]
+    dict for {device base} $headroom_base {
+        dict with base {
+            set rise [expr {[::pirefsizer::characterise::vgs_at pfet $unit $corner $temp] \
+                - [::pirefsizer::characterise::vgs_at pfet $headroom_unit $corner $temp]}]
+            dict set room $device [format %.4f [expr {$volts - $rise + $supply - $headroom_supply}]]
+        }
+    }
+    return $room
+}
+
+# The least headroom, failing below the limit.
+proc ::pirefsizer::sizing::headroom_check {room budget supply} {
+    variable headroom_least
+    set least {}
+    dict for {device volts} $room {
+        if {![::pirefsizer::run::number $volts]} {
+            error "size: the headroom of $device is \"$volts\", not a number"
+        }
+        if {$least eq {} || $volts < [lindex $least 1]} {
+            set least [list $device $volts]
+        }
+    }
+    if {$least eq {}} {
+        error "size: no headroom to check"
+    }
+    lassign $least device volts
+    if {$volts < $headroom_least} {
+        error [format "size: current_max %s needs more headroom than %s V gives: %s keeps %.3f V,\
+            below %.2f V" $budget $supply $device $volts $headroom_least]
+    }
+    return $least
+}
+
+# The area estimate against the area row, failing over it.
+proc ::pirefsizer::sizing::area_check {estimate row budget current} {
+    set total [dict get $estimate total]
+    if {![::pirefsizer::run::number $total]} {
+        error "size: the area estimate is \"$total\", not a number"
+    }
+    if {$total > $row} {
+        set parts {}
+        dict for {name cell} [dict get $estimate cells] {
+            lappend parts "$name [dict get $cell estimate]"
+        }
+        error [format "size: current_max %s gives I2 of %.3g nA, whose resistors bring the area\
+            estimate to %s um2 against the area row's %s um2 (%s, top level %s)" $budget \
+            [expr {$current * 1e9}] $total $row [join $parts {, }] [dict get $estimate top_level]]
+    }
+    return [expr {$row - $total}]
+}
+
 # MAIN
 proc ::pirefsizer::sizing::main {spec} {
-    variable current
     variable output_ratio
     variable width
     variable least_width
@@ -540,6 +669,9 @@ proc ::pirefsizer::sizing::main {spec} {
     variable sink_units
     variable ratio_tolerance
     variable degeneration_width
+    variable leg_units
+    variable startup
+    variable headroom_least
     variable sizing
 
     if {$width < $least_width} {
@@ -557,8 +689,17 @@ proc ::pirefsizer::sizing::main {spec} {
     set veb [list ::pirefsizer::sizing::emitter tt]
     set vt [thermal_voltage 27]
 
-    # R1 and the peak
+    # I2 from the budget, R1 and the peak
     set factor [peak_factor [dict get $devices pnp ratio tt 27 dveb] $units]
+    set corners [corners $spec]
+    lassign [worst_scale $corners $width] worst_corner worst_section worst
+    set supply [budget_current [dict get $spec current_max] [supply_units] $factor $worst]
+    set current [dict get $supply current]
+    dict set supply corner $worst_corner
+    dict set supply scale [format %.4f $worst]
+    set lowest [lindex [dict get $spec vdd] 0]
+    set room [headroom [expr {$current / [dict get $leg_units MP2]}] $lowest]
+    set least [headroom_check $room [dict get $spec current_max] $lowest]
     set r1 [r1 $current]
 
     # least box TC, simulated resistor law and the model card's
@@ -578,12 +719,11 @@ proc ::pirefsizer::sizing::main {spec} {
     set ptat [expr {$gain * $factor * $vt}]
 
     # window placed on the rows bench's gains where they are recorded
-    set record [bench_gains [file join designs [dict get $spec block]]]
+    set record [bench_gains [file join designs [::pirefsizer::design $spec]]]
     set offsets [bench_offsets $record [dict map {name best} $gains {dict get $best gain}]]
     set centre [expr {[dict exists $record gains] ? "bench" : "equations"}]
 
     # gains the trim must reach: every corner, both laws
-    set corners [corners $spec]
     set needs {}
     set reach [dict create]
     dict for {name law} $laws {
@@ -605,7 +745,11 @@ proc ::pirefsizer::sizing::main {spec} {
 
     # unit and drawn resistors
     set law [dict get $laws sim]
-    set length [unit_length [expr {$r1 / $r1_units}] $law]
+    if {[catch {unit_length [expr {$r1 / $r1_units}] $law} length]} {
+        error [format "size: current_max %s gives I2 of %.3g nA and R1 of %.1f kohm in %d units\
+            for the LSB; %s" [dict get $spec current_max] [expr {$current * 1e9}] \
+            [expr {$r1 / 1e3}] $r1_units [string map {"unit_length: " ""} $length]]
+    }
     set unit [unit_ohms $length $law]
     set r1_drawn [expr {$r1_units * $unit}]
 
@@ -677,6 +821,8 @@ proc ::pirefsizer::sizing::main {spec} {
     set sizing [dict create \
         design [dict create current $current output_ratio $output_ratio \
             peak_factor [format %.6f $factor] width $width] \
+        supply $supply \
+        headroom [dict create vdd $lowest devices $room least $least] \
         r1 [dict create ohms [format %.1f $r1] units $r1_units \
             drawn [format %.1f $r1_drawn]] \
         gain [dict create sim [dict remove [dict get $gains sim] vrefs] \
@@ -693,9 +839,38 @@ proc ::pirefsizer::sizing::main {spec} {
         r_array [dict create name r_array width $width length $length \
             unit_ohms [format %.1f $unit] strings $strings] \
         trim_cell [dict create name trim bits $bits switches $cells]]
+
+    # area estimate against the area row
+    set estimate [::pirefsizer::area::estimate $sizing $startup]
+    set row [::pirefsizer::area::row_max \
+        [file join [pwd] signoff [dict get $spec block].limits.toml] area]
+    set spare [area_check $estimate $row [dict get $spec current_max] $current]
+    dict set estimate row $row
+    dict set sizing area $estimate
+
     set path [file join $folder sizing.tcl]
     write $path $spec $devices_path $sizing
     puts "size: 0 simulations; every figure is taken from the characterisation tables"
+    puts [format "size: I2 %.3g nA from current_max %.4g nA: %s I2 at the %s corner (resistors\
+        x%.4f) is %.1f nA, within %.0f %% of the budget" [expr {$current * 1e9}] \
+        [expr {[dict get $spec current_max] * 1e9}] [dict get $supply per_i2] $worst_corner \
+        $worst [expr {[dict get $supply worst] * 1e9}] [expr {[dict get $supply margin] * 100}]]
+    puts [format "size: least headroom at %s V %.3f V (%s), against %.2f V" $lowest \
+        [lindex $least 1] [lindex $least 0] $headroom_least]
+    set parts {}
+    dict for {name cell} [dict get $estimate cells] {
+        if {[dict exists $cell over]} {
+            lappend parts "$name over [dict get $cell over]"
+        } elseif {[dict exists $cell drawn]} {
+            lappend parts "$name [dict get $cell estimate] (drawn)"
+        } else {
+            lappend parts [format "%s %s (devices %s at fill %s)" $name [dict get $cell estimate] \
+                [dict get $cell devices] [dict get $cell fill]]
+        }
+    }
+    puts [format "size: area estimate %s um2 against the area row's %s um2, %.0f to spare: %s,\
+        top level %s" [dict get $estimate total] $row $spare [join $parts {, }] \
+        [dict get $estimate top_level]]
     if {$centre eq "bench"} {
         puts [format "size: trim window placed on the rows bench's gains of least TC, %.3f (sim)\
             and %.3f (card), taken as %.1f and %.1f, %+.2f %% and %+.2f %% from the equations" \

@@ -7,7 +7,13 @@ namespace eval ::pirefsizer::spec {
         vdd           range   1.6     5.5
         temperature   range   -55     125
         trim_bits     integer 1       8
-        emitter_ratio integer 2       8
+        emitter_ratio integer 2       2
+    }
+
+    # Reasons printed with a value outside a key's range, where the range is
+    # set by the circuit rather than by the kit.
+    variable reasons {
+        emitter_ratio {the core's sink takes (1 - K/e) of I2 out of Q1's emitter, so K must stay below e}
     }
 }
 
@@ -58,7 +64,9 @@ proc ::pirefsizer::spec::whole {value} {
 }
 
 proc ::pirefsizer::spec::check {path key kind low high value} {
+    variable reasons
     set where "spec $path: key $key"
+    set because [expr {[dict exists $reasons $key] ? ", since [dict get $reasons $key]" : ""}]
     switch -- $kind {
         name {
             if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
@@ -81,7 +89,10 @@ proc ::pirefsizer::spec::check {path key kind low high value} {
                 error "$where: '$value' is not a decimal integer"
             }
             if {$value < $low || $value > $high} {
-                error "$where: $value is outside $low to $high"
+                if {$low == $high} {
+                    error "$where: $value is not $low$because"
+                }
+                error "$where: $value is outside $low to $high$because"
             }
         }
         range {

@@ -36,9 +36,9 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | Step | Command | Writes |
 |---|---|---|
 | characterise | `pirefsizer characterise SPEC` | `build/NAME/devices.tcl`: PNP IS ratio and VEB table, `res_xhigh_po` sheet, heads and TC, MOS VGS and VSG tables, trim switch Ron |
-| size | `pirefsizer size SPEC` | `build/NAME/sizing.tcl`: R1, the gain m·R3/R1, the trim range, LSB and segments, switch widths, the sink ratio, the core's devices and degeneration resistors; the trim window is placed on the gains of least TC in `designs/NAME/target_sim.tcl` and `target_card.tcl` where both exist, else on the equations |
+| size | `pirefsizer size SPEC` | `build/NAME/sizing.tcl`: I2 from `current_max`, the headroom of the gate stack at the lowest supply and the area estimate of every cell against the area row (each refused by name when it cannot be met), R1, the gain m·R3/R1, the trim range, LSB and segments, switch widths, the sink ratio, the core's devices and degeneration resistors; the trim window is placed on the gains of least TC in `designs/NAME/target_sim.tcl` and `target_card.tcl` where both exist, else on the equations |
 | emit | `pirefsizer emit SPEC` | xschem schematics and netlists of `pnp_array`, `r_array`, `trim`, `startup`, `filter` and `core`, their symbols, and the `vref` schematic with the sized core |
-| check | `pirefsizer check SPEC` | the four invariants on the emitted schematic: the drawn mirror ratio, the peak bench, I2·R1 = VT at five corners and start-up from zero; exits non-zero when one fails |
+| check | `pirefsizer check SPEC` | the four invariants on the emitted schematic (the drawn mirror ratio, the peak bench, I2·R1 = VT at five corners and start-up from zero) and a fifth line, the simulated supply current at the sizing's worst corner (3.3 V, 27 C) against `current_max` and against the sizing's figure; exits non-zero when one fails |
 | layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array`, `trim`, `startup`, `filter` and `core`, centroid checks |
 | bench | `pirefsizer bench trim SPEC` | `build/NAME/trim_bench.md`: switch Ron against the LSB at ss_cold and fs_cold, and the sized Q3 law over temperature |
 | bench | `pirefsizer bench rows SPEC ?--law sim\|card? ?--target sim\|card? ?--seeds FIRST-LAST\|LIST?` | `build/NAME/rows/report.md`: the TC, spread, supply current and line regulation rows on the emitted schematic at the five corners and over 61 mismatch samples (seeds 1 to 60 and 114), settling at the five corners and over the samples, each part calibrated once at 27 C and 1.8 V, the calibration against a sweep of every code, and the target in `target_sim.tcl`. With `--law card` the resistors follow the model card's temperature law, which this ngspice drops, emulated through the kit's sheet parameter (`build/NAME/rows_card/`); `--target` trims the parts to the other law's target; settling and the code sweep run under the simulator's law only |
@@ -93,7 +93,11 @@ The sizing and its reasons are in `doc/sizing.md`.
 ## Spec file
 
 A spec file holds one key and one value a line, and is read as data. Every key is
-required, and a value outside its range stops the tool with a line naming the key.
+required, and a value outside its range stops the tool with a line naming the key. The
+file's name without `.spec` names the design: its build folder `build/NAME/` and its
+records in `designs/NAME/`. So several specs of one block (`block` names the cells and
+the limits table `signoff/BLOCK.limits.toml`) keep their builds apart. The default
+`specs/vref.spec` builds into `build/vref/`.
 Numbers are decimal (`300e-9`, `1.8`) and integers are decimal without leading zeros;
 NaN, Inf, hexadecimal and octal values are refused.
 
@@ -101,11 +105,11 @@ NaN, Inf, hexadecimal and octal values are refused.
 |---|---|---|
 | block | block name | lower case, digits and underscores |
 | kit | kit installed under `PDK_ROOT` with the combined sky130 model library | `sky130A` here |
-| current_max | supply current budget (A) | 10e-9 to 1e-6 |
+| current_max | supply current budget (A), which sets I2 and with it every resistor | 10e-9 to 1e-6; with today's core the sizing serves about 255 to 590 nA and refuses the rest by name (`doc/sizing.md`, "Supply budget") |
 | vdd | supply range (V), low end first | 1.6 to 5.5, the 5 V devices' limit |
 | temperature | temperature range (C), low end first | -55 to 125 |
 | trim_bits | bits of the R3 trim code | 1 to 8 |
-| emitter_ratio | K, emitter units of Q1 per unit of Q2 | integer, 2 to 8 |
+| emitter_ratio | K, emitter units of Q1 per unit of Q2 | 2 only: the core's sink takes (1 - K/e) of I2 out of Q1's emitter, so K must stay below e |
 
 ## Layout of the repository
 

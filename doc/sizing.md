@@ -49,11 +49,104 @@ corners and -40, 27 and 85 C. Its hand check (3.3 V gate, 0.3 V channel, tt, 27 
 225.0 Ω against 286.7 Ω from the square law with the threshold and k' taken from the VGS
 table.
 
-## R1
+## Supply budget
 
-I2 is 47 nA at tt and 27 C, down from 50 nA. The faster loop (*Faster core loop*)
-doubles the tail, whose NPN base currents load E2 and T and raise every leg current, so
-I2 was lowered to keep the supply current at about 282 nA at the ff corner (3.3 V, 27 C).
+I2 is taken from the spec's `current_max`, and every resistor follows from I2. The supply
+draws one PMOS unit current (I2/4) for each unit of the legs and bias units (4 + 4 + 6 +
+1 + 2 + 1 = 18) and once more for the tail's 2 units, which return through the loads, so
+20 unit currents or 5·I2 in all. The supply current row is judged at 3.3 V and 27 C, and
+the corner that raises it most is the one with the low-resistance section (`ff_hot`),
+where every current scales with R1 at tt over R1 at that section, 1.1764 from the
+characterisation (2000 over 1700 Ω/sq, the heads included). The peak factor x = 1.0104
+(see "R1") raises I2 above VT/R1 by the same route. The sizing takes
+
+  I2 = current_max · (1 - 0.05) / (5 · x · 1.1764),
+
+rounded down to two figures. The 5 % margin covers what the figure leaves out: the NPN
+pair's base currents and the leakage at ff (1.1 % at the default budget, below) and the
+spread over mismatch. For 300 nA this gives 47.95 nA, taken as 47 nA, so the default
+design is the one the rows were run on. By hand, 300 nA x 0.95 over 5 x 1.0104 x 2000/1700
+is 47.95 nA, and the sizing's figure for the worst corner at 47 nA is 279.3 nA (test
+`budget-2.1`).
+
+`pirefsizer check` simulates the emitted block at the sizing's worst corner (`ff_hot`'s
+models, 27 C, 3.3 V, mid code) and fails when the current exceeds `current_max` or lies
+more than 10 % from the sizing's figure. On the default spec it reads 282.4 nA against the
+figure's 279.3 nA (+1.1 %, `make` of 2026-12-23), and `make rows` read 282.3 nA at `ff_hot`.
+
+RB holds VB: it is sized for 94 mV from MPV's unit current alone (8.00 MΩ at 11.75 nA);
+Q1's and Q2's base currents, which also scale with I2, add about as much. The start-up's
+RSU stays at 2 MΩ, since it sets the kick from PG and not a bias.
+
+### Headroom
+
+A larger budget raises the PMOS VSG and lowers PG, which takes headroom from the NPN pair
+(QA under PG and QB under CB). The core study's `raised_fast` run at 47 nA found their
+least headroom at 1.8 V at sf_cold and -40 C, 0.295 V and 0.442 V. The sizing moves these
+by the rise of the PMOS unit's VSG from 11.75 nA to the new unit current in the
+characterised table, at that corner and temperature, and by the spec's lowest supply less
+1.8 V, and refuses a budget that leaves less than 0.1 V, naming `current_max`. The other
+devices keep more than 0.7 V, except the tail MNT (0.110 V at fs_cold) and MP3 (0.238 V
+at 85 C), whose headroom follows TL = VB + VEB2 - VBE(QA) and VDD - 0.25 V - Vref and does
+not move with the current to first order. Within the served range below, QA keeps 0.27 V
+or more at 1.8 V, so the refusal for headroom takes a lower supply: at the default budget a
+spec whose supply starts at 1.6 V leaves QA 0.095 V and is refused (test `budget-5.6`).
+
+### Area estimate
+
+The sizing estimates each cell's area and the total against the area row of the limits
+table, and refuses a budget whose total exceeds it, naming `current_max`. The device area
+of a cell is the sum of the kit generators' boxes as Magic draws them without guard rings
+(a 5 V pfet L + 0.94 by W + 0.81 um, an nfet L + 0.58 by W + 0.57, the npn 8.62 um square)
+and of the resistor strips at their width plus r_array's 0.21 um gap and 4.16 um longer
+than the body (two 2.16 um heads, less the 0.08 um the kit draws the body short at each
+end), in pieces of at most 60 um in the core. The estimate divides the device area
+by a fill: 0.87 for `r_array`, which its drawn cell reaches (4298 um² of units in 4907.5
+um²), and 0.6 for the core, the fill its dense redraw must reach. The drawn core reaches
+0.28 today (14822 um² of devices in 52616 um²), so the core's estimate is a target until
+the redraw measures its fill. `pnp_array`, `trim` and `startup` hold devices the budget
+does not move and count at their drawn area (the trim switches narrow as the budget falls,
+so below the default budget this is an upper bound). The 22 x 22 um filter sits over the
+resistor arrays and adds nothing, and the top level adds the plan's 3000 um². Every area
+is from `signoff run` of 2026-12-23.
+
+| Cell | Device area (um²) | Fill | Estimate, default budget (um²) |
+|---|---|---|---|
+| `core` | 14822 | 0.6 | 24704 |
+| `r_array` | 4298 | 0.87 | 4940 |
+| `trim`, `pnp_array`, `startup` | | drawn | 1876, 1459, 1174 |
+| filter | | over `r_array` | 0 |
+| top level | | | 3000 |
+| total | | | 37153 against 40000 |
+
+### Budgets the core serves
+
+The resistors' area grows as the budget falls, and the R1 unit shortens as it rises, until
+it passes the shortest unit the array generator draws (5 um). Sized from the committed
+characterisation table on 2026-12-23 (scratch runs of `pirefsizer size` with the default
+spec's target files):
+
+| current_max (nA) | I2 (nA) | R1 (kΩ) | unit length (um) | area estimate (um²) | outcome |
+|---|---|---|---|---|---|
+| 150 | 23 | | | 52583 | refused: area |
+| 250 | 39 | | | 40183 | refused: area |
+| 255 | 40 | 646.7 | 10.79 | 39747 | sized |
+| 260 | 41 | 630.8 | 10.53 | 39315 | sized |
+| 300 | 47 | 550.2 | 9.18 | 37153 | sized (default) |
+| 400 | 63 | 410.5 | 6.85 | 33361 | sized |
+| 550 | 87 | 297.2 | 5.24 | 30247 | sized |
+| 600 | 95 | | 4.80 | | refused: R1 unit shorter than 5 um |
+
+So with today's core the area row allows the budget to fall by about 15 % only. A budget
+well below the default needs the smaller core of the mismatch budget's cut, or a higher
+fill. The second spec of the tests, `tests/cases/sizing/low_budget.spec`, asks for 260
+nA. Without target files of its own its window sits on the equations, so R1 takes 20
+units of 10.0 um (630.9 kΩ) and I2 is 41 nA. `pirefsizer check` on it (characterise, size,
+emit and check, run once on 2026-12-23) passed the four invariants and read 246.5 nA at
+`ff_hot`, 27 C and 3.3 V against its 260 nA budget and the sizing's 243.7 nA. Its rows
+(TC, settling and the rest) were not run.
+
+## R1
 
 R1 comes from the peaking condition I2·R1 = VT at 27 C, and 25.865 mV over 47 nA is
 550.3 kΩ. By hand, 25.85 mV over 47 nA is 550.0 kΩ (the plan's 517 kΩ was for 50 nA).
@@ -251,7 +344,7 @@ resistance per um:
 | RSR (reference, 1 unit) | 0.1 V at 11.75 nA | 8.51 | 1153.865 |
 | RSN (sink) | 0.1 V at 12.48 nA | 8.01 | 1085.995 |
 | RLA, RLB (loads, half the tail of 2 units) | 0.103 V at 11.75 nA | 8.77 | 1188.48 |
-| RB (holds VB) | | 8.00 | 1084.635 |
+| RB (holds VB) | 94 mV at 11.75 nA | 8.00 | 1084.635 |
 | RSU (start-up) | | 2.00 | 271.18 |
 
 Each is one device in the schematic. The sizing would split a resistor above 5000 um into

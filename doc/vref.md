@@ -31,7 +31,8 @@ holds the three cells as instances of symbols the tool writes from their netlist
 sized devices (one symbol per MOS unit, every degeneration resistor one `res_xhigh_po`
 0.35 um wide), the start-up circuit and the 1 pF `cap_mim_m3_1` output filter (*Start-up and
 output filter study*). The core was changed for a faster loop as *Faster core loop*
-describes: I2 is 47 nA at tt and 27 C, the tail has two bias units, the sink reference one
+describes: I2 is 47 nA at tt and 27 C (the sizing takes it from the spec's 300 nA budget,
+*Sizing of the resistors and the trim*, "Supply budget"), the tail has two bias units, the sink reference one
 with a source resistor of its own, and the start-up lets go when NT rises. Once the core
 runs, the start-up carries leakage only: 14.96 pA at most, at the ff corner, 3.3 V and 85 C,
 from the start-up study's ammeter on the old core's study netlist with the same start-up
@@ -42,8 +43,9 @@ MN6: none of its drains that set I2 or I3 follows VDD, and three recorded attemp
 NMOS cascode made line regulation and PSRR worse (*Faster core loop*, "MN6"). The fault stays
 on the open list as unmet.
 
-`pirefsizer check` runs four invariants on the emitted netlist and stops at the first that
-fails; `make` runs it. The figures below are from `make` on the default spec on 2026-12-23.
+`pirefsizer check` runs four invariants on the emitted netlist and then the supply current
+against the budget, and stops at the first that fails; `make` runs it. The figures below are
+from `make` on the default spec on 2026-12-23.
 
 | Invariant | Result |
 |---|---|
@@ -51,6 +53,7 @@ fails; `make` runs it. The figures below are from `make` on the default spec on 
 | I1 at the peak: I2 at 0.95, 1.00 and 1.05 of VT/R1 with an ideal sink holding V(T) = V(E2), tt, 27 C | I1 35.2430, 35.3218, 35.3122 nA; dips 0.223 % and 0.027 % against the hand figures 1 - x·e^(1-x) of 0.129 % and 0.121 %; their sum 0.999 times the hand sum |
 | I2·R1 = VT within 3 %, closed loop from a 100 us ramp, five process corners, 27 C, 1.8 V, mid code | 1.0188 (fs) to 1.0196 (ff); V(T) - V(E2) -0.16 to -0.22 mV; Vref 1.2218 to 1.2266 V |
 | start-up from zero, five corners at their temperatures, 1.8 and 3.3 V, ramps of 10 us and 1 ms | started in all 20 runs: loop inputs within 20 mV, E2 above 0.3 V, Vref still over the last 100 us and within 2 % of the running value |
+| supply current at the sizing's worst corner (ff_hot's models, 27 C, 3.3 V, mid code), averaged over the last 100 us of a 3 ms run, within `current_max` and within 10 % of the sizing's figure | 282.4 nA against 300 nA; the sizing's figure is 279.3 nA (+1.1 %), and `make rows` read 282.3 nA at ff_hot |
 
 The I2·R1 figure carries the emitter-form IS ratio (x = 1.0104 from the characterisation),
 so it sits about 1 % above VT at every corner. The rest, about 0.9 %, is the drawn sink ratio
