@@ -32,7 +32,7 @@ proc ::pirefsizer::dict_file {path what} {
 }
 
 foreach module {
-    flow/spec flow/run flow/characterise flow/sizing flow/area cells/cell cells/pnp_array/pnp_array flow/layout
+    flow/spec flow/run flow/characterise flow/sizing flow/area flow/centroids cells/cell cells/pnp_array/pnp_array flow/layout
     cells/r_array/r_array cells/trim/trim cells/startup/startup cells/filter/filter cells/core/core
     benches/bench cells/vref/vref flow/check flow/measure
     studies/study studies/startup_study flow/law benches/rows benches/smallsignal flow/calibrate
@@ -96,6 +96,7 @@ proc ::pirefsizer::draw {spec} {
     startup::layout $spec [startup::parameters $sizing]
     filter::layout $spec [filter::parameters $sizing]
     core::layout $spec [core::parameters $sizing]
+    centroids::main $spec $sizing
 }
 
 proc ::pirefsizer::main {argv} {
