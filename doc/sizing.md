@@ -312,7 +312,10 @@ the kit's `diode_pw2dn` model it is a few pA for each switch at 85 C, against at
 or the ring to VSS, because no device sits on those nets in either netlist; the extracted
 capacitances do show the deep n-wells on VDD. In `r_array`, R1 has an odd count and takes
 the centre, the trim run opens around it, and S0 sits 32.4 um from R1's centroid
-(positions file of the layout step). The segments' mismatch is a
+(positions file of the layout step). Measured on the drawn GDS from the units' resistor
+bodies, R1's and R3's centroids lie within 0.0005 um of each other, as do Q1's and Q2's in
+`pnp_array` from their bipolar markers (`build/vref/layout/centroids.md` of the layout
+step of 2026-12-23). The segments' mismatch is a
 resistor ratio, so the trim removes it with the rest of the gain.
 
 ## Sink ratio
