@@ -206,8 +206,21 @@ proc ::pirefsizer::core::schematic {spec parameters} {
 }
 
 # LAYOUT
+# The generator writes its positions file, one drawn device a line as name,
+# group and kit box in um, beside its GDS in the layout folder; a copy goes
+# beside the cell's GDS.
 proc ::pirefsizer::core::layout {spec parameters} {
     variable generator
     check $parameters
-    return [::pirefsizer::cell::draw $spec $parameters core $generator]
+    set folder [::pirefsizer::builddir $spec]
+    set name [dict get $parameters name]
+    set drawn [file join $folder layout $name.positions]
+    set copy [file join $folder $name.positions]
+    file delete $drawn $copy
+    set gds [::pirefsizer::cell::draw $spec [dict replace $parameters positions $drawn] core $generator]
+    if {![file exists $drawn]} {
+        error "magic wrote no positions for $name"
+    }
+    file copy -force $drawn $copy
+    return $gds
 }

@@ -7,6 +7,14 @@ namespace eval core {
     # Kit generator for each width of res_xhigh_po.
     variable resistors {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
     variable grid 0.005 ;# um
+    # Kit cell geometry the routing lands on (um): centre of the source and
+    # drain metal1 strips in from the box side, their ends in from the box's
+    # bottom and top, and the gate bar's centre below the box top.
+    variable strip_edge {pfet 0.325 nfet 0.145}
+    variable strip_ends {pfet {0.31 0.5} nfet {0.13 0.44}}
+    variable gate_drop  {pfet 0.18 nfet 0.165}
+    variable heads 4.16             ;# um, both contact heads of a strip
+    variable slots {0.25 0.72 1.19 1.66} ;# um, via rows in from a strip's end
 }
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] shapes.tcl]
@@ -18,24 +26,32 @@ namespace eval core {
 # The caller gives name, devices (units, w and l of each group) and
 # resistors (w and l of each); these are the drawing rules. The kit's npn
 # cell is 8.62 um square, with its deep n-well 0.4 um inside, and deep
-# n-wells on other nets keep 6.3 um apart.
+# n-wells on other nets keep 6.3 um apart. Resistor strips keep the kit's
+# 0.21 um xhrpoly spacing (poly.9 keeps them 0.48 um from any diffusion).
 proc core::defaults {} {
     return {
         tap_width    0.6
-        well_tap_gap 0.8
+        well_tap_gap 0.3
         ring_width   0.6
-        device_gap   0.6
         guard_gap    1.5
-        nwell_over   0.4
         zone_gap     3.0
         npn_gap      7.0
-        piece_space  0.48
-        resistor_gap 1.0
+        unit_gap     0.06
+        column_gap   0.42
+        row_gap      0.4
+        load_row_gap 0.3
+        nmos_rows    5
+        bay_units    4
+        piece_space  0.21
         piece_most   60
-        track_pitch  0.8
-        wire_width   0.5
+        load_gap     1.0
+        tap_gap      1.0
+        track_pitch  0.7
+        track_width  0.4
+        spine_pitch  0.8
         gds          core.gds
         mag          core.mag
+        positions    core.positions
     }
 }
 
@@ -210,12 +226,18 @@ proc core::check {parameters} {
     }
 
     foreach key [dict keys [defaults]] {
-        if {$key in {gds mag}} {
+        if {$key in {gds mag positions}} {
             continue
         }
         set value [dict get [dict merge [defaults] $parameters] $key]
         if {![number $value] || $value <= 0} {
             error "$key '$value' is not a positive number"
+        }
+    }
+    foreach key {nmos_rows bay_units} {
+        set value [dict get [dict merge [defaults] $parameters] $key]
+        if {![string is integer -strict $value] || $value > 40} {
+            error "$key must be a whole number from 1 to 40, not '$value'"
         }
     }
 }
@@ -246,25 +268,22 @@ proc core::spread {counts} {
     return $row
 }
 
-# Unit names in row order, with their group; a dummy is DUMMY, named
-# PREFIX and its number. The names are the kit cells' names too, so each
-# row's dummies need a prefix of their own.
-proc core::named {row prefix} {
-    set names {}
-    foreach group $row {
-        incr count($group)
-        if {$group eq "DUMMY"} {
-            lappend names [list $prefix$count($group) $group]
-        } else {
-            lappend names [list ${group}_$count($group) $group]
+# Groups of COUNTS, every count even, in a row mirrored about its middle.
+proc core::interleave {counts} {
+    set half [dict create]
+    dict for {group count} $counts {
+        if {$count % 2 != 0} {
+            error "interleave: $group has $count units, not an even number"
         }
+        dict set half $group [expr {$count / 2}]
     }
-    return $names
+    set order [spread $half]
+    return [concat $order [lreverse $order]]
 }
 
-# The PMOS row: the loads at the ends, then a dummy, the tail and sink
-# reference units, and the legs mirrored about the middle, so that the
-# centroids of MP1, MP2 and MP3 coincide.
+# The PMOS row between two dummies: the tail and sink reference units, and
+# the legs mirrored about the middle, so that the centroids of MP1, MP2 and
+# MP3 coincide.
 proc core::pmos_row {devices} {
     set half [dict create]
     foreach group {MP1 MP2 MP3} {
@@ -275,48 +294,138 @@ proc core::pmos_row {devices} {
     set tails [dict get $devices MPT units]
     set left [concat [lrepeat [expr {($tails + 1) / 2}] MPT] [lrepeat [dict get $devices MPB units] MPB]]
     set right [concat [lrepeat [dict get $devices MPV units] MPV] [lrepeat [expr {$tails / 2}] MPT]]
-    set row [concat [lrepeat [dict get $devices MLA units] MLA] DUMMY $left $legs $right DUMMY \
-        [lrepeat [dict get $devices MLB units] MLB]]
-    return [named $row PDUMMY]
+    return [concat DUMMY $left $legs $right DUMMY]
 }
 
-# The NMOS row between two dummies: the tail pair interleaved, then the
-# sink and its reference.
-proc core::nmos_row {devices} {
-    set tail [spread [dict create MND [dict get $devices MND units] MNT [dict get $devices MNT units]]]
-    set sink [spread [dict create MNS [dict get $devices MNS units] MNR [dict get $devices MNR units]]]
-    return [named [concat DUMMY $tail $sink DUMMY] NDUMMY]
-}
-
-# The centroid of each group along a row of NAMED units, in unit places.
-proc core::centroids {named} {
+# A grid of ROWS by COLUMNS, rows from the bottom, that places the groups
+# of COUNTS point-symmetric about its centre, so that all share one
+# centroid. Places left over are DUMMY pairs in the corners; only a group
+# of odd count can take the centre of an odd grid.
+proc core::grid {rows columns counts} {
+    set cells [expr {$rows * $columns}]
+    set total 0
+    dict for {group count} $counts {
+        incr total $count
+    }
+    if {$total > $cells} {
+        error "grid: $total units do not fit in $rows by $columns"
+    }
+    set spare [expr {$cells - $total}]
+    set odd {}
+    dict for {group count} $counts {
+        if {$count % 2 != 0} {
+            lappend odd $group
+        }
+    }
+    if {$spare % 2 != 0 || [llength $odd] != $cells % 2} {
+        error "grid: [join [dict keys $counts] {, }] cannot be placed about the centre of $rows by $columns"
+    }
+    set places [lrepeat $cells {}]
+    if {$cells % 2 != 0} {
+        lset places [expr {$cells / 2}] [lindex $odd 0]
+        dict incr counts [lindex $odd 0] -1
+    }
+    set half [dict create]
+    dict for {group count} $counts {
+        dict set half $group [expr {$count / 2}]
+    }
+    set order [concat [lrepeat [expr {$spare / 2}] DUMMY] [spread $half]]
     set place 0
-    foreach unit $named {
-        lassign $unit name group
-        lappend places($group) $place
+    foreach group $order {
+        lset places $place $group
+        lset places [expr {$cells - 1 - $place}] $group
         incr place
     }
-    set result [dict create]
-    foreach group [lsort [array names places]] {
-        set sum 0.0
-        foreach place $places($group) {
-            set sum [expr {$sum + $place}]
-        }
-        dict set result $group [expr {$sum / [llength $places($group)]}]
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend result [lrange $places [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
     }
     return $result
 }
 
-# RESISTOR PIECES
-# A resistor is cut into as few straight pieces as fit in MOST um each, on
-# the grid and at most one grid step apart; LVS joins them in series again.
-proc core::pieces {length most} {
+# The fewest columns from which a grid of ROWS holds COUNTS about its centre.
+proc core::grid_fit {rows counts} {
+    set total 0
+    dict for {group count} $counts {
+        incr total $count
+    }
+    set columns [expr {($total + $rows - 1) / $rows}]
+    for {set extra 0} {$extra < 3} {incr extra} {
+        if {![catch {grid $rows [expr {$columns + $extra}] $counts} places]} {
+            return $places
+        }
+    }
+    error "grid: no grid of $rows rows holds [join [dict keys $counts] {, }] about its centre"
+}
+
+# The NMOS band, rows from the bottom: a dummy, the sink grid, the tail
+# grid and a dummy, each unit as its group and region.
+proc core::nmos_rows {devices rows} {
+    set sink [grid_fit $rows [dict create MNS [dict get $devices MNS units] MNR [dict get $devices MNR units]]]
+    set tail [grid_fit $rows [dict create MND [dict get $devices MND units] MNT [dict get $devices MNT units]]]
+    set result {}
+    foreach sink_row $sink tail_row $tail {
+        set row [list {DUMMY sink}]
+        foreach group $sink_row {
+            lappend row [list $group sink]
+        }
+        foreach group $tail_row {
+            lappend row [list $group tail]
+        }
+        lappend row {DUMMY tail}
+        lappend result $row
+    }
+    return $result
+}
+
+# The centroid of each group over NAMED units of name, group, x and y.
+proc core::centroids {named} {
+    foreach unit $named {
+        lassign $unit name group x y
+        lappend places($group) [list $x $y]
+    }
+    set result [dict create]
+    foreach group [lsort [array names places]] {
+        set sum_x 0.0
+        set sum_y 0.0
+        foreach place $places($group) {
+            set sum_x [expr {$sum_x + [lindex $place 0]}]
+            set sum_y [expr {$sum_y + [lindex $place 1]}]
+        }
+        set count [llength $places($group)]
+        dict set result $group [list [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
+    }
+    return $result
+}
+
+# Units of a grid of ROWS as name, group, column and row.
+proc core::grid_units {rows} {
+    set units {}
+    set row_index 0
+    foreach row $rows {
+        set column 0
+        foreach entry $row {
+            lappend units [list {} [lindex $entry 0] $column $row_index]
+            incr column
+        }
+        incr row_index
+    }
+    return $units
+}
+
+# RESISTOR STRIPS
+# A resistor is cut into COUNT straight strips, on the grid and at most one
+# grid step apart; LVS joins them in series again. Without COUNT, as few as
+# fit in MOST um each.
+proc core::pieces {length most {count 0}} {
     variable grid
     if {$most < $grid} {
         error "no room for a resistor piece: $most um"
     }
     set steps [expr {round($length / $grid)}]
-    set count [expr {int(ceil($length / $most - 1e-9))}]
+    if {$count == 0} {
+        set count [expr {int(ceil($length / $most - 1e-9))}]
+    }
     set base [expr {$steps / $count}]
     set extra [expr {$steps - $base * $count}]
     set lengths {}
@@ -326,14 +435,118 @@ proc core::pieces {length most} {
     return $lengths
 }
 
+# An even number of strips, so that both ends of a resistor lie on the
+# side of the row where its nets are.
+proc core::strips {length most} {
+    set count [llength [pieces $length $most]]
+    return [pieces $length $most [expr {$count + $count % 2}]]
+}
+
+# The resistor blocks from the left: members, the side their ends leave
+# by, and how their strips are ordered.
+proc core::blocks {} {
+    return {
+        {RS1 RS2 RS3} top interleave
+        {RSN RSR} bottom interleave
+        {RLA RLB} top interleave
+        {RSPB RSB RB} top sequential
+    }
+}
+
+proc core::rail {net} {
+    return [expr {$net in {VDD VSS}}]
+}
+
+# Columns of the resistor row from the left, each as resistor and block,
+# with a dummy strip (block -1) at both ends of every block.
+proc core::resistor_row {resistors most} {
+    set columns [list {DUMMY -1}]
+    set block 0
+    foreach {members side kind} [blocks] {
+        set counts [dict create]
+        foreach resistor $members {
+            dict set counts $resistor [llength [strips [dict get $resistors $resistor l] $most]]
+        }
+        if {$kind eq "interleave"} {
+            set order [interleave $counts]
+        } else {
+            set order {}
+            dict for {resistor count} $counts {
+                set order [concat $order [lrepeat $count $resistor]]
+            }
+        }
+        foreach resistor $order {
+            lappend columns [list $resistor $block]
+        }
+        lappend columns {DUMMY -1}
+        incr block
+    }
+    return $columns
+}
+
+# The columns of each resistor in chain order, from its rail end to its
+# signal end. A signal end is wired up on metal4, which needs a column
+# between two of them, so each block's chains run the way that keeps its
+# signal ends apart.
+proc core::chains {columns} {
+    set members [dict create]
+    set index 0
+    foreach column $columns {
+        lassign $column resistor block
+        if {$resistor ne "DUMMY"} {
+            dict lappend members $block $resistor $index
+        }
+        incr index
+    }
+    set result [dict create]
+    dict for {block list} $members {
+        set places [dict create]
+        foreach {resistor index} $list {
+            dict lappend places $resistor $index
+        }
+        set names [dict keys $places]
+        set found 0
+        for {set choice 0} {$choice < (1 << [llength $names])} {incr choice} {
+            set ends {}
+            set trial [dict create]
+            set bit 0
+            foreach resistor $names {
+                set chain [dict get $places $resistor]
+                if {$choice & (1 << $bit)} {
+                    set chain [lreverse $chain]
+                }
+                dict set trial $resistor $chain
+                lappend ends [lindex $chain end]
+                incr bit
+            }
+            set apart 1
+            foreach first $ends {
+                foreach second $ends {
+                    if {$first != $second && abs($first - $second) < 2} {
+                        set apart 0
+                    }
+                }
+            }
+            if {$apart} {
+                set result [dict merge $result $trial]
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "resistor block [join $names {, }]: no order keeps the signal ends apart"
+        }
+    }
+    return $result
+}
+
 # DEVICES
-# MOS devices are drawn with one gate contact, facing the channel: below
-# for the PMOS row, on top for the NMOS row. Returns the drawn box.
-proc core::mos_draw {kind cell size x y gate} {
+# MOS units are drawn with their gate contact on top. Returns the drawn box.
+proc core::mos_draw {kind cell size x y} {
     variable generators
     box_set $x $y $x $y
     magic::gencell [dict get $generators $kind] $cell w [dict get $size w] l [dict get $size l] \
-        nf 1 guard 0 topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}]
+        nf 1 guard 0 topc 1 botc 0
     select cell $cell
     set drawn [box values]
     select clear
@@ -361,67 +574,135 @@ proc core::npn_draw {cell x y} {
     return $drawn
 }
 
-# Sizes as {width height} of a unit of each group, and the height a
-# resistor piece adds to its length, from a dry run in a scratch cell.
-proc core::measure {parameters} {
+# Width and height of each kind and size, from a dry run in a scratch cell.
+proc core::measure {sizes} {
     load core_measure
-    set sizes [dict create]
+    set result [dict create]
     set x 0
-    dict for {group entry} [groups] {
-        set kind [lindex $entry 0]
-        lassign [mos_draw $kind S$group [dict get $parameters devices $group] $x 0 \
-            [expr {$kind eq "pfet" ? "bottom" : "top"}]] llx lly urx ury
-        dict set sizes $group [list [expr {$urx - $llx}] [expr {$ury - $lly}]]
+    set count 0
+    foreach {kind size} $sizes {
+        incr count
+        lassign [mos_draw $kind S$count $size $x 0] llx lly urx ury
+        dict set result [list $kind $size] [list [expr {$urx - $llx}] [expr {$ury - $lly}]]
         set x [expr {$urx + 10}]
     }
-    set w [dict get [lindex [dict values [dict get $parameters resistors]] 0] w]
-    lassign [piece_draw $w SR 10 $x 0] llx lly urx ury
-    dict set sizes head [expr {$ury - $lly - 10}]
-    lassign [npn_draw SQ [expr {$urx + 10}] 0] llx lly urx ury
-    dict set sizes npn [expr {$urx - $llx}]
-    return $sizes
+    lassign [npn_draw SQ $x 0] llx lly urx ury
+    dict set result npn [expr {$urx - $llx}]
+    return $result
 }
 
-# The strips' x, the middle of the diffusion, and the gate contact. A
-# PMOS box holds the kit's n-well, a substrate surround wider than the
-# diffusion's poly extension.
-proc core::terminals {kind size drawn} {
-    lassign $drawn llx lly urx ury
-    set rules $sky130::ruleset
-    set w [dict get $size w]
-    set extension [dict get $rules gate_extension]
-    set inset [expr {$kind eq "pfet" ? [dict get $rules sub_surround] : 0}]
-    set edge [expr {$inset + [dict get $rules diff_surround] + [dict get $rules contact_size] / 2.0}]
-    set x [expr {($llx + $urx) / 2.0}]
-    if {$kind eq "pfet"} {
-        set top [expr {$ury - $inset - $extension}]
-        set bottom [expr {$top - $w}]
-        set gate [list $x [expr {$lly + $inset + 0.03}]]
-    } else {
-        set bottom [expr {$lly + $inset + $extension}]
-        set top [expr {$bottom + $w}]
-        set gate [list $x [expr {$ury - $inset - 0.03}]]
-    }
-    return [dict create left [expr {$llx + $edge}] right [expr {$urx - $edge}] \
-        middle [expr {($bottom + $top) / 2.0}] gate $gate]
+# ROUTING
+# Via1 to metal3, centred on X Y.
+proc core::stack {x y} {
+    via1 $x $y
+    fill [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}] m2
+    via2 $x $y
+    fill [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] m3
 }
 
-# Gate bar over the contact. The kit's metal1 pad on a gate contact lies
-# 0.05 to 0.28 um inside the box; below a PMOS the bar stops 0.2 um short
-# of the strips, which the kit runs down to the diffusion's edge.
-proc core::gate_bar {kind size drawn} {
-    lassign $drawn llx lly urx ury
-    set rules $sky130::ruleset
-    set inset [expr {$kind eq "pfet" ? [dict get $rules sub_surround] : 0}]
-    set x [expr {($llx + $urx) / 2.0}]
-    set half [expr {[dict get $size l] / 2.0 - 0.02}]
-    if {$kind eq "pfet"} {
-        set y [expr {$lly + $inset}]
-        fill [expr {$x - $half}] [expr {$y - 0.22}] [expr {$x + $half}] [expr {$y + 0.12}] m1
-    } else {
-        set y [expr {$ury - $inset}]
-        fill [expr {$x - $half}] [expr {$y - 0.28}] [expr {$x + $half}] [expr {$y + 0.22}] m1
+proc core::via3 {x y} {
+    fill [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] m3 m4
+    fill [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] via3
+}
+
+# A horizontal metal3 track of NET; tracks are drawn and joined at the end.
+proc core::track {net y left right} {
+    variable tracks
+    lappend tracks [list $net $y $left $right]
+}
+
+# A vertical metal4 spine of NET at X, joining every track of its net that
+# it crosses between LOW and HIGH.
+proc core::spine {net x {low -1e9} {high 1e9}} {
+    variable spines
+    lappend spines [list $net $x $low $high]
+}
+
+proc core::routes_draw {width} {
+    variable tracks
+    variable spines
+    set half [expr {$width / 2.0}]
+    foreach entry $tracks {
+        lassign $entry net y left right
+        fill $left [expr {$y - $half}] $right [expr {$y + $half}] m3
     }
+    foreach entry $spines {
+        lassign $entry net x low high
+        set ys {}
+        foreach entry $tracks {
+            lassign $entry other y left right
+            if {$other eq $net && $left <= $x - 0.2 && $right >= $x + 0.2 && $y >= $low && $y <= $high} {
+                lappend ys $y
+            }
+        }
+        if {[llength $ys] < 2} {
+            error "spine $net at $x um meets [llength $ys] track"
+        }
+        set ys [lsort -real $ys]
+        fill [expr {$x - $half}] [expr {[lindex $ys 0] - $half}] [expr {$x + $half}] [expr {[lindex $ys end] + $half}] m4
+        foreach y $ys {
+            via3 $x $y
+        }
+    }
+}
+
+# Metal1 from the drain or source strip on SIDE up to the gate bar, for a
+# unit whose terminal is its gate's net.
+proc core::tie {kind side llx urx ury} {
+    variable strip_edge
+    variable strip_ends
+    variable gate_drop
+    set edge [dict get $strip_edge $kind]
+    set gate [expr {$ury - [dict get $gate_drop $kind]}]
+    set top [expr {$ury - [lindex [dict get $strip_ends $kind] 1]}]
+    if {$side eq "left"} {
+        set x [expr {$llx + $edge}]
+        fill [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] [expr {$gate + 0.115}] m1
+        fill [expr {$x - 0.115}] [expr {$gate - 0.115}] [expr {$x + 0.3}] [expr {$gate + 0.115}] m1
+    } else {
+        set x [expr {$urx - $edge}]
+        fill [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] [expr {$gate + 0.115}] m1
+        fill [expr {$x - 0.3}] [expr {$gate - 0.115}] [expr {$x + 0.115}] [expr {$gate + 0.115}] m1
+    }
+}
+
+# Drain on the left strip, source on the right. SLOTS gives the track y of
+# each strip net; the gate lands on the track over the gate bar. A
+# terminal on the gate's net is tied to the gate in metal1, and a unit
+# with every terminal on one net lands both strips on that net's track.
+proc core::unit_route {kind box drain gate source slots} {
+    variable strip_edge
+    variable gate_drop
+    lassign $box llx lly urx ury
+    set edge [dict get $strip_edge $kind]
+    set left [expr {$llx + $edge}]
+    set right [expr {$urx - $edge}]
+    if {$drain eq $gate && $source eq $gate} {
+        tie $kind left $llx $urx $ury
+        tie $kind right $llx $urx $ury
+        stack $left [dict get $slots $drain]
+        stack $right [dict get $slots $source]
+        return
+    }
+    if {$drain eq $gate} {
+        tie $kind left $llx $urx $ury
+    } else {
+        stack $left [dict get $slots $drain]
+    }
+    stack $right [dict get $slots $source]
+    stack [expr {($llx + $urx) / 2.0}] [expr {$ury - [dict get $gate_drop $kind]}]
+}
+
+# POSITIONS
+proc core::place {name group box} {
+    variable placed
+    lappend placed [list $name $group {*}$box]
+}
+
+proc core::dummy_name {} {
+    variable dummies
+    incr dummies
+    return DUMMY_$dummies
 }
 
 # LABELS
@@ -437,233 +718,489 @@ proc core::port_draw {name index llx lly urx ury} {
 }
 
 # TOP CELL
-# Two zones around two channels of metal3 tracks, a track for every net in
-# each. The NMOS row lies below and rises on metal2 to the lower channel;
-# the PMOS row, the resistors and the npn pair lie above and drop to the
-# upper one. Metal2 ties at the left join each net's two tracks, so that
-# no riser from below meets one from above. The cell is drawn with the
-# kit's device cells as instances, then flattened.
+# From the bottom: the NMOS band of sink and tail grids over the cell's
+# p+ ring, a p+ tap strip, the resistor row with the loads beside it, and
+# the PMOS row with the npn pair beside it. Metal3 tracks run over each
+# band; metal4 spines over the loads join the bands, and metal4 drops
+# take each resistor's signal end to its band. The resistors' rail ends
+# land on metal3 rails above the row (VDD, VSS) and on the tap strip below
+# it (VSS). The cell is drawn with the kit's device cells as instances,
+# then flattened.
 proc core::main {parameters} {
+    variable tracks {}
+    variable spines {}
+    variable placed {}
+    variable dummies 0
+    variable strip_edge
+    variable heads
+    variable slots
     set parameters [dict merge [defaults] $parameters]
     check $parameters
     set name [dict get $parameters name]
     set devices [dict get $parameters devices]
-    foreach key {tap_width ring_width device_gap guard_gap nwell_over zone_gap npn_gap piece_space
-            resistor_gap well_tap_gap piece_most track_pitch wire_width} {
+    foreach key {tap_width well_tap_gap ring_width guard_gap zone_gap npn_gap unit_gap column_gap
+            row_gap load_row_gap nmos_rows bay_units piece_space piece_most load_gap tap_gap
+            track_pitch track_width spine_pitch} {
         set $key [dict get $parameters $key]
     }
-    set half [expr {$wire_width / 2.0}]
+    set nwell_over 0.33
+    # The kit's pfet box holds its p+ diffusion only 0.31 um inside the
+    # n-well, short of the 0.33 um of diff/tap.17.
+    set well_margin 0.1
 
     units microns
     drc off
-    set sizes [measure $parameters]
-    set nets [nets]
-    set count [llength $nets]
-    set pmos [pmos_row $devices]
-    set nmos [nmos_row $devices]
-
-    # heights
+    set load_size [dict get $devices MLA]
+    dict set load_size w [expr {[dict get $load_size w] / 2.0}]
+    set wanted {}
+    dict for {group entry} [groups] {
+        lappend wanted [lindex $entry 0] [dict get $devices $group]
+    }
+    lappend wanted pfet $load_size
+    set sizes [measure $wanted]
     set npn [dict get $sizes npn]
-    set npn_block [expr {$npn + 2 * ($guard_gap + $tap_width)}]
-    set nmos_tall 0
-    dict for {group entry} [groups] {
-        if {[lindex $entry 0] eq "nfet"} {
-            set nmos_tall [expr {max($nmos_tall, [lindex [dict get $sizes $group] 1])}]
+
+    # RESISTOR PLAN
+    set width_r [dict get [lindex [dict values [dict get $parameters resistors]] 0] w]
+    set pitch_r [expr {$width_r + $piece_space}]
+    set columns [resistor_row [dict get $parameters resistors] $piece_most]
+    set chains [chains $columns]
+    set lengths [dict create]
+    set tallest 0
+    foreach resistor [dict keys [resistor_nets]] {
+        set list [strips [dict get $parameters resistors $resistor l] $piece_most]
+        dict set lengths $resistor $list
+        set tallest [expr {max($tallest, [lindex $list 0])}]
+    }
+    set row_height [expr {$tallest + $heads}]
+    set width_row [expr {([llength $columns] - 1) * $pitch_r + $width_r}]
+
+    # FLOOR PLAN
+    set x0 [expr {$ring_width + $guard_gap}]
+    set y0 $x0
+    set sink_box [dict get $sizes [list nfet [dict get $devices MNS]]]
+    set tail_box [dict get $sizes [list nfet [dict get $devices MND]]]
+    foreach group {MNS MNR} {
+        set box [dict get $sizes [list nfet [dict get $devices $group]]]
+        lset sink_box 0 [expr {max([lindex $sink_box 0], [lindex $box 0])}]
+        lset sink_box 1 [expr {max([lindex $sink_box 1], [lindex $box 1])}]
+    }
+    foreach group {MND MNT} {
+        set box [dict get $sizes [list nfet [dict get $devices $group]]]
+        lset tail_box 0 [expr {max([lindex $tail_box 0], [lindex $box 0])}]
+        lset tail_box 1 [expr {max([lindex $tail_box 1], [lindex $box 1])}]
+    }
+    set nmos [nmos_rows $devices $nmos_rows]
+    set row_tall [expr {max([lindex $sink_box 1], [lindex $tail_box 1])}]
+    set row_pitch [expr {$row_tall + $row_gap}]
+    set sink_pitch [expr {[lindex $sink_box 0] + $column_gap}]
+    set tail_pitch [expr {[lindex $tail_box 0] + $column_gap}]
+    set sink_columns 0
+    set tail_columns 0
+    foreach entry [lindex $nmos 0] {
+        if {[lindex $entry 1] eq "sink"} {
+            incr sink_columns
+        } else {
+            incr tail_columns
         }
     }
-    set pmos_tall 0
-    dict for {group entry} [groups] {
-        if {[lindex $entry 0] eq "pfet"} {
-            set pmos_tall [expr {max($pmos_tall, [lindex [dict get $sizes $group] 1])}]
-        }
-    }
-    set lower [expr {$ring_width + $guard_gap}]
-    set lower_top [expr {$lower + $nmos_tall}]
-    set channel_b [expr {$lower_top + $guard_gap + $half}]
-    set channel_a [expr {$channel_b + ($count + 1) * $track_pitch}]
-    set upper [expr {$channel_a + ($count - 1) * $track_pitch + $guard_gap + $half}]
-    set block [expr {$nwell_over + $tap_width + $device_gap}]
-    set upper_top [expr {$upper + 2 * $block + $pmos_tall}]
-    set height [expr {$upper_top + $guard_gap + $ring_width}]
+    set band_width [expr {$sink_columns * $sink_pitch + $tail_columns * $tail_pitch - $column_gap}]
+    set band_top [expr {$y0 + ($nmos_rows - 1) * $row_pitch + $row_tall}]
+    set tap_low [expr {$band_top + $tap_gap}]
+    set tap_high [expr {$tap_low + $tap_width}]
+    set tap_y [expr {($tap_low + $tap_high) / 2.0}]
+    set y_bottom [expr {$tap_high + $tap_gap}]
+    set y_top [expr {$y_bottom + $row_height}]
+    set pmos_y [expr {$y_top + 1.5}]
+    set load_x [expr {$x0 + $width_row + $load_gap}]
+
+    set spine_nets {VSS VDD NB NT TL PG CB SLA SLB}
     set index 0
-    foreach net $nets {
-        set track_b($net) [expr {$channel_b + $index * $track_pitch}]
-        set track_a($net) [expr {$channel_a + $index * $track_pitch}]
-        set tie($net) [expr {$ring_width + $guard_gap + $half + $index * $track_pitch}]
+    foreach net $spine_nets {
+        set spine_x($net) [expr {$load_x + 1.0 + $index * $spine_pitch}]
         incr index
     }
-    set start [expr {$ring_width + $guard_gap + $count * $track_pitch + $guard_gap}]
+    set spine_end [expr {$spine_x([lindex $spine_nets end]) + 0.4}]
+    set band_right [expr {max($x0 + $band_width, $spine_end + 0.8)}]
+    set band_left [expr {$band_right - $band_width}]
+    if {$band_right - [lindex $tail_box 0] > $spine_x([lindex $spine_nets 0]) - 0.4} {
+        error "the spines miss the NMOS band's last dummy"
+    }
 
     load ${name}_drawn
-    set risers {}
 
-    # NMOS ROW
-    # A dummy, as large as a sink unit, has every terminal on VSS.
-    set x $start
-    foreach unit $nmos {
-        lassign $unit device group
-        if {$group eq "DUMMY"} {
-            set size [dict get $devices MNS]
-            lassign {nfet VSS VSS VSS} kind drain gate source
-        } else {
-            set size [dict get $devices $group]
-            lassign [dict get [groups] $group] kind drain gate source
+    # NMOS BAND
+    # Tracks of each row: four over the strips and one over the gate bars.
+    # The sink's gate track carries NB, the tail's NT; NB steps down to the
+    # tail's second track on a metal4 jog to reach its spine.
+    set tail_start [expr {$band_left + $sink_columns * $sink_pitch}]
+    set jog [expr {$tail_start + 1.0}]
+    set sink_end [expr {$tail_start - 0.7}]
+    for {set row 0} {$row < $nmos_rows} {incr row} {
+        set y [expr {$y0 + $row * $row_pitch}]
+        set level {}
+        foreach offset {0.45 1.15 1.85 2.55} {
+            lappend level [expr {$y + $offset}]
         }
-        set drawn [mos_draw nfet $device $size $x $lower top]
-        gate_bar nfet $size $drawn
-        set at [terminals nfet $size $drawn]
-        lappend risers [list [dict get $at left] [dict get $at middle] $drain lower]
-        lappend risers [list {*}[dict get $at gate] $gate lower]
-        lappend risers [list [dict get $at right] [dict get $at middle] $source lower]
-        set x [expr {[lindex $drawn 2] + $device_gap}]
+        set gate_y [expr {$y + $row_tall - 0.165}]
+        track E1 [lindex $level 0] $band_left $sink_end
+        track TL [lindex $level 0] $tail_start $band_right
+        track SN [lindex $level 1] $band_left $sink_end
+        track NB [lindex $level 1] $tail_start $band_right
+        track SR [lindex $level 2] $band_left $sink_end
+        track VSS [lindex $level 3] $band_left $band_right
+        track NB $gate_y $band_left [expr {$jog + 0.2}]
+        track NT $gate_y [expr {$jog + 0.9}] $band_right
+        set strip_slots [dict create E1 [lindex $level 0] TL [lindex $level 0] SN [lindex $level 1] \
+            SR [lindex $level 2] VSS [lindex $level 3]]
+        set x $band_left
+        foreach entry [lindex $nmos $row] {
+            lassign $entry group region
+            if {$group eq "DUMMY"} {
+                set size [dict get $devices [expr {$region eq "sink" ? "MNS" : "MND"}]]
+                set cell [dummy_name]
+                lassign {VSS VSS VSS} drain gate source
+                set tag DUMMY
+            } else {
+                set size [dict get $devices $group]
+                incr count($group)
+                set cell ${group}_$count($group)
+                lassign [lrange [dict get [groups] $group] 1 3] drain gate source
+                set tag $group
+            }
+            set drawn [mos_draw nfet $cell $size $x $y]
+            place $cell $tag $drawn
+            unit_route nfet $drawn $drain $gate $source $strip_slots
+            set x [expr {$x + ($region eq "sink" ? $sink_pitch : $tail_pitch)}]
+        }
     }
-    set lower_right $x
+    spine NB $jog $y0 $band_top
+    spine E1 [expr {$band_left + [lindex $sink_box 0] / 2.0}]
+
+    # RESISTOR ROW
+    # Top-ended blocks hang from the row's top, bottom-ended ones stand on
+    # its bottom; dummies span the row. Joins between neighbouring strips
+    # are metal1 bars, others metal2 tracks over the heads, in the via rows
+    # that the ends leave free.
+    set blocks [blocks]
+    set strip_box [dict create]
+    set index 0
+    set number [dict create]
+    foreach column $columns {
+        lassign $column resistor block
+        set x [expr {$x0 + $index * $pitch_r}]
+        if {$resistor eq "DUMMY"} {
+            set cell [dummy_name]
+            set length [expr {$row_height - $heads}]
+            set y $y_bottom
+            set tag DUMMY
+        } else {
+            dict incr number $resistor
+            set strip [dict get $number $resistor]
+            set length [lindex [dict get $lengths $resistor] [expr {$strip - 1}]]
+            set side [lindex $blocks [expr {3 * $block + 1}]]
+            set y [expr {$side eq "top" ? $y_top - $length - $heads : $y_bottom}]
+            set cell ${resistor}_$strip
+            set tag $resistor
+        }
+        set drawn [piece_draw $width_r $cell $length $x $y]
+        place $cell $tag $drawn
+        dict set strip_box $index $drawn
+        incr index
+    }
+
+    set rail_y(VDD) [expr {$y_top + 0.6}]
+    set rail_y(VSS) [expr {$y_top + 1.3}]
+    set drop_y [expr {$y_top + 2.0}]
+    set rise_y [expr {$y_bottom - 0.6}]
+    set m2 {}
+    set ends {}
+    dict for {resistor chain} $chains {
+        lassign [dict get [resistor_nets] $resistor] first second
+        set signal [expr {[rail $first] ? $second : $first}]
+        set rail_net [expr {[rail $first] ? $first : $second}]
+        if {[rail $signal] || ![rail $rail_net]} {
+            error "$resistor: needs one rail end and one signal end"
+        }
+        set block [lindex $columns [lindex $chain 0] 1]
+        set side [lindex $blocks [expr {3 * $block + 1}]]
+        lappend ends [list [lindex $chain 0] $rail_net $side]
+        lappend ends [list [lindex $chain end] $signal $side]
+        set far [expr {$side eq "top" ? "bottom" : "top"}]
+        for {set link 0} {$link < [llength $chain] - 1} {incr link} {
+            lappend joins([expr {$link % 2 == 0 ? $far : $side}]) \
+                [list [lindex $chain $link] [lindex $chain [expr {$link + 1}]] [expr {$link % 2 == 0 ? 0 : 1}]]
+        }
+    }
+    set index 0
+    foreach column $columns {
+        if {[lindex $column 0] eq "DUMMY"} {
+            lappend ends [list $index VSS top] [list $index VSS bottom]
+        }
+        incr index
+    }
+
+    foreach end [concat [lrepeat 1 top] [lrepeat 1 bottom]] {
+        if {![info exists joins($end)]} {
+            continue
+        }
+        foreach join [lsort -integer -index 0 [lmap entry $joins($end) {
+                list [expr {min([lindex $entry 0], [lindex $entry 1])}] [expr {max([lindex $entry 0], [lindex $entry 1])}] [lindex $entry 2]}]] {
+            lassign $join left right skip
+            lassign [dict get $strip_box $left] llx lly urx ury
+            lassign [dict get $strip_box $right] rlx rly rux ruy
+            set tip [expr {$end eq "top" ? $ury : $lly}]
+            set inward [expr {$end eq "top" ? -1 : 1}]
+            if {$right - $left == 1} {
+                set near [expr {$tip + $inward * 0.6}]
+                set far_y [expr {$tip + $inward * 1.6}]
+                fill [expr {$llx + 0.05}] [expr {min($near, $far_y)}] [expr {$rux - 0.05}] [expr {max($near, $far_y)}] m1
+                continue
+            }
+            set xa [expr {($llx + $urx) / 2.0}]
+            set xb [expr {($rlx + $rux) / 2.0}]
+            set done 0
+            foreach offset [lrange $slots $skip end] {
+                set y [expr {$tip + $inward * $offset}]
+                set rect [list [expr {$xa - 0.16}] [expr {$y - 0.16}] [expr {$xb + 0.16}] [expr {$y + 0.16}]]
+                set clash 0
+                foreach other $m2 {
+                    lassign $other ox1 oy1 ox2 oy2
+                    if {[lindex $rect 0] < $ox2 + 0.1399 && $ox1 < [lindex $rect 2] + 0.1399 &&
+                            [lindex $rect 1] < $oy2 + 0.1399 && $oy1 < [lindex $rect 3] + 0.1399} {
+                        set clash 1
+                        break
+                    }
+                }
+                if {!$clash} {
+                    lappend m2 $rect
+                    fill {*}$rect m2
+                    via1 $xa $y
+                    via1 $xb $y
+                    set done 1
+                    break
+                }
+            }
+            if {!$done} {
+                error "no via row left for the join of columns $left and $right at the $end ($xa $xb $tip) [lrange $m2 end-3 end]"
+            }
+        }
+    }
+
+    # Ends: a rail end rises to its metal3 rail or drops to the tap strip;
+    # a signal end turns to metal4 beyond the row.
+    set rail_left 1e9
+    foreach entry $ends {
+        lassign $entry column net side
+        lassign [dict get $strip_box $column] llx lly urx ury
+        set x [expr {($llx + $urx) / 2.0}]
+        if {$side eq "top"} {
+            set y [expr {$ury - [lindex $slots 0]}]
+            set target [expr {[rail $net] ? $rail_y($net) : $drop_y}]
+            fill [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$target + 0.22}] m2
+            via1 $x $y
+            via2 $x $target
+            if {[rail $net]} {
+                set rail_left [expr {min($rail_left, $x - 0.3)}]
+            } else {
+                track $net $target [expr {$x - 0.3}] [expr {$x + 0.3}]
+                spine $net $x [expr {$target - 0.01}]
+            }
+        } else {
+            set y [expr {$lly + [lindex $slots 0]}]
+            if {$net eq "VSS"} {
+                fill [expr {$x - 0.16}] [expr {$tap_y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}] m2
+                via1 $x $y
+                via1 $x $tap_y
+            } else {
+                if {$x - 0.8 < $band_left + [lindex $sink_box 0] || $x + 0.2 > $sink_end} {
+                    error "the $net end of the resistor row at $x um lies off the sink grid"
+                }
+                fill [expr {$x - 0.16}] [expr {$rise_y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}] m2
+                via1 $x $y
+                via2 $x $rise_y
+                track $net $rise_y [expr {$x - 0.3}] [expr {$x + 0.3}]
+                spine $net $x -1e9 [expr {$rise_y + 0.01}]
+            }
+        }
+    }
+    foreach net {VDD VSS} {
+        track $net $rail_y($net) $rail_left [expr {$spine_x($net) + 0.3}]
+    }
+
+    # LOADS
+    # MLA and MLB each in two halves, crossed in a two by two grid, in an
+    # n-well with a tap strip beside every column.
+    set load_box [dict get $sizes [list pfet $load_size]]
+    lassign $load_box load_w load_h
+    set load_y $y_bottom
+    set load_right [expr {$load_x + 2 * $nwell_over + 3 * $tap_width + 4 * $well_tap_gap + 2 * $load_w}]
+    set load_top [expr {$load_y + 2 * $load_h + $load_row_gap}]
+    fill $load_x [expr {$load_y - $well_margin}] $load_right [expr {$load_top + $well_margin}] nwell
+    set x [expr {$load_x + $nwell_over}]
+    set tap_xs {}
+    set column_xs {}
+    for {set column 0} {$column < 3} {incr column} {
+        tap_side $x [expr {$load_y + $nwell_over}] [expr {$x + $tap_width}] [expr {$load_top - $nwell_over}] \
+            $tap_width mvnsd mvnsc
+        lappend tap_xs [expr {$x + $tap_width / 2.0}]
+        set x [expr {$x + $tap_width + $well_tap_gap}]
+        if {$column < 2} {
+            lappend column_xs $x
+            set x [expr {$x + $load_w + $well_tap_gap}]
+        }
+    }
+    set crossed {{MLA a MLB a} {MLB b MLA b}}
+    for {set row 0} {$row < 2} {incr row} {
+        set y [expr {$load_y + $row * ($load_h + $load_row_gap)}]
+        set slots_load [dict create PG [expr {$y + 1.0}] SLA [expr {$y + 1.7}] SLB [expr {$y + 2.4}] \
+            VDD [expr {$y + 3.1}]]
+        dict for {net level} $slots_load {
+            track $net $level $load_x $load_right
+        }
+        track CB [expr {$y + $load_h - 0.18}] $load_x $load_right
+        foreach tap $tap_xs {
+            stack $tap [dict get $slots_load VDD]
+        }
+        foreach {group half} [lindex $crossed $row] x $column_xs {
+            set cell ${group}_1$half
+            set drawn [mos_draw pfet $cell $load_size $x $y]
+            place $cell $group $drawn
+            lassign [lrange [dict get [groups] $group] 1 3] drain gate source
+            unit_route pfet $drawn $drain $gate $source $slots_load
+        }
+    }
 
     # PMOS ROW
-    # A dummy has every terminal on VDD. An n+ strip between units keeps
-    # every p+ diffusion within 15 um of a well tap (LU.3).
-    set well_left $start
-    set strips {}
-    set x [expr {$well_left + $block}]
-    set y [expr {$upper + $block}]
-    foreach unit $pmos {
-        lassign $unit device group
+    # An n+ tap strip after every few units keeps each p+ diffusion within
+    # 15 um of a well tap (LU.3).
+    set pmos_h [lindex [dict get $sizes [list pfet [dict get $devices MP1]]] 1]
+    set order {VDD S1 S2 S3 SPB SB VB VREF NT NB SLA SLB VSS PG E2 TL T CB}
+    set upper [dict create]
+    set index 0
+    foreach net $order {
+        dict set upper $net [expr {$pmos_y + 1.3 + $index * $track_pitch}]
+        incr index
+    }
+    set gate_y [expr {$pmos_y + $pmos_h - 0.18}]
+    set row [pmos_row $devices]
+    set x [expr {$x0 + $nwell_over}]
+    set taps {}
+    set index 0
+    foreach group $row {
+        if {$index % $bay_units == 0} {
+            if {$index > 0} {
+                set x [expr {$x - $unit_gap + $well_tap_gap}]
+            }
+            lappend taps $x
+            set x [expr {$x + $tap_width + $well_tap_gap}]
+        }
         if {$group eq "DUMMY"} {
             set size [dict get $devices MP1]
-            lassign {pfet VDD VDD VDD} kind drain gate source
+            set cell [dummy_name]
+            lassign {VDD VDD VDD} drain gate source
         } else {
             set size [dict get $devices $group]
-            lassign [dict get [groups] $group] kind drain gate source
+            incr count($group)
+            set cell ${group}_$count($group)
+            lassign [lrange [dict get [groups] $group] 1 3] drain gate source
         }
-        set drawn [mos_draw pfet $device $size $x $y bottom]
-        gate_bar pfet $size $drawn
-        set at [terminals pfet $size $drawn]
-        lappend risers [list [dict get $at left] [dict get $at middle] $drain upper]
-        lappend risers [list {*}[dict get $at gate] $gate upper]
-        lappend risers [list [dict get $at right] [dict get $at middle] $source upper]
-        set x [expr {[lindex $drawn 2] + $well_tap_gap}]
-        lappend strips $x
-        set x [expr {$x + $tap_width + $well_tap_gap}]
+        set drawn [mos_draw pfet $cell $size $x $pmos_y]
+        place $cell $group $drawn
+        unit_route pfet $drawn $drain $gate $source $upper
+        set x [expr {[lindex $drawn 2] + $unit_gap}]
+        incr index
     }
-    set strips [lrange $strips 0 end-1]
-    set well_right [expr {$x - $tap_width - 2 * $well_tap_gap + $device_gap + $block}]
-    set ring [list [expr {$well_left + $nwell_over}] [expr {$upper + $nwell_over}] \
-        [expr {$well_right - $nwell_over}] [expr {$upper_top - $nwell_over}]]
-    fill $well_left $upper $well_right $upper_top nwell
-    tap_ring {*}$ring $tap_width mvnsd mvnsc
-    foreach strip $strips {
-        tap_side $strip [lindex $ring 1] [expr {$strip + $tap_width}] [lindex $ring 3] $tap_width mvnsd mvnsc
+    set x [expr {$x - $unit_gap + $well_tap_gap}]
+    lappend taps $x
+    set pmos_right [expr {$x + $tap_width + $nwell_over}]
+    set pmos_top [expr {$pmos_y + $pmos_h}]
+    fill $x0 [expr {$pmos_y - $well_margin}] $pmos_right [expr {$pmos_top + $well_margin}] nwell
+    foreach tap $taps {
+        tap_side $tap [expr {$pmos_y + $nwell_over}] [expr {$tap + $tap_width}] [expr {$pmos_top - $nwell_over}] \
+            $tap_width mvnsd mvnsc
+        stack [expr {$tap + $tap_width / 2.0}] [dict get $upper VDD]
     }
-    lappend risers [list [expr {[lindex $ring 0] + $tap_width / 2.0}] \
-        [expr {[lindex $ring 1] + $tap_width / 2.0}] VDD upper]
-
-    # RESISTORS
-    # Pieces stand over the upper zone, each resistor's own pieces side by
-    # side and joined at alternate ends, the first piece's lower end on the
-    # resistor's first net. A full-length dummy piece at each end of the
-    # block has both ends on VSS.
-    set head [dict get $sizes head]
-    set piece_y [expr {$upper + $guard_gap}]
-    set most [expr {min($piece_most, $upper_top - $piece_y - $head)}]
-    set x [expr {$well_right + $zone_gap}]
-    set dummy_w [dict get [lindex [dict values [dict get $parameters resistors]] 0] w]
-    set dummy_l [lindex [pieces $most $most] 0]
-    piece_draw $dummy_w RDUMMY1 $dummy_l $x $piece_y
-    lappend risers [list [expr {$x + $dummy_w / 2.0}] [expr {$piece_y + 1.1}] VSS upper]
-    lappend risers [list [expr {$x + $dummy_w / 2.0}] [expr {$piece_y + $dummy_l + $head - 1.1}] VSS upper]
-    set x [expr {$x + $dummy_w + $piece_space}]
-    dict for {resistor pair} [resistor_nets] {
-        set w [dict get $parameters resistors $resistor w]
-        set lengths [pieces [dict get $parameters resistors $resistor l] $most]
-        set piece 0
-        set xs {}
-        foreach length $lengths {
-            incr piece
-            piece_draw $w ${resistor}_$piece $length $x $piece_y
-            lappend xs $x
-            set x [expr {$x + $w + $piece_space}]
-        }
-        set x [expr {$x - $piece_space + $resistor_gap}]
-        lappend risers [list [expr {[lindex $xs 0] + $w / 2.0}] [expr {$piece_y + 1.1}] [lindex $pair 0] upper]
-        for {set piece 1} {$piece < [llength $lengths]} {incr piece} {
-            set left [lindex $xs [expr {$piece - 1}]]
-            set right [lindex $xs $piece]
-            if {$piece % 2 == 1} {
-                set y [expr {$piece_y + [lindex $lengths [expr {$piece - 1}]] + $head - 1.6}]
-            } else {
-                set y [expr {$piece_y + 0.6}]
-            }
-            fill [expr {$left + 0.05}] $y [expr {$right + $w - 0.05}] [expr {$y + 1.0}] m1
-        }
-        if {[llength $lengths] % 2 == 1} {
-            set y [expr {$piece_y + [lindex $lengths end] + $head - 1.1}]
-        } else {
-            set y [expr {$piece_y + 1.1}]
-        }
-        lappend risers [list [expr {[lindex $xs end] + $w / 2.0}] $y [lindex $pair 1] upper]
-    }
-    set x [expr {$x - $resistor_gap + $piece_space}]
-    piece_draw $dummy_w RDUMMY2 $dummy_l $x $piece_y
-    lappend risers [list [expr {$x + $dummy_w / 2.0}] [expr {$piece_y + 1.1}] VSS upper]
-    lappend risers [list [expr {$x + $dummy_w / 2.0}] [expr {$piece_y + $dummy_l + $head - 1.1}] VSS upper]
-    set x [expr {$x + $dummy_w}]
 
     # NPN PAIR
-    # Beside the resistors, in a p+ ring of its own. The kit cell's metal1
-    # rings lie 0.795 um (collector) and 2.805 um (base) in from its edge,
-    # and the emitter pad is centred at 4.31 um.
-    set npn_left [expr {$x + $zone_gap}]
-    set x [expr {$npn_left + $tap_width + $guard_gap}]
-    set y [expr {$upper + $tap_width + $guard_gap}]
-    set npn_right 0
+    # Beside the PMOS row in a p+ ring of its own, with the emitters on the
+    # TL track. The kit cell's metal1 rings lie 0.795 um (collector) and
+    # 2.805 um (base) in from its edge, and the emitter pad is centred at
+    # 4.31 um.
+    set ring_left [expr {$pmos_right + $zone_gap}]
+    set npn_y [expr {[dict get $upper TL] - 4.31}]
+    set ring_low [expr {$npn_y - $guard_gap - $tap_width}]
+    set x [expr {$ring_left + $tap_width + $guard_gap}]
     dict for {device pins} [bipolars] {
-        lassign [npn_draw $device $x $y] llx lly urx ury
+        lassign [npn_draw $device $x $npn_y] llx lly urx ury
+        place $device $device [list $llx $lly $urx $ury]
         lassign $pins collector base emitter
-        set middle [expr {($lly + $ury) / 2.0}]
-        lappend risers [list [expr {$llx + 0.795}] $middle $collector upper]
-        lappend risers [list [expr {$llx + 2.805}] $middle $base upper]
-        lappend risers [list [expr {$llx + 4.31}] [expr {$lly + 4.31}] $emitter upper]
+        stack [expr {$llx + 0.795}] [dict get $upper $collector]
+        stack [expr {$llx + 2.805}] [dict get $upper $base]
+        stack [expr {$llx + 4.31}] [dict get $upper $emitter]
         set npn_right $urx
         set x [expr {$urx + $npn_gap}]
     }
     set ring_right [expr {$npn_right + $guard_gap + $tap_width}]
-    tap_ring $npn_left $upper $ring_right [expr {$upper + $npn_block}] $tap_width mvpsd mvpsc
-    lappend risers [list [expr {$npn_left + $tap_width / 2.0}] [expr {$upper + $tap_width / 2.0}] VSS upper]
+    set ring_high [expr {$npn_y + $npn + $guard_gap + $tap_width}]
+    tap_ring $ring_left $ring_low $ring_right $ring_high $tap_width mvpsd mvpsc
+    stack [expr {$ring_left + $tap_width / 2.0}] [dict get $upper VSS]
 
-    set right_edge [expr {max($ring_right, $lower_right) + $guard_gap}]
+    set upper_right $ring_right
+    dict for {net y} $upper {
+        track $net $y $x0 $upper_right
+    }
+    track PG $gate_y $x0 [expr {$spine_x(PG) + 0.3}]
+
+    # SPINES
+    set right_edge [expr {max($upper_right, $load_right, $band_right) + $guard_gap}]
     set width [expr {$right_edge + $ring_width}]
-
-    # CHANNELS
-    # Each terminal rises or drops on metal2 to its net's track.
-    foreach entry $risers {
-        lassign $entry x y net way
-        set track [expr {$way eq "lower" ? $track_b($net) : $track_a($net)}]
-        via1 $x $y
-        riser $x $y $track $wire_width
-        via2 $x $track
+    set height [expr {$pmos_top + $guard_gap + $ring_width}]
+    foreach net $spine_nets {
+        spine $net $spine_x($net)
     }
-    foreach net $nets {
-        foreach y [list $track_b($net) $track_a($net)] {
-            fill [expr {$tie($net) - $half}] [expr {$y - $half}] $right_edge [expr {$y + $half}] m3
-            via2 $tie($net) $y
-        }
-        riser $tie($net) $track_b($net) $track_a($net) $wire_width
-    }
+    stack $spine_x(VSS) $tap_y
+    track VSS $tap_y [expr {$spine_x(VSS) - 0.3}] [expr {$spine_x(VSS) + 0.3}]
+    routes_draw $track_width
 
-    # guard ring on VSS, reached by the VSS tie
+    # guard ring and the tap strip under the resistor row, both on VSS
     tap_ring 0 0 $width $height $ring_width mvpsd mvpsc
-    riser $tie(VSS) [expr {$ring_width / 2.0}] $track_b(VSS) $wire_width
-    via1 $tie(VSS) [expr {$ring_width / 2.0}]
+    tap_side 0 $tap_low $width $tap_high $tap_width mvpsd mvpsc
+
+    # PORTS
+    # Metal2 pads under the port tracks: at the left of the upper band, and
+    # E1 at the left of the NMOS band.
+    set pads [dict create]
+    set port_x [expr {[lindex $taps 0] + $tap_width / 2.0}]
+    foreach net [ports] {
+        if {$net eq "E1"} {
+            set x [expr {$band_left + 2.0}]
+            set y [expr {$y0 + 0.45}]
+        } else {
+            set x $port_x
+            set y [dict get $upper $net]
+        }
+        if {$net ne "VDD"} {
+            fill [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}] m2
+            via2 $x $y
+        }
+        dict set pads $net [list [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}]]
+    }
 
     flatten $name
     load $name
     set index 0
     foreach net [ports] {
         incr index
-        port_draw $net $index [expr {$tie($net) - $half}] [expr {$track_b($net) + $half}] \
-            [expr {$tie($net) + $half}] [expr {$track_a($net) - $half}]
+        port_draw $net $index {*}[dict get $pads $net]
     }
 
     gds write [dict get $parameters gds]
     save [dict get $parameters mag]
+    set channel [open [dict get $parameters positions] w]
+    foreach entry $placed {
+        lassign $entry device group llx lly urx ury
+        puts $channel [format "%s %s %.3f %.3f %.3f %.3f" $device $group $llx $lly $urx $ury]
+    }
+    close $channel
 }
