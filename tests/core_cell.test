@@ -126,35 +126,137 @@ test core_cell-1.11 {a drawing rule that is not a positive number fails} -body {
         [core_check_error [dict replace $example piece_most long]]
 } -result {{ring_width '0' is not a positive number} {piece_most 'long' is not a positive number}}
 
-# ROWS AND PIECES
+test core_cell-1.12 {NMOS rows and tap bays are whole numbers up to 40} -body {
+    list [core_check_error [dict replace $example nmos_rows 40]] \
+        [core_check_error [dict replace $example nmos_rows 41]] \
+        [core_check_error [dict replace $example bay_units 2.5]] \
+        [core_check_error [dict replace $example bay_units 1]]
+} -result {accepted {nmos_rows must be a whole number from 1 to 40, not '41'} {bay_units must be a whole number from 1 to 40, not '2.5'} accepted}
+
+# ROWS, GRIDS AND STRIPS
+proc core {args} {
+    return [::pirefsizer::core::generator {*}$args]
+}
+
+# Centroids of a grid's units, in column and row places.
+proc grid_centroids {rows} {
+    set units {}
+    set row_index 0
+    foreach row $rows {
+        set column 0
+        foreach group $row {
+            lappend units [list {} $group $column $row_index]
+            incr column
+        }
+        incr row_index
+    }
+    return [core core::centroids $units]
+}
+
 test core_cell-2.1 {the legs are mirrored, with the bias units and dummies beside them} -body {
-    set row [::pirefsizer::core::generator core::pmos_row [dict get $example devices]]
-    lmap unit $row {lindex $unit 0}
-} -result {MLA_1 PDUMMY1 MPT_1 MPB_1 MP3_1 MP1_1 MP2_1 MP3_2 MP1_2 MP2_2 MP3_3 MP3_4 MP2_3 MP1_3 MP3_5 MP2_4 MP1_4 MP3_6 MPV_1 MPT_2 PDUMMY2 MLB_1}
+    core core::pmos_row [dict get $example devices]
+} -result {DUMMY MPT MPB MP3 MP1 MP2 MP3 MP1 MP2 MP3 MP3 MP2 MP1 MP3 MP2 MP1 MP3 MPV MPT DUMMY}
 
-test core_cell-2.2 {the centroids of MP1, MP2 and MP3 coincide, as do those of MNS and MNR} -body {
-    set devices [dict get $example devices]
-    set pmos [::pirefsizer::core::generator core::centroids \
-        [::pirefsizer::core::generator core::pmos_row $devices]]
-    set nmos [::pirefsizer::core::generator core::centroids \
-        [::pirefsizer::core::generator core::nmos_row $devices]]
-    list [dict get $pmos MP1] [dict get $pmos MP2] [dict get $pmos MP3] [dict get $nmos MNS] [dict get $nmos MNR]
-} -result {10.5 10.5 10.5 25.0 25.0}
+test core_cell-2.2 {the sink and tail grids centre every group on one point} -body {
+    set rows [core core::nmos_rows [dict get $example devices] 5]
+    set sink [lmap row $rows {lmap entry $row {expr {[lindex $entry 1] eq "sink" ? [lindex $entry 0] : [continue]}}}]
+    set tail [lmap row $rows {lmap entry $row {expr {[lindex $entry 1] eq "tail" ? [lindex $entry 0] : [continue]}}}]
+    set inner_sink [lmap row $sink {lrange $row 1 end}]
+    set inner_tail [lmap row $tail {lrange $row 0 end-1}]
+    set sink_centroids [grid_centroids $inner_sink]
+    set tail_centroids [grid_centroids $inner_tail]
+    list [llength $rows] [llength [lindex $rows 0]] [dict get $sink_centroids MNS] [dict get $sink_centroids MNR] \
+        [dict get $tail_centroids MND] [dict get $tail_centroids MNT] \
+        [lsort -unique [lmap row $rows {list [lindex $row 0 0] [lindex $row end 0]}]]
+} -result {5 11 {3.0 2.0} {3.0 2.0} {0.5 2.0} {0.5 2.0} {{DUMMY DUMMY}}}
 
-test core_cell-2.3 {the sink units alternate, starting and ending with MNS, between the row's dummies} -body {
-    set row [::pirefsizer::core::generator core::nmos_row [dict get $example devices]]
-    set groups [lmap unit [lrange $row 9 end-1] {lindex $unit 1}]
-    list [lindex $row 0] [lrange $groups 0 3] [lindex $groups end] [llength $groups] [lindex $row end]
-} -result {{NDUMMY1 DUMMY} {MNS MNR MNS MNR} MNS 33 {NDUMMY2 DUMMY}}
+test core_cell-2.3 {the sink grid alternates MNS and MNR, with MNS at the centre and dummies in two corners} -body {
+    set rows [core core::grid 5 7 {MNS 17 MNR 16}]
+    set counts [dict create]
+    foreach row $rows {
+        foreach group $row {
+            dict incr counts $group
+        }
+    }
+    list [lindex $rows 2 3] [lindex $rows 0 0] [lindex $rows 4 6] [lrange [lindex $rows 0] 1 3] \
+        [lrange [lindex $rows 1] 0 2] [dict get $counts MNS] [dict get $counts MNR] [dict get $counts DUMMY]
+} -result {MNS DUMMY DUMMY {MNS MNR MNS} {MNS MNR MNS} 17 16 2}
 
 test core_cell-2.4 {a resistor is cut into pieces one grid step apart that add up to its length} -body {
-    set lengths [::pirefsizer::core::generator core::pieces 2884.625 60]
+    set lengths [core core::pieces 2884.625 60]
     list [llength $lengths] [lsort -unique $lengths] [format %.3f [tcl::mathop::+ {*}$lengths]]
 } -result {49 {58.865 58.870} 2884.625}
 
 test core_cell-2.5 {no room for a piece fails} -body {
-    ::pirefsizer::core::generator core::pieces 10 0
+    core core::pieces 10 0
 } -returnCodes error -result {no room for a resistor piece: 0 um}
+
+test core_cell-2.7 {strips come in even numbers: 120 um fills two of 60 um, 120.005 um takes four} -body {
+    list [core core::strips 120 60] [core core::strips 120.005 60] [core core::strips 60 60] \
+        [llength [core core::strips 721.18 60]] [llength [core core::strips 480.795 60]]
+} -result {{60.000 60.000} {30.005 30.000 30.000 30.000} {30.000 30.000} 14 10}
+
+test core_cell-2.8 {a grid full to the last place fits, one unit more fails} -body {
+    list [llength [concat {*}[core core::grid 5 7 {MNS 18 MNR 17}]]] \
+        [catch {core core::grid 5 7 {MNS 18 MNR 18}} message] $message
+} -result {35 1 {grid: 36 units do not fit in 5 by 7}}
+
+test core_cell-2.9 {groups that cannot share the centre fail, and grid_fit widens the grid until they can} -body {
+    list [catch {core core::grid 5 7 {MNS 17 MNR 15}} message] $message \
+        [llength [lindex [core core::grid_fit 5 {MND 4 MNT 4}] 0]] \
+        [llength [lindex [core core::grid_fit 3 {MNS 3 MNR 2}] 0]] \
+        [catch {core core::grid_fit 3 {MNS 3 MNR 3}} message] $message
+} -result {1 {grid: MNS, MNR cannot be placed about the centre of 5 by 7} 2 3 1 {grid: no grid of 3 rows holds MNS, MNR about its centre}}
+
+test core_cell-2.10 {the group named first leads, and the centroids agree either way} -body {
+    set first [core core::grid 5 7 {MNS 17 MNR 16}]
+    set second [core core::grid 5 7 {MNR 16 MNS 17}]
+    list [lindex $first 0 1] [lindex $second 0 1] \
+        [expr {[grid_centroids $first] eq [grid_centroids $second]}]
+} -result {MNS MNR 1}
+
+test core_cell-2.11 {interleaved resistors share their centroid; an odd strip count fails} -body {
+    set row [core core::interleave {RS1 14 RS2 14 RS3 10}]
+    set units {}
+    set place 0
+    foreach group $row {
+        lappend units [list {} $group $place 0]
+        incr place
+    }
+    set centroids [core core::centroids $units]
+    list [llength $row] [lrange $row 0 5] [dict get $centroids RS1] [dict get $centroids RS2] \
+        [dict get $centroids RS3] [catch {core core::interleave {RLA 20 RLB 19}} message] $message
+} -result {38 {RS1 RS2 RS3 RS1 RS2 RS3} {18.5 0.0} {18.5 0.0} {18.5 0.0} 1 {interleave: RLB has 19 units, not an even number}}
+
+test core_cell-2.12 {the resistor row puts a dummy at both ends of every block} -body {
+    set columns [core core::resistor_row [dict get $example resistors] 60]
+    set dummies {}
+    set index 0
+    foreach column $columns {
+        if {[lindex $column 0] eq "DUMMY"} {
+            lappend dummies $index
+        }
+        incr index
+    }
+    list [llength $columns] $dummies
+} -result {211 {0 39 80 121 210}}
+
+test core_cell-2.13 {signal ends are kept a column apart} -body {
+    set columns [core core::resistor_row [dict get $example resistors] 60]
+    set chains [core core::chains $columns]
+    set ends [lsort -integer [lmap {resistor chain} $chains {lindex $chain end}]]
+    set closest 1000
+    foreach first $ends second [lrange $ends 1 end] {
+        if {$second ne {}} {
+            set closest [expr {min($closest, $second - $first)}]
+        }
+    }
+    list [llength $ends] [expr {$closest >= 2}]
+} -result {10 1}
+
+test core_cell-2.14 {signal ends that must touch fail} -body {
+    core core::chains {{DUMMY -1} {RA 0} {RB 0} {DUMMY -1}}
+} -returnCodes error -result {resistor block RA, RB: no order keeps the signal ends apart}
 
 test core_cell-2.6 {the ports are the nets the core shares with the rest of vref} -body {
     ::pirefsizer::core::ports
