@@ -33,7 +33,8 @@ proc core::defaults {} {
         tap_width    0.6
         well_tap_gap 0.3
         ring_width   0.6
-        guard_gap    1.5
+        guard_gap    0.8
+        npn_ring_gap 1.5
         zone_gap     3.0
         npn_gap      7.0
         unit_gap     0.06
@@ -184,6 +185,12 @@ proc core::check {parameters} {
         }
         if {![string is integer -strict $units] || $units < 1 || $units > 40} {
             error "$group: units must be a whole number from 1 to 40, not '$units'"
+        }
+    }
+    # The loads are drawn as two halves each, crossed.
+    foreach group {MLA MLB} {
+        if {[dict get $devices $group units] != 1} {
+            error "$group: units must be 1, not [dict get $devices $group units]"
         }
     }
     # The legs are mirrored about the row's middle.
@@ -738,7 +745,7 @@ proc core::main {parameters} {
     check $parameters
     set name [dict get $parameters name]
     set devices [dict get $parameters devices]
-    foreach key {tap_width well_tap_gap ring_width guard_gap zone_gap npn_gap unit_gap column_gap
+    foreach key {tap_width well_tap_gap ring_width guard_gap npn_ring_gap zone_gap npn_gap unit_gap column_gap
             row_gap load_row_gap nmos_rows bay_units piece_space piece_most load_gap tap_gap
             track_pitch track_width spine_pitch} {
         set $key [dict get $parameters $key]
@@ -756,7 +763,8 @@ proc core::main {parameters} {
     dict for {group entry} [groups] {
         lappend wanted [lindex $entry 0] [dict get $devices $group]
     }
-    lappend wanted pfet $load_size
+    set edge_size [dict create w [dict get $load_size w] l 0.5]
+    lappend wanted pfet $load_size pfet $edge_size
     set sizes [measure $wanted]
     set npn [dict get $sizes npn]
 
@@ -1029,27 +1037,39 @@ proc core::main {parameters} {
     }
 
     # LOADS
-    # MLA and MLB each in two halves, crossed in a two by two grid, in an
-    # n-well with a tap strip beside every column.
+    # MLA and MLB each in two halves, crossed in a two by two grid between
+    # two short-gate dummies, in an n-well with a tap strip beside every
+    # column.
     set load_box [dict get $sizes [list pfet $load_size]]
     lassign $load_box load_w load_h
+    set edge_w [lindex [dict get $sizes [list pfet $edge_size]] 0]
     set load_y $y_bottom
-    set load_right [expr {$load_x + 2 * $nwell_over + 3 * $tap_width + 4 * $well_tap_gap + 2 * $load_w}]
     set load_top [expr {$load_y + 2 * $load_h + $load_row_gap}]
-    fill $load_x [expr {$load_y - $well_margin}] $load_right [expr {$load_top + $well_margin}] nwell
     set x [expr {$load_x + $nwell_over}]
     set tap_xs {}
     set column_xs {}
-    for {set column 0} {$column < 3} {incr column} {
-        tap_side $x [expr {$load_y + $nwell_over}] [expr {$x + $tap_width}] [expr {$load_top - $nwell_over}] \
-            $tap_width mvnsd mvnsc
-        lappend tap_xs [expr {$x + $tap_width / 2.0}]
-        set x [expr {$x + $tap_width + $well_tap_gap}]
-        if {$column < 2} {
-            lappend column_xs $x
-            set x [expr {$x + $load_w + $well_tap_gap}]
+    set steps {tap edge unit tap unit edge tap}
+    foreach step $steps next [lrange $steps 1 end] {
+        set space [expr {$next eq "tap" ? $well_tap_gap : $unit_gap}]
+        switch -- $step {
+            tap {
+                tap_side $x [expr {$load_y + $nwell_over}] [expr {$x + $tap_width}] \
+                    [expr {$load_top - $nwell_over}] $tap_width mvnsd mvnsc
+                lappend tap_xs [expr {$x + $tap_width / 2.0}]
+                set x [expr {$x + $tap_width + $well_tap_gap}]
+            }
+            edge {
+                lappend column_xs [list DUMMY $x]
+                set x [expr {$x + $edge_w + $space}]
+            }
+            unit {
+                lappend column_xs [list LOAD $x]
+                set x [expr {$x + $load_w + $space}]
+            }
         }
     }
+    set load_right [expr {$x - $well_tap_gap + $nwell_over}]
+    fill $load_x [expr {$load_y - $well_margin}] $load_right [expr {$load_top + $well_margin}] nwell
     set crossed {{MLA a MLB a} {MLB b MLA b}}
     for {set row 0} {$row < 2} {incr row} {
         set y [expr {$load_y + $row * ($load_h + $load_row_gap)}]
@@ -1062,7 +1082,17 @@ proc core::main {parameters} {
         foreach tap $tap_xs {
             stack $tap [dict get $slots_load VDD]
         }
-        foreach {group half} [lindex $crossed $row] x $column_xs {
+        set units [lindex $crossed $row]
+        foreach column $column_xs {
+            lassign $column kind x
+            if {$kind eq "DUMMY"} {
+                set cell [dummy_name]
+                set drawn [mos_draw pfet $cell $edge_size $x $y]
+                place $cell DUMMY $drawn
+                unit_route pfet $drawn VDD VDD VDD $slots_load
+                continue
+            }
+            set units [lassign $units group half]
             set cell ${group}_1$half
             set drawn [mos_draw pfet $cell $load_size $x $y]
             place $cell $group $drawn
@@ -1129,8 +1159,8 @@ proc core::main {parameters} {
     # 4.31 um.
     set ring_left [expr {$pmos_right + $zone_gap}]
     set npn_y [expr {[dict get $upper TL] - 4.31}]
-    set ring_low [expr {$npn_y - $guard_gap - $tap_width}]
-    set x [expr {$ring_left + $tap_width + $guard_gap}]
+    set ring_low [expr {$npn_y - $npn_ring_gap - $tap_width}]
+    set x [expr {$ring_left + $tap_width + $npn_ring_gap}]
     dict for {device pins} [bipolars] {
         lassign [npn_draw $device $x $npn_y] llx lly urx ury
         place $device $device [list $llx $lly $urx $ury]
@@ -1141,8 +1171,8 @@ proc core::main {parameters} {
         set npn_right $urx
         set x [expr {$urx + $npn_gap}]
     }
-    set ring_right [expr {$npn_right + $guard_gap + $tap_width}]
-    set ring_high [expr {$npn_y + $npn + $guard_gap + $tap_width}]
+    set ring_right [expr {$npn_right + $npn_ring_gap + $tap_width}]
+    set ring_high [expr {$npn_y + $npn + $npn_ring_gap + $tap_width}]
     tap_ring $ring_left $ring_low $ring_right $ring_high $tap_width mvpsd mvpsc
     stack [expr {$ring_left + $tap_width / 2.0}] [dict get $upper VSS]
 
