@@ -101,6 +101,10 @@ test core_cell-1.7 {units that are no whole number from 1 to 40, and odd legs, f
         [core_check_error [group_set MPV units 1.5]] [core_check_error [group_set MP3 units 5]]
 } -result {{MPB: units must be a whole number from 1 to 40, not '0'} {MNS: units must be a whole number from 1 to 40, not '41'} {MPV: units must be a whole number from 1 to 40, not '1.5'} {MP3: units must be even, not 5}}
 
+test core_cell-1.7.1 {loads of more than one unit fail, since each is drawn in two halves} -body {
+    list [core_check_error [group_set MLA units 2]] [core_check_error [group_set MLB units 1]]
+} -result {{MLA: units must be 1, not 2} accepted}
+
 test core_cell-1.8 {sizes that are not numbers or off the grid fail} -body {
     list [core_check_error [group_set MNR w three]] [core_check_error [group_set MNR l NaN]] \
         [core_check_error [resistor_set RSN l 0x100]] [core_check_error [group_set MP1 w 40.002]]
@@ -347,7 +351,7 @@ test core_cell-5.1 {the schematic names every unit once, with its kit symbol} -s
     file delete -force $folder
 } -result {10 20 41 2 10 {VDD VSS PG TL NT E1 E2 VB T VREF}}
 
-test core_cell-5.2 {the layout is built flat, its ports labelled on metal2 in order} -setup {
+test core_cell-5.2 {the layout is built flat, its ports labelled on metal2 in order, with a positions file} -setup {
     set here [pwd]
     set folder [scratch core_layout]
     cd $folder
@@ -358,11 +362,20 @@ test core_cell-5.2 {the layout is built flat, its ports labelled on metal2 in or
     foreach {line layer name index} [regexp -all -inline -line {flabel (metal\d) \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+ (\S+)\nport (\d+) } $mag] {
         lappend ports $index $name $layer
     }
-    list [expr {[file size $gds] > 0}] [regexp -all -line {^use } $mag] $ports
+    set counts [dict create]
+    set names [dict create]
+    foreach line [split [string trim [contents [file join $folder build vref core.positions]]] \n] {
+        lassign $line device group
+        dict incr counts $group
+        dict set names $device 1
+    }
+    list [expr {[file size $gds] > 0}] [regexp -all -line {^use } $mag] $ports \
+        [lmap group {MP1 MP2 MP3 MPB MPT MPV MLA MLB MNS MNR MND MNT QA QB RS1 RS3 RSPB DUMMY} {dict get $counts $group}] \
+        [expr {[dict size $names] == [tcl::mathop::+ {*}[dict values $counts]]}]
 } -cleanup {
     cd $here
     file delete -force $folder
-} -result {1 0 {1 VDD metal2 2 VSS metal2 3 PG metal2 4 TL metal2 5 NT metal2 6 E1 metal2 7 E2 metal2 8 VB metal2 9 T metal2 10 VREF metal2}}
+} -result {1 0 {1 VDD metal2 2 VSS metal2 3 PG metal2 4 TL metal2 5 NT metal2 6 E1 metal2 7 E2 metal2 8 VB metal2 9 T metal2 10 VREF metal2} {4 4 6 1 2 1 2 2 17 16 4 4 1 1 14 10 50 25} 1}
 
 test core_cell-5.3 {a bad size stops the layout before magic runs} -setup {
     set here [pwd]
