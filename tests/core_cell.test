@@ -66,7 +66,7 @@ test core_cell-1.1 {the example passes} -body {
 
 test core_cell-1.2 {the limits themselves pass} -body {
     set results {}
-    foreach {group key value} {MNS w 0.42 MLA w 100 MND l 0.5 MNT l 20 MPB units 40} {
+    foreach {group key value} {MNS w 2.64 MLA w 100 MND l 0.5 MNT l 20 MPB units 40} {
         lappend results [core_check_error [group_set $group key $value]]
     }
     foreach {key value} {w 1.41 l 5 l 4000} {
@@ -100,6 +100,12 @@ test core_cell-1.7 {units that are no whole number from 1 to 40, and odd legs, f
     list [core_check_error [group_set MPB units 0]] [core_check_error [group_set MNS units 41]] \
         [core_check_error [group_set MPV units 1.5]] [core_check_error [group_set MP3 units 5]]
 } -result {{MPB: units must be a whole number from 1 to 40, not '0'} {MNS: units must be a whole number from 1 to 40, not '41'} {MPV: units must be a whole number from 1 to 40, not '1.5'} {MP3: units must be even, not 5}}
+
+test core_cell-1.6.1 {units too narrow for the tracks over them fail, at the limit they pass} -body {
+    list [core_check_error [group_set MNT w 2.635]] [core_check_error [group_set MNT w 2.64]] \
+        [core_check_error [group_set MPV w 19.995]] [core_check_error [group_set MPV w 20]] \
+        [core_check_error [group_set MLB w 6.015]] [core_check_error [group_set MLB w 6.02]]
+} -result {{MNT: w must be at least 2.64 um for the tracks over it, not 2.635} accepted {MPV: w must be at least 20 um for the tracks over it, not 19.995} accepted {MLB: w must be at least 6.02 um for the tracks over it, not 6.015} accepted}
 
 test core_cell-1.7.1 {loads of more than one unit fail, since each is drawn in two halves} -body {
     list [core_check_error [group_set MLA units 2]] [core_check_error [group_set MLB units 1]]

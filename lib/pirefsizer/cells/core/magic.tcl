@@ -106,25 +106,6 @@ proc core::bipolars {} {
     }
 }
 
-proc core::nets {} {
-    set nets [ports]
-    foreach {group entry} [groups] {
-        foreach net [lrange $entry 1 end] {
-            if {$net ni $nets} {
-                lappend nets $net
-            }
-        }
-    }
-    foreach {resistor pair} [resistor_nets] {
-        foreach net $pair {
-            if {$net ni $nets} {
-                lappend nets $net
-            }
-        }
-    }
-    return $nets
-}
-
 proc core::check {parameters} {
     variable grid
     variable resistors
@@ -185,6 +166,15 @@ proc core::check {parameters} {
         }
         if {![string is integer -strict $units] || $units < 1 || $units > 40} {
             error "$group: units must be a whole number from 1 to 40, not '$units'"
+        }
+    }
+    # Every track of a band lands on the strips of its units: four over
+    # an NMOS unit, eighteen over a PMOS one and four over a half load.
+    foreach {groups least} {{MNS MNR MND MNT} 2.64 {MP1 MP2 MP3 MPB MPT MPV} 20 {MLA MLB} 6.02} {
+        foreach group $groups {
+            if {[dict get $devices $group w] < $least - 1e-9} {
+                error "$group: w must be at least $least um for the tracks over it, not [dict get $devices $group w]"
+            }
         }
     }
     # The loads are drawn as two halves each, crossed.
@@ -403,21 +393,6 @@ proc core::centroids {named} {
         dict set result $group [list [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
     }
     return $result
-}
-
-# Units of a grid of ROWS as name, group, column and row.
-proc core::grid_units {rows} {
-    set units {}
-    set row_index 0
-    foreach row $rows {
-        set column 0
-        foreach entry $row {
-            lappend units [list {} [lindex $entry 0] $column $row_index]
-            incr column
-        }
-        incr row_index
-    }
-    return $units
 }
 
 # RESISTOR STRIPS
@@ -643,7 +618,7 @@ proc core::routes_draw {width} {
             }
         }
         if {[llength $ys] < 2} {
-            error "spine $net at $x um meets [llength $ys] track"
+            error "the $net spine at $x um meets [llength $ys] track, not two or more"
         }
         set ys [lsort -real $ys]
         fill [expr {$x - $half}] [expr {[lindex $ys 0] - $half}] [expr {$x + $half}] [expr {[lindex $ys end] + $half}] m4
@@ -738,7 +713,6 @@ proc core::main {parameters} {
     variable spines {}
     variable placed {}
     variable dummies 0
-    variable strip_edge
     variable heads
     variable slots
     set parameters [dict merge [defaults] $parameters]
@@ -917,6 +891,7 @@ proc core::main {parameters} {
         incr index
     }
 
+    # rails and drop pads above the row, a metal3 pitch apart
     set rail_y(VDD) [expr {$y_top + 0.6}]
     set rail_y(VSS) [expr {$y_top + 1.3}]
     set drop_y [expr {$y_top + 2.0}]
@@ -948,7 +923,7 @@ proc core::main {parameters} {
         incr index
     }
 
-    foreach end [concat [lrepeat 1 top] [lrepeat 1 bottom]] {
+    foreach end {top bottom} {
         if {![info exists joins($end)]} {
             continue
         }
@@ -990,7 +965,7 @@ proc core::main {parameters} {
                 }
             }
             if {!$done} {
-                error "no via row left for the join of columns $left and $right at the $end ($xa $xb $tip) [lrange $m2 end-3 end]"
+                error "no via row left for the join of columns $left and $right at the $end"
             }
         }
     }
