@@ -357,7 +357,7 @@ test core_cell-5.1 {the schematic names every unit once, with its kit symbol} -s
     file delete -force $folder
 } -result {10 20 41 2 10 {VDD VSS PG TL NT E1 E2 VB T VREF}}
 
-test core_cell-5.2 {the layout is built flat, its ports labelled on metal2 in order, with a positions file} -setup {
+test core_cell-5.2 {the layout is built flat, its ports labelled on metal2 in order, with a positions file whose matched groups share centroids within 0.01 um} -setup {
     set here [pwd]
     set folder [scratch core_layout]
     cd $folder
@@ -370,18 +370,27 @@ test core_cell-5.2 {the layout is built flat, its ports labelled on metal2 in or
     }
     set counts [dict create]
     set names [dict create]
+    set units {}
     foreach line [split [string trim [contents [file join $folder build vref core.positions]]] \n] {
-        lassign $line device group
+        lassign $line device group llx lly urx ury
         dict incr counts $group
         dict set names $device 1
+        lappend units [list $device $group [expr {($llx + $urx) / 2.0}] [expr {($lly + $ury) / 2.0}]]
+    }
+    set centroids [::pirefsizer::core::generator core::centroids $units]
+    set apart 0.0
+    foreach {first second} {RS1 RS2 RS1 RS3 RLA RLB RSN RSR MP1 MP2 MP1 MP3 MLA MLB MNS MNR MND MNT} {
+        lassign [dict get $centroids $first] x1 y1
+        lassign [dict get $centroids $second] x2 y2
+        set apart [expr {max($apart, hypot($x1 - $x2, $y1 - $y2))}]
     }
     list [expr {[file size $gds] > 0}] [regexp -all -line {^use } $mag] $ports \
         [lmap group {MP1 MP2 MP3 MPB MPT MPV MLA MLB MNS MNR MND MNT QA QB RS1 RS3 RSPB DUMMY} {dict get $counts $group}] \
-        [expr {[dict size $names] == [tcl::mathop::+ {*}[dict values $counts]]}]
+        [expr {[dict size $names] == [tcl::mathop::+ {*}[dict values $counts]]}] [expr {$apart < 0.01}]
 } -cleanup {
     cd $here
     file delete -force $folder
-} -result {1 0 {1 VDD metal2 2 VSS metal2 3 PG metal2 4 TL metal2 5 NT metal2 6 E1 metal2 7 E2 metal2 8 VB metal2 9 T metal2 10 VREF metal2} {4 4 6 1 2 1 2 2 17 16 4 4 1 1 14 10 50 25} 1}
+} -result {1 0 {1 VDD metal2 2 VSS metal2 3 PG metal2 4 TL metal2 5 NT metal2 6 E1 metal2 7 E2 metal2 8 VB metal2 9 T metal2 10 VREF metal2} {4 4 6 1 2 1 2 2 17 16 4 4 1 1 14 10 50 25} 1 1}
 
 test core_cell-5.3 {a bad size stops the layout before magic runs} -setup {
     set here [pwd]

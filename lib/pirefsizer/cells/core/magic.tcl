@@ -715,6 +715,7 @@ proc core::main {parameters} {
     variable dummies 0
     variable heads
     variable slots
+    variable grid
     set parameters [dict merge [defaults] $parameters]
     check $parameters
     set name [dict get $parameters name]
@@ -861,10 +862,25 @@ proc core::main {parameters} {
 
     # RESISTOR ROW
     # Top-ended blocks hang from the row's top, bottom-ended ones stand on
-    # its bottom; dummies span the row. Joins between neighbouring strips
-    # are metal1 bars, others metal2 tracks over the heads, in the via rows
-    # that the ends leave free.
+    # its bottom; dummies span the row. An interleaved block centres its
+    # shorter strips on its longest, so that its resistors share a centroid
+    # in y too. Joins between neighbouring strips are metal1 bars, others
+    # metal2 tracks over the heads, in the via rows that the ends and their
+    # risers leave free.
     set blocks [blocks]
+    foreach {members side kind} $blocks {
+        set longest 0
+        foreach resistor $members {
+            set longest [expr {max($longest, [lindex [dict get $lengths $resistor] 0])}]
+        }
+        foreach resistor $members {
+            set inset($resistor) 0.0
+            if {$kind eq "interleave"} {
+                set half [expr {($longest - [lindex [dict get $lengths $resistor] 0]) / 2.0}]
+                set inset($resistor) [expr {round($half / $grid) * $grid}]
+            }
+        }
+    }
     set strip_box [dict create]
     set index 0
     set number [dict create]
@@ -881,7 +897,7 @@ proc core::main {parameters} {
             set strip [dict get $number $resistor]
             set length [lindex [dict get $lengths $resistor] [expr {$strip - 1}]]
             set side [lindex $blocks [expr {3 * $block + 1}]]
-            set y [expr {$side eq "top" ? $y_top - $length - $heads : $y_bottom}]
+            set y [expr {$side eq "top" ? $y_top - $length - $heads - $inset($resistor) : $y_bottom + $inset($resistor)}]
             set cell ${resistor}_$strip
             set tag $resistor
         }
@@ -923,6 +939,49 @@ proc core::main {parameters} {
         incr index
     }
 
+    # Ends: a rail end rises to its metal3 rail or drops to the tap strip;
+    # a signal end turns to metal4 beyond the row.
+    set rail_left 1e9
+    foreach entry $ends {
+        lassign $entry column net side
+        lassign [dict get $strip_box $column] llx lly urx ury
+        set x [expr {($llx + $urx) / 2.0}]
+        if {$side eq "top"} {
+            set y [expr {$ury - [lindex $slots 0]}]
+            set target [expr {[rail $net] ? $rail_y($net) : $drop_y}]
+            set rect [list [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$target + 0.22}]]
+            lappend m2 $rect
+            fill {*}$rect m2
+            via1 $x $y
+            via2 $x $target
+            if {[rail $net]} {
+                set rail_left [expr {min($rail_left, $x - 0.3)}]
+            } else {
+                track $net $target [expr {$x - 0.3}] [expr {$x + 0.3}]
+                spine $net $x [expr {$target - 0.01}]
+            }
+        } else {
+            set y [expr {$lly + [lindex $slots 0]}]
+            if {$net eq "VSS"} {
+                set rect [list [expr {$x - 0.16}] [expr {$tap_y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}]]
+                lappend m2 $rect
+                fill {*}$rect m2
+                via1 $x $y
+                via1 $x $tap_y
+            } else {
+                if {$x - 0.8 < $band_left + [lindex $sink_box 0] || $x + 0.2 > $sink_end} {
+                    error "the $net end of the resistor row at $x um lies off the sink grid"
+                }
+                set rect [list [expr {$x - 0.16}] [expr {$rise_y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}]]
+                lappend m2 $rect
+                fill {*}$rect m2
+                via1 $x $y
+                via2 $x $rise_y
+                track $net $rise_y [expr {$x - 0.3}] [expr {$x + 0.3}]
+                spine $net $x -1e9 [expr {$rise_y + 0.01}]
+            }
+        }
+    }
     foreach end {top bottom} {
         if {![info exists joins($end)]} {
             continue
@@ -970,43 +1029,6 @@ proc core::main {parameters} {
         }
     }
 
-    # Ends: a rail end rises to its metal3 rail or drops to the tap strip;
-    # a signal end turns to metal4 beyond the row.
-    set rail_left 1e9
-    foreach entry $ends {
-        lassign $entry column net side
-        lassign [dict get $strip_box $column] llx lly urx ury
-        set x [expr {($llx + $urx) / 2.0}]
-        if {$side eq "top"} {
-            set y [expr {$ury - [lindex $slots 0]}]
-            set target [expr {[rail $net] ? $rail_y($net) : $drop_y}]
-            fill [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$target + 0.22}] m2
-            via1 $x $y
-            via2 $x $target
-            if {[rail $net]} {
-                set rail_left [expr {min($rail_left, $x - 0.3)}]
-            } else {
-                track $net $target [expr {$x - 0.3}] [expr {$x + 0.3}]
-                spine $net $x [expr {$target - 0.01}]
-            }
-        } else {
-            set y [expr {$lly + [lindex $slots 0]}]
-            if {$net eq "VSS"} {
-                fill [expr {$x - 0.16}] [expr {$tap_y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}] m2
-                via1 $x $y
-                via1 $x $tap_y
-            } else {
-                if {$x - 0.8 < $band_left + [lindex $sink_box 0] || $x + 0.2 > $sink_end} {
-                    error "the $net end of the resistor row at $x um lies off the sink grid"
-                }
-                fill [expr {$x - 0.16}] [expr {$rise_y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}] m2
-                via1 $x $y
-                via2 $x $rise_y
-                track $net $rise_y [expr {$x - 0.3}] [expr {$x + 0.3}]
-                spine $net $x -1e9 [expr {$rise_y + 0.01}]
-            }
-        }
-    }
     foreach net {VDD VSS} {
         track $net $rail_y($net) $rail_left [expr {$spine_x($net) + 0.3}]
     }
