@@ -392,6 +392,26 @@ test core_cell-5.2 {the layout is built flat, its ports labelled on metal2 in or
     file delete -force $folder
 } -result {1 0 {1 VDD metal2 2 VSS metal2 3 PG metal2 4 TL metal2 5 NT metal2 6 E1 metal2 7 E2 metal2 8 VB metal2 9 T metal2 10 VREF metal2} {4 4 6 1 2 1 2 2 17 16 4 4 1 1 14 10 50 25} 1 1}
 
+test core_cell-5.4 {a core with 15 % more resistance redraws by itself, its sink drops reaching left of the NMOS band} -setup {
+    set here [pwd]
+    set folder [scratch core_longer]
+    cd $folder
+} -body {
+    set resistors [dict get $example resistors]
+    dict for {resistor size} $resistors {
+        dict set resistors $resistor l [format %.3f [expr {[dict get $size l] * 1.15}]]
+    }
+    set gds [::pirefsizer::core::layout {block vref kit sky130A} [dict replace $example resistors $resistors]]
+    set counts [dict create]
+    foreach line [split [string trim [contents [file join $folder build vref core.positions]]] \n] {
+        dict incr counts [lindex $line 1]
+    }
+    list [expr {[file size $gds] > 0}] [dict get $counts RS1] [dict get $counts RSPB] [dict get $counts RSN]
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -result {1 14 56 22}
+
 test core_cell-5.3 {a bad size stops the layout before magic runs} -setup {
     set here [pwd]
     set folder [scratch core_bad]

@@ -828,9 +828,9 @@ proc core::main {parameters} {
         set gate_y [expr {$y + $row_tall - 0.165}]
         track E1 [lindex $level 0] $band_left $sink_end
         track TL [lindex $level 0] $tail_start $band_right
-        track SN [lindex $level 1] $band_left $sink_end
+        track SN [lindex $level 1] [expr {min($band_left, $x0)}] $sink_end
         track NB [lindex $level 1] $tail_start $band_right
-        track SR [lindex $level 2] $band_left $sink_end
+        track SR [lindex $level 2] [expr {min($band_left, $x0)}] $sink_end
         track VSS [lindex $level 3] $band_left $band_right
         track NB $gate_y $band_left [expr {$jog + 0.2}]
         track NT $gate_y [expr {$jog + 0.9}] $band_right
@@ -858,7 +858,6 @@ proc core::main {parameters} {
         }
     }
     spine NB $jog $y0 $band_top
-    spine E1 [expr {$band_left + [lindex $sink_box 0] / 2.0}]
 
     # RESISTOR ROW
     # Top-ended blocks hang from the row's top, bottom-ended ones stand on
@@ -942,6 +941,7 @@ proc core::main {parameters} {
     # Ends: a rail end rises to its metal3 rail or drops to the tap strip;
     # a signal end turns to metal4 beyond the row.
     set rail_left 1e9
+    set drops {}
     foreach entry $ends {
         lassign $entry column net side
         lassign [dict get $strip_box $column] llx lly urx ury
@@ -969,9 +969,10 @@ proc core::main {parameters} {
                 via1 $x $y
                 via1 $x $tap_y
             } else {
-                if {$x - 0.8 < $band_left + [lindex $sink_box 0] || $x + 0.2 > $sink_end} {
-                    error "the $net end of the resistor row at $x um lies off the sink grid"
+                if {$x + 0.3 > $sink_end} {
+                    error "the $net end of the resistor row at $x um lies past the sink grid"
                 }
+                lappend drops $x
                 set rect [list [expr {$x - 0.16}] [expr {$rise_y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}]]
                 lappend m2 $rect
                 fill {*}$rect m2
@@ -1032,6 +1033,21 @@ proc core::main {parameters} {
     foreach net {VDD VSS} {
         track $net $rail_y($net) $rail_left [expr {$spine_x($net) + 0.3}]
     }
+
+    # The E1 spine stands over the sink's first dummy, clear of the drops
+    # to SN and SR, which run on the second and third tracks to the left.
+    set e1_x {}
+    foreach step {0 -1 1 -2 2 -3 3} {
+        set x [expr {$band_left + [lindex $sink_box 0] / 2.0 + $step * $spine_pitch}]
+        if {[lsearch -exact [lmap drop $drops {expr {abs($drop - $x) < $spine_pitch - 1e-6}}] 1] < 0} {
+            set e1_x $x
+            break
+        }
+    }
+    if {$e1_x eq {}} {
+        error "no room for the E1 spine beside the drops to SN and SR"
+    }
+    spine E1 $e1_x
 
     # LOADS
     # MLA and MLB each in two halves, crossed in a two by two grid between
