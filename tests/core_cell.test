@@ -69,7 +69,7 @@ test core_cell-1.2 {the limits themselves pass} -body {
     foreach {group key value} {MNS w 2.64 MLA w 100 MND l 0.5 MNT l 20 MPB units 40} {
         lappend results [core_check_error [group_set $group key $value]]
     }
-    foreach {key value} {w 1.41 l 5 l 4000} {
+    foreach {key value} {w 1.41 l 5 l 5000} {
         lappend results [core_check_error [resistor_set RB $key $value]]
     }
     return $results
@@ -114,12 +114,12 @@ test core_cell-1.7.1 {loads of more than one unit fail, since each is drawn in t
 test core_cell-1.8 {sizes that are not numbers or off the grid fail} -body {
     list [core_check_error [group_set MNR w three]] [core_check_error [group_set MNR l NaN]] \
         [core_check_error [resistor_set RSN l 0x100]] [core_check_error [group_set MP1 w 40.002]]
-} -result {{MNR: w must be from 0.42 to 100 um, not 'three'} {MNR: l must be from 0.5 to 20 um, not 'NaN'} {RSN: l must be from 5 to 4000 um, not '0x100'} {MP1: w 40.002 um is off the 0.005 um grid}}
+} -result {{MNR: w must be from 0.42 to 100 um, not 'three'} {MNR: l must be from 0.5 to 20 um, not 'NaN'} {RSN: l must be from 5 to 5000 um, not '0x100'} {MP1: w 40.002 um is off the 0.005 um grid}}
 
 test core_cell-1.9 {a resistor the kit does not draw fails} -body {
     list [core_check_error [resistor_set RS1 w 0.5]] [core_check_error [resistor_set RS3 l 4.995]] \
-        [core_check_error [resistor_set RSPB l 4000.005]]
-} -result {{RS1: w must be one of 0.35, 0.69, 1.41, 2.85, 5.73 um, not '0.5'} {RS3: l must be from 5 to 4000 um, not '4.995'} {RSPB: l must be from 5 to 4000 um, not '4000.005'}}
+        [core_check_error [resistor_set RSPB l 5000.005]]
+} -result {{RS1: w must be one of 0.35, 0.69, 1.41, 2.85, 5.73 um, not '0.5'} {RS3: l must be from 5 to 5000 um, not '4.995'} {RSPB: l must be from 5 to 5000 um, not '5000.005'}}
 
 test core_cell-1.10 {garbled parameters fail} -body {
     set devices [dict get $example devices]

@@ -8,6 +8,8 @@ namespace eval ::pirefsizer::centroids {
     variable pairs {
         pnp_array {{Q1 Q2}}
         r_array {{R1 R3}}
+        core {{MP1 MP2} {MP1 MP3} {MP2 MP3} {MNS MNR} {MND MNT} {MLA MLB}
+            {RS1 RS2} {RS1 RS3} {RS2 RS3} {RLA RLB} {RSN RSR} {QA QB}}
     }
 }
 

@@ -217,8 +217,8 @@ proc core::check {parameters} {
             error "$resistor: w must be one of [join [dict keys $resistors] {, }] um, not '$w'"
         }
         set l [dict get $size l]
-        if {![number $l] || $l < 5 - 1e-9 || $l > 4000 + 1e-9} {
-            error "$resistor: l must be from 5 to 4000 um, not '$l'"
+        if {![number $l] || $l < 5 - 1e-9 || $l > 5000 + 1e-9} {
+            error "$resistor: l must be from 5 to 5000 um, not '$l'"
         }
     }
 

@@ -106,7 +106,7 @@ NaN, Inf, hexadecimal and octal values are refused.
 |---|---|---|
 | block | block name | lower case, digits and underscores |
 | kit | kit installed under `PDK_ROOT` with the combined sky130 model library | `sky130A` here |
-| current_max | supply current budget (A), which sets I2 and with it every resistor | 10e-9 to 1e-6; with today's core the sizing serves about 255 to 590 nA and refuses the rest by name (`doc/sizing.md`, "Supply budget") |
+| current_max | supply current budget (A), which sets I2 and with it every resistor | 10e-9 to 1e-6; with today's core the sizing serves about 205 to 590 nA and refuses the rest by name (`doc/sizing.md`, "Supply budget") |
 | vdd | supply range (V), low end first | 1.6 to 5.5, the 5 V devices' limit |
 | temperature | temperature range (C), low end first | -55 to 125 |
 | trim_bits | bits of the R3 trim code | 1 to 8 |

@@ -101,10 +101,9 @@ of a cell is the sum of the kit generators' boxes as Magic draws them without gu
 and of the resistor strips at their width plus r_array's 0.21 um gap and 4.16 um longer
 than the body (two 2.16 um heads, less the 0.08 um the kit draws the body short at each
 end), in pieces of at most 60 um in the core. The estimate divides the device area
-by a fill: 0.87 for `r_array`, which its drawn cell reaches (4298 um² of units in 4907.5
-um²), and 0.6 for the core, the fill its dense redraw must reach. The drawn core reaches
-0.28 today (14822 um² of devices in 52616 um²), so the core's estimate is a target until
-the redraw measures its fill. `pnp_array`, `trim` and `startup` hold devices the budget
+by the fill that each generator reaches as drawn: 0.87 for `r_array` (4298 um² of units
+in 4907.5 um²) and 0.70 for the core (14822 um² of devices in 21184 um²). The core drawn
+before its dense redraw reached 0.28. `pnp_array`, `trim` and `startup` hold devices the budget
 does not move and count at their drawn area (the trim switches narrow as the budget falls,
 so below the default budget this is an upper bound). The 22 x 22 um filter sits over the
 resistor arrays and adds nothing, and the top level adds the plan's 3000 um². Every area
@@ -112,12 +111,12 @@ is from `signoff run` of 2026-12-23.
 
 | Cell | Device area (um²) | Fill | Estimate, default budget (um²) |
 |---|---|---|---|
-| `core` | 14822 | 0.6 | 24704 |
+| `core` | 14822 | 0.70 | 21175 |
 | `r_array` | 4298 | 0.87 | 4940 |
 | `trim`, `pnp_array`, `startup` | | drawn | 1876, 1459, 1174 |
 | filter | | over `r_array` | 0 |
 | top level | | | 3000 |
-| total | | | 37153 against 40000 |
+| total | | | 33624 against 40000 |
 
 ### Budgets the core serves
 
@@ -128,23 +127,22 @@ spec's target files):
 
 | current_max (nA) | I2 (nA) | R1 (kΩ) | unit length (um) | area estimate (um²) | outcome |
 |---|---|---|---|---|---|
-| 150 | 23 | | | 52583 | refused: area |
-| 250 | 39 | | | 40183 | refused: area |
-| 255 | 40 | 646.7 | 10.79 | 39747 | sized |
-| 260 | 41 | 630.8 | 10.53 | 39315 | sized |
-| 300 | 47 | 550.2 | 9.18 | 37153 | sized (default) |
-| 400 | 63 | 410.5 | 6.85 | 33361 | sized |
-| 550 | 87 | 297.2 | 5.24 | 30247 | sized |
+| 150 | 23 | | | 47401 | refused: area |
+| 200 | 31 | | | 40442 | refused: area |
+| 210 | 33 | 783.9 | 13.08 | 39225 | sized |
+| 260 | 41 | 630.8 | 10.53 | 35549 | sized |
+| 300 | 47 | 550.2 | 9.18 | 33624 | sized (default) |
+| 400 | 63 | 410.5 | 6.85 | 30250 | sized |
+| 550 | 87 | 297.2 | 5.24 | 27472 | sized |
 | 600 | 95 | | 4.80 | | refused: R1 unit shorter than 5 um |
 
-So with today's core the area row allows the budget to fall by about 15 % only. A budget
-well below the default needs the smaller core of the mismatch budget's cut, or a higher
-fill. The second spec of the tests, `tests/cases/sizing/low_budget.spec`, asks for 260
-nA. Without target files of its own its window sits on the equations, so R1 takes 20
-units of 10.0 um (630.9 kΩ) and I2 is 41 nA. `pirefsizer check` on it (characterise, size,
-emit and check, run once on 2026-12-23) passed the four invariants and read 246.5 nA at
-`ff_hot`, 27 C and 3.3 V against its 260 nA budget and the sizing's 243.7 nA. Its rows
-(TC, settling and the rest) were not run.
+So with today's core the area row lets the budget fall by about 30 %. The second spec of
+the tests, `tests/cases/sizing/low_budget.spec`, asks for 210 nA. Without target files of
+its own its window sits on the equations, so R1 takes 20 units of 12.43 um (783.9 kΩ) and
+I2 is 33 nA. `pirefsizer check` on it (characterise, size, emit and check, run
+once on 2026-12-23) passed the four invariants and read 198.7 nA at `ff_hot`, 27 C and 3.3 V
+against its 210 nA budget and the sizing's 196.1 nA (+1.3 %). Its rows (TC, settling and
+the rest) were not run.
 
 ## R1
 

@@ -240,13 +240,70 @@ buffer, or be corrected for the stated resistance of the meter.
 | `pnp_array` | Q1 (8 units) and Q2 (4 units) of `pnp_05v5_W3p40L3p40` in a common-centroid array, bases on VB, with a ring of dummies and a substrate guard ring | drawn, in sign-off |
 | `r_array` | R1 (19 units) and R3 (276 fixed units and six binary trim segments of 1 to 32 units) of `res_xhigh_po`, 0.69 x 9.18 um, interdigitated in 5 rows with R1's and R3's centroids on one point, dummies at every row end and a substrate guard ring | drawn, in sign-off (4908 um²) |
 | `trim` | six `nfet_g5v0d10v5` switches (7.5 to 18 um wide, 0.5 um long), each in its own deep n-well and isolated p-well with its body on its source | drawn, in sign-off |
-| `core` | raised-base core with the faster loop: the NPN pair QA and QB (`npn_05v5`) on E2 and T in a p+ ring of its own, and the tail mirror MND and MNT interleaved; the PMOS legs MP1, MP2 and MP3 mirrored about one centre between dummies, beside the bias units MPB, MPT and MPV and the loads MLA and MLB in one n-well; the sink MNS interleaved with its reference MNR between two dummies; the ten degeneration and bias resistors (`res_xhigh_po` 0.35 um wide, each drawn in straight pieces in series, one resistor after another between two dummy pieces); a substrate guard ring. Q1 and Q2 are in `pnp_array` | drawn, in sign-off (52616 um²); in the `vref` schematic as flat devices, not yet as the cell |
+| `core` | raised-base core with the faster loop, drawn densely (see "Core layout"): the PMOS legs MP1, MP2 and MP3 mirrored about one centre with the bias units and dummies, the loads MLA and MLB crossed in halves, the sink MNS and its reference MNR and the tail MND and MNT in common-centroid grids, the ten degeneration and bias resistors as meanders of 0.35 um strips 0.21 um apart, RS1, RS2 and RS3 interleaved, RSN and RSR interleaved, RLA and RLB interleaved, the NPN pair QA and QB in a p+ ring of its own, and a substrate guard ring. Q1 and Q2 are in `pnp_array` | drawn, in sign-off (21184 um²); in the `vref` schematic as flat devices, not yet as the cell |
 | `startup` | one-shot start-up: MCX (`pfet_g5v0d10v5` 20/10 as a capacitor, in an n-well of its own on X), MNX, MS1 and MS4 (`nfet_g5v0d10v5`), and RSU (`res_xhigh_po` 0.35 x 271.18 um, drawn in 21 straight pieces in series) in two bays of a substrate guard ring | drawn, in sign-off (1174 um²); in the `vref` schematic as flat devices, not yet as the cell |
 | `filter` | the 22 x 22 um `cap_mim_m3_1` from VREF (top plate) to VSS, with its bottom plate tied to a substrate guard ring | drawn, in sign-off (706 um²); in the `vref` schematic as a flat device, not yet as the cell |
 
-The drawn cells add up to 62739 um² (`signoff run` of 2026-12-23) before any top-level
-wiring, against the 40000 um² area row, so the row will be missed as the cells are drawn.
-With units 0.69 um wide `r_array` went from 17091 to 4908 um². The core takes 52616 um²,
-84 % of the sum, set by its ten long resistors (11471 um of 0.35 um strip in all) and by
-its NMOS row of 41 units, about 480 um wide. The core study's estimate of 37437 um² for the
-core with 25 % for wiring was low by about a third.
+The drawn cells add up to 31307 um² (`signoff run` of 2026-12-23) before any top-level
+wiring, against the 40000 um² area row. With units 0.69 um wide `r_array` went from 17091
+to 4908 um², and the dense redraw took the core from 52616 to 21184 um², 68 % of the sum.
+
+## Core layout
+
+![The core cell, drawn by `pirefsizer layout` and rendered from its GDS by `lib/pirefsizer/flow/picture.py`](core_layout.png)
+
+The core cell is 161.6 by 131.1 um. Its device area, the kit generators' boxes of its MOS
+and npn devices and its resistor strips at their pitch (the sizing's area model), is 14822
+um², so the fill is 0.70. The sizing's area estimate now uses that fill. About 1900 um² is
+still blank, beside the npn pair, under the loads and below the shorter resistor strips.
+
+From the bottom, the cell holds these bands:
+
+- The NMOS band, in the cell's substrate as before, with a p+ tap strip above it. Each of
+  its five rows starts and ends with a dummy. The sink is a 5 by 7 checkerboard of MNS and
+  MNR with MNS at the centre and one dummy pair in opposite corners, and the tail a 5 by 2
+  grid of MND and MNT with one dummy pair.
+- The resistor row, strips up to 60 um long, 0.21 um apart, in four blocks with a dummy
+  strip at each end: RS1, RS2 and RS3 interleaved and mirrored, RSN and RSR likewise, RLA
+  and RLB likewise, and RSPB, RSB and RB one after another. Each resistor has an even
+  number of strips, so that both its ends leave on the side of its nets (206 strips,
+  against the 199 of the area model). RS3's and RSN's shorter strips are centred on their
+  block's longest, so that the centroids also agree in y. Neighbouring strips are joined
+  on metal1, and joins that cross other strips run on metal2 over the heads.
+- The PMOS row on top: a dummy, MPT, MPB, the mirrored legs, MPV, MPT and a dummy, with an
+  n+ tap strip after every four units (LU.3). The loads stand beside the resistor row, MLA
+  and MLB each drawn as two halves of 30/15 crossed in a 2 by 2 square between short-gate
+  dummies; LVS merges the halves. The NPN pair sits beside the PMOS row in its own ring.
+
+Metal3 tracks run over each band's devices, and nine metal4 spines over the loads join the
+bands. Over the resistor strips there is no metal3 or metal4, and metal2 only at the joins
+and end risers over the heads (40 um²), so the filter capacitor can later sit over them.
+The generator refuses sizes that its tracks cannot land on: NMOS units narrower than
+2.64 um, PMOS legs narrower than 20 um and loads narrower than 6.02 um.
+
+Extraction finds 2479 fF of wiring capacitance in the core, 290 fF of it on PG and 271 fF
+on NB. No bench has run on the extracted core yet.
+
+### Centroids
+
+Measured on the GDS by the layout step of 2026-12-23 (`build/vref/layout/centroids.md`).
+Each device's centre is the centre of its own channel, resistor body or bipolar marker, and
+a group's centroid is the mean of its devices' centres.
+
+| Groups | Units | Distance (um) |
+|---|---|---|
+| MP1, MP2, MP3 | 4, 4, 6 | 0.000 |
+| MNS, MNR | 17, 16 | 0.000 |
+| MND, MNT | 4, 4 | 0.000 |
+| MLA, MLB | 2, 2 (halves) | 0.000 |
+| RS1, RS2 | 14, 14 strips | 0.000 |
+| RS3 against RS1 and RS2 | 10, 14 strips | 0.005 (in y) |
+| RLA, RLB | 20, 20 strips | 0.000 |
+| RSN, RSR | 20, 20 strips | 0.002 |
+| QA, QB | 1, 1 | 15.620 |
+| Q1, Q2 (`pnp_array`) | 8, 4 | 0.000 |
+| R1, R3 (`r_array`) | 19, 276 | 0.000 |
+
+QA and QB are one unit each, and so are MPB and MPV, so neither pair can share a centroid.
+They sit side by side, as before. Every PMOS unit faces the same way, with its drain on the
+left.
