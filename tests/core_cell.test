@@ -59,6 +59,49 @@ proc core_netlist_error {name {parameters {}}} {
     return accepted
 }
 
+# The example with every resistor FACTOR times as long.
+proc resistors_scaled {factor} {
+    set resistors [dict get $::example resistors]
+    dict for {resistor size} $resistors {
+        dict set resistors $resistor l [format %.3f [expr {[dict get $size l] * $factor}]]
+    }
+    return [dict replace $::example resistors $resistors]
+}
+
+# Resistor-row dummies of a positions file whose bottom or top lies past
+# both neighbouring strips. The kit draws a strip's length on a 0.01 um
+# grid, so an end may stand 0.005 um past the one asked for.
+proc dummies_alone {path} {
+    set strips {}
+    foreach line [split [string trim [contents $path]] \n] {
+        lassign $line device group llx lly urx ury
+        if {[string match R* $group] || ($group eq "DUMMY" && abs($urx - $llx - 0.35) < 1e-6)} {
+            lappend strips [list $group $llx $lly $ury]
+        }
+    }
+    set strips [lsort -real -index 1 $strips]
+    set alone 0
+    for {set index 0} {$index < [llength $strips]} {incr index} {
+        lassign [lindex $strips $index] group llx lly ury
+        if {$group ne "DUMMY"} {
+            continue
+        }
+        set low 1e9
+        set high -1e9
+        foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+            if {$neighbour >= 0 && $neighbour < [llength $strips]} {
+                lassign [lindex $strips $neighbour] other x bottom top
+                set low [expr {min($low, $bottom)}]
+                set high [expr {max($high, $top)}]
+            }
+        }
+        if {$lly < $low - 0.006 || $ury > $high + 0.006} {
+            incr alone
+        }
+    }
+    return $alone
+}
+
 # PARAMETERS
 test core_cell-1.1 {the example passes} -body {
     core_check_error $example
@@ -69,7 +112,7 @@ test core_cell-1.2 {the limits themselves pass} -body {
     foreach {group key value} {MNS w 2.64 MLA w 100 MND l 0.5 MNT l 20 MPB units 40} {
         lappend results [core_check_error [group_set $group key $value]]
     }
-    foreach {key value} {w 1.41 l 5 l 4000} {
+    foreach {key value} {w 1.41 l 5 l 6000} {
         lappend results [core_check_error [resistor_set RB $key $value]]
     }
     return $results
@@ -114,12 +157,12 @@ test core_cell-1.7.1 {loads of more than one unit fail, since each is drawn in t
 test core_cell-1.8 {sizes that are not numbers or off the grid fail} -body {
     list [core_check_error [group_set MNR w three]] [core_check_error [group_set MNR l NaN]] \
         [core_check_error [resistor_set RSN l 0x100]] [core_check_error [group_set MP1 w 40.002]]
-} -result {{MNR: w must be from 0.42 to 100 um, not 'three'} {MNR: l must be from 0.5 to 20 um, not 'NaN'} {RSN: l must be from 5 to 4000 um, not '0x100'} {MP1: w 40.002 um is off the 0.005 um grid}}
+} -result {{MNR: w must be from 0.42 to 100 um, not 'three'} {MNR: l must be from 0.5 to 20 um, not 'NaN'} {RSN: l must be from 5 to 6000 um, not '0x100'} {MP1: w 40.002 um is off the 0.005 um grid}}
 
 test core_cell-1.9 {a resistor the kit does not draw fails} -body {
     list [core_check_error [resistor_set RS1 w 0.5]] [core_check_error [resistor_set RS3 l 4.995]] \
-        [core_check_error [resistor_set RSPB l 4000.005]]
-} -result {{RS1: w must be one of 0.35, 0.69, 1.41, 2.85, 5.73 um, not '0.5'} {RS3: l must be from 5 to 4000 um, not '4.995'} {RSPB: l must be from 5 to 4000 um, not '4000.005'}}
+        [core_check_error [resistor_set RSPB l 6000.005]]
+} -result {{RS1: w must be one of 0.35, 0.69, 1.41, 2.85, 5.73 um, not '0.5'} {RS3: l must be from 5 to 6000 um, not '4.995'} {RSPB: l must be from 5 to 6000 um, not '6000.005'}}
 
 test core_cell-1.10 {garbled parameters fail} -body {
     set devices [dict get $example devices]
@@ -397,11 +440,7 @@ test core_cell-5.4 {a core with 15 % more resistance redraws by itself, its sink
     set folder [scratch core_longer]
     cd $folder
 } -body {
-    set resistors [dict get $example resistors]
-    dict for {resistor size} $resistors {
-        dict set resistors $resistor l [format %.3f [expr {[dict get $size l] * 1.15}]]
-    }
-    set gds [::pirefsizer::core::layout {block vref kit sky130A} [dict replace $example resistors $resistors]]
+    set gds [::pirefsizer::core::layout {block vref kit sky130A} [resistors_scaled 1.15]]
     set counts [dict create]
     foreach line [split [string trim [contents [file join $folder build vref core.positions]]] \n] {
         dict incr counts [lindex $line 1]
@@ -411,6 +450,57 @@ test core_cell-5.4 {a core with 15 % more resistance redraws by itself, its sink
     cd $here
     file delete -force $folder
 } -result {1 14 56 22}
+
+test core_cell-5.5 {a core of the 210 nA budget, 47/33 as long, runs the upper tracks on to the spines past the npn ring} -setup {
+    set here [pwd]
+    set folder [scratch core_low]
+    cd $folder
+} -body {
+    set gds [::pirefsizer::core::layout {block vref kit sky130A} [resistors_scaled [expr {47.0 / 33}]]]
+    set path [file join $folder build vref core.positions]
+    set counts [dict create]
+    set ring 0.0
+    set loads 1e9
+    foreach line [split [string trim [contents $path]] \n] {
+        lassign $line device group llx lly urx ury
+        dict incr counts $group
+        if {$group eq "QB"} {
+            set ring $urx
+        }
+        if {$group eq "MLA"} {
+            set loads [expr {min($loads, $llx)}]
+        }
+    }
+    list [expr {[file size $gds] > 0}] [dict get $counts RSPB] [dict get $counts RB] \
+        [expr {$loads > $ring}] [dummies_alone $path]
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -result {1 70 26 1 0}
+
+test core_cell-5.6 {a core of a high budget, 47/75 as long, keeps its row as tall as the loads and 2 um of HV well below the PMOS row} -setup {
+    set here [pwd]
+    set folder [scratch core_high]
+    cd $folder
+} -body {
+    set gds [::pirefsizer::core::layout {block vref kit sky130A} [resistors_scaled [expr {47.0 / 75}]]]
+    set path [file join $folder build vref core.positions]
+    set loads 0.0
+    set pmos 1e9
+    foreach line [split [string trim [contents $path]] \n] {
+        lassign $line device group llx lly urx ury
+        if {$group in {MLA MLB}} {
+            set loads [expr {max($loads, $ury)}]
+        }
+        if {$group eq "MP1"} {
+            set pmos [expr {min($pmos, $lly)}]
+        }
+    }
+    list [expr {[file size $gds] > 0}] [format %.2f [expr {$pmos - $loads}]] [dummies_alone $path]
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -result {1 2.20 0}
 
 test core_cell-5.3 {a bad size stops the layout before magic runs} -setup {
     set here [pwd]

@@ -216,9 +216,10 @@ proc core::check {parameters} {
         if {![number $w] || ![dict exists $resistors [format %.2f $w]] || abs($w - [format %.2f $w]) > 1e-9} {
             error "$resistor: w must be one of [join [dict keys $resistors] {, }] um, not '$w'"
         }
+        # RSPB reaches 4110 um at the 210 nA budget.
         set l [dict get $size l]
-        if {![number $l] || $l < 5 - 1e-9 || $l > 4000 + 1e-9} {
-            error "$resistor: l must be from 5 to 4000 um, not '$l'"
+        if {![number $l] || $l < 5 - 1e-9 || $l > 6000 + 1e-9} {
+            error "$resistor: l must be from 5 to 6000 um, not '$l'"
         }
     }
 
@@ -729,6 +730,8 @@ proc core::main {parameters} {
     # The kit's pfet box holds its p+ diffusion only 0.31 um inside the
     # n-well, short of the 0.33 um of diff/tap.17.
     set well_margin 0.1
+    set well_space 2.0
+    set pmos_gap 1.5
 
     units microns
     drc off
@@ -755,7 +758,13 @@ proc core::main {parameters} {
         dict set lengths $resistor $list
         set tallest [expr {max($tallest, [lindex $list 0])}]
     }
-    set row_height [expr {$tallest + $heads}]
+    # The loads stand beside the row from its bottom, so the row is at least
+    # their height and the 2 um between HV n-wells (nwell.8) up to the PMOS
+    # row's well; a shorter one would also bring its rails onto their tracks.
+    set load_box [dict get $sizes [list pfet $load_size]]
+    lassign $load_box load_w load_h
+    set load_stack [expr {2 * $load_h + $load_row_gap}]
+    set row_height [expr {max($tallest + $heads, $load_stack + 2 * $well_margin + $well_space - $pmos_gap)}]
     set width_row [expr {([llength $columns] - 1) * $pitch_r + $width_r}]
 
     # FLOOR PLAN
@@ -794,10 +803,14 @@ proc core::main {parameters} {
     set tap_y [expr {($tap_low + $tap_high) / 2.0}]
     set y_bottom [expr {$tap_high + $tap_gap}]
     set y_top [expr {$y_bottom + $row_height}]
-    set pmos_y [expr {$y_top + 1.5}]
-    set load_x [expr {$x0 + $width_row + $load_gap}]
+    set pmos_y [expr {$y_top + $pmos_gap}]
 
+    # A short row leaves the loads where their spines still stand over the
+    # NMOS band's last dummy.
     set spine_nets {VSS VDD NB NT TL PG CB SLA SLB}
+    set spine_span [expr {1.0 + ([llength $spine_nets] - 1) * $spine_pitch + 0.4}]
+    set load_x [expr {max($x0 + $width_row + $load_gap, $x0 + $band_width - 0.8 - $spine_span)}]
+
     set index 0
     foreach net $spine_nets {
         set spine_x($net) [expr {$load_x + 1.0 + $index * $spine_pitch}]
@@ -861,11 +874,10 @@ proc core::main {parameters} {
 
     # RESISTOR ROW
     # Top-ended blocks hang from the row's top, bottom-ended ones stand on
-    # its bottom; dummies span the row. An interleaved block centres its
-    # shorter strips on its longest, so that its resistors share a centroid
-    # in y too. Joins between neighbouring strips are metal1 bars, others
-    # metal2 tracks over the heads, in the via rows that the ends and their
-    # risers leave free.
+    # its bottom. An interleaved block centres its shorter strips on its
+    # longest, so that its resistors share a centroid in y too. Joins
+    # between neighbouring strips are metal1 bars, others metal2 tracks over
+    # the heads, in the via rows that the ends and their risers leave free.
     set blocks [blocks]
     foreach {members side kind} $blocks {
         set longest 0
@@ -880,25 +892,45 @@ proc core::main {parameters} {
             }
         }
     }
-    set strip_box [dict create]
+    set spans [dict create]
     set index 0
     set number [dict create]
     foreach column $columns {
         lassign $column resistor block
-        set x [expr {$x0 + $index * $pitch_r}]
-        if {$resistor eq "DUMMY"} {
-            set cell [dummy_name]
-            set length [expr {$row_height - $heads}]
-            set y $y_bottom
-            set tag DUMMY
-        } else {
+        if {$resistor ne "DUMMY"} {
             dict incr number $resistor
             set strip [dict get $number $resistor]
             set length [lindex [dict get $lengths $resistor] [expr {$strip - 1}]]
             set side [lindex $blocks [expr {3 * $block + 1}]]
             set y [expr {$side eq "top" ? $y_top - $length - $heads - $inset($resistor) : $y_bottom + $inset($resistor)}]
-            set cell ${resistor}_$strip
-            set tag $resistor
+            dict set spans $index [list $y $length ${resistor}_$strip $resistor]
+        }
+        incr index
+    }
+
+    # A dummy spans its neighbours from the lowest end to the highest. One
+    # that stood past both alone would leave a single strip's rpm, which
+    # Magic widens to 1.27 um with a neck narrower than urpm.1a beside it.
+    set strip_box [dict create]
+    set index 0
+    foreach column $columns {
+        set x [expr {$x0 + $index * $pitch_r}]
+        if {[lindex $column 0] eq "DUMMY"} {
+            set low 1e9
+            set high -1e9
+            foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+                if {[dict exists $spans $neighbour]} {
+                    lassign [dict get $spans $neighbour] bottom length
+                    set low [expr {min($low, $bottom)}]
+                    set high [expr {max($high, $bottom + $length + $heads)}]
+                }
+            }
+            set y $low
+            set length [format %.3f [expr {$high - $low - $heads}]]
+            set cell [dummy_name]
+            set tag DUMMY
+        } else {
+            lassign [dict get $spans $index] y length cell tag
         }
         set drawn [piece_draw $width_r $cell $length $x $y]
         place $cell $tag $drawn
@@ -1053,11 +1085,9 @@ proc core::main {parameters} {
     # MLA and MLB each in two halves, crossed in a two by two grid between
     # two short-gate dummies, in an n-well with a tap strip beside every
     # column.
-    set load_box [dict get $sizes [list pfet $load_size]]
-    lassign $load_box load_w load_h
     set edge_w [lindex [dict get $sizes [list pfet $edge_size]] 0]
     set load_y $y_bottom
-    set load_top [expr {$load_y + 2 * $load_h + $load_row_gap}]
+    set load_top [expr {$load_y + $load_stack}]
     set x [expr {$load_x + $nwell_over}]
     set tap_xs {}
     set column_xs {}
@@ -1189,9 +1219,19 @@ proc core::main {parameters} {
     tap_ring $ring_left $ring_low $ring_right $ring_high $tap_width mvpsd mvpsc
     stack [expr {$ring_left + $tap_width / 2.0}] [dict get $upper VSS]
 
+    # Each upper track runs on to the spines of its net, which a long
+    # resistor row puts past the npn ring.
     set upper_right $ring_right
+    set risers [concat $spines [lmap net $spine_nets {list $net $spine_x($net) -1e9 1e9}]]
     dict for {net y} $upper {
-        track $net $y $x0 $upper_right
+        set right $upper_right
+        foreach entry $risers {
+            lassign $entry other at low high
+            if {$other eq $net && $y >= $low && $y <= $high} {
+                set right [expr {max($right, $at + 0.3)}]
+            }
+        }
+        track $net $y $x0 $right
     }
     track PG $gate_y $x0 [expr {$spine_x(PG) + 0.3}]
 
