@@ -190,14 +190,14 @@ test budget-5.2 {the lower budget gives the smaller I2, the larger R1 and longer
         [expr {[dict get $low core resistors RSPB ohms] > [dict get $default core resistors RSPB ohms]}] \
         [expr {[dict get $low area total] > [dict get $default area total]}] \
         [dict get $low design current]
-} -result {1 1 1 1 1 3.3e-08}
+} -result {1 1 1 1 1 3.5e-08}
 
 test budget-5.3 {RB follows the current, 8 Mohm at the default} -body {
     set default [budget_size default [file join $budget_root specs vref.spec]]
     set low [budget_size low [file join $budget_cases low_budget.spec]]
     list [dict get $default core resistors RB ohms] \
         [expr {abs([dict get $low core resistors RB ohms] / [dict get $default core resistors RB ohms] \
-            - 47.0 / 33.0) < 0.01}]
+            - 47.0 / 35.0) < 0.01}]
 } -result {7999986.4 1}
 
 test budget-5.4 {150 nA fails on the area row, naming the key} -body {

@@ -10,10 +10,12 @@ namespace eval ::pirefsizer::area {
     variable strip_space 0.21
     variable piece_most 60.0        ;# um, longest straight piece of a core resistor
 
-    # Device area over cell area as the generators draw them (signoff run of
-    # 2026-12-23): r_array 4298 um2 of units in 4907.5 um2, the core 14822
-    # um2 of devices in 21184 um2.
-    variable fill {r_array 0.87 core 0.7}
+    # Device area over cell area as the generators draw them (2026-12-23):
+    # r_array 4298 um2 of units in 4907.5 um2 (signoff run), the core 14822
+    # um2 in 21184 um2 at the default budget but 17731 um2 in 26658 um2 at
+    # 210 nA, where the longer resistor row leaves the space above the loads
+    # empty. The lower fill is taken.
+    variable fill {r_array 0.87 core 0.66}
 
     # Cells whose devices the budget does not move, at their drawn area
     # (signoff run of 2026-12-23). The trim switches narrow as the budget

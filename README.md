@@ -49,6 +49,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 | calibrate | `pirefsizer calibrate SPEC VOLTS ?--law card\|sim? ?--meter-ohm OHMS?` | nothing: prints the trim code for one reading of VREF, in decimal and as TRIM5..TRIM0, from `build/NAME/sizing.tcl` and the target of the law (card unless given) in `designs/NAME/target_LAW.tcl` |
 | study | `pirefsizer study core SPEC ?CANDIDATE ...?` | `build/NAME/study_core/report.md`, the core study's figures |
 | study | `pirefsizer study startup SPEC` | `build/NAME/study_startup/report.md`, the start-up and filter study's figures |
+| study | `pirefsizer study mismatch SPEC` | `build/NAME/study_mismatch/report.md`: the weight of a 1 mV gate or base offset on one device of each matched group on the TC after trim, at tt and ff_hot, each group's mismatch sigma from single devices under tt_mm at -40, 27 and 85 C, and their shares of the TC and of the loop's constant error (`make study-mismatch`, about 25 minutes on eight cores, not part of CI; its record is `doc/mismatch_budget.md`) |
 
 `pirefsizer calibrate` takes one reading of VREF at the middle code (TRIM5..TRIM0 = 100000)
 at 27 C and 1.8 V, read through a buffer, or corrected with `--meter-ohm` for the meter's
@@ -106,7 +107,7 @@ NaN, Inf, hexadecimal and octal values are refused.
 |---|---|---|
 | block | block name | lower case, digits and underscores |
 | kit | kit installed under `PDK_ROOT` with the combined sky130 model library | `sky130A` here |
-| current_max | supply current budget (A), which sets I2 and with it every resistor | 10e-9 to 1e-6; with today's core the sizing serves about 205 to 590 nA and refuses the rest by name (`doc/sizing.md`, "Supply budget") |
+| current_max | supply current budget (A), which sets I2 and with it every resistor | 10e-9 to 1e-6; with today's core the sizing serves about 220 to 590 nA and refuses the rest by name (`doc/sizing.md`, "Supply budget") |
 | vdd | supply range (V), low end first | 1.6 to 5.5, the 5 V devices' limit |
 | temperature | temperature range (C), low end first | -55 to 125 |
 | trim_bits | bits of the R3 trim code | 1 to 8 |

@@ -102,8 +102,10 @@ and of the resistor strips at their width plus r_array's 0.21 um gap and 4.16 um
 than the body (two 2.16 um heads, less the 0.08 um the kit draws the body short at each
 end), in pieces of at most 60 um in the core. The estimate divides the device area
 by the fill that each generator reaches as drawn: 0.87 for `r_array` (4298 um² of units
-in 4907.5 um²) and 0.70 for the core (14822 um² of devices in 21184 um²). The core drawn
-before its dense redraw reached 0.28. `pnp_array`, `trim` and `startup` hold devices the budget
+in 4907.5 um²) and 0.66 for the core. The core reaches 0.70 at the default budget (14822
+um² of devices in 21184 um²) but only 0.665 at 210 nA (17731 um² in 26658 um², a scratch
+build of 2026-12-23), where its longer resistor row leaves the space above the loads
+empty, so the lower fill is taken. The core drawn before its dense redraw reached 0.28. `pnp_array`, `trim` and `startup` hold devices the budget
 does not move and count at their drawn area (the trim switches narrow as the budget falls,
 so below the default budget this is an upper bound). The 22 x 22 um filter sits over the
 resistor arrays and adds nothing, and the top level adds the plan's 3000 um². Every area
@@ -111,12 +113,12 @@ is from `signoff run` of 2026-12-23.
 
 | Cell | Device area (um²) | Fill | Estimate, default budget (um²) |
 |---|---|---|---|
-| `core` | 14822 | 0.70 | 21175 |
+| `core` | 14822 | 0.66 | 22458 |
 | `r_array` | 4298 | 0.87 | 4940 |
 | `trim`, `pnp_array`, `startup` | | drawn | 1876, 1459, 1174 |
 | filter | | over `r_array` | 0 |
 | top level | | | 3000 |
-| total | | | 33624 against 40000 |
+| total | | | 34907 against 40000 |
 
 ### Budgets the core serves
 
@@ -127,22 +129,29 @@ spec's target files):
 
 | current_max (nA) | I2 (nA) | R1 (kΩ) | unit length (um) | area estimate (um²) | outcome |
 |---|---|---|---|---|---|
-| 150 | 23 | | | 47401 | refused: area |
-| 200 | 31 | | | 40442 | refused: area |
-| 210 | 33 | 783.9 | 13.08 | 39225 | sized |
-| 260 | 41 | 630.8 | 10.53 | 35549 | sized |
-| 300 | 47 | 550.2 | 9.18 | 33624 | sized (default) |
-| 400 | 63 | 410.5 | 6.85 | 30250 | sized |
-| 550 | 87 | 297.2 | 5.24 | 27472 | sized |
+| 150 | 23 | | | 49304 | refused: area |
+| 200 | 31 | | | 42032 | refused: area |
+| 215 | 34 | | | 40181 | refused: area |
+| 220 | 35 | 739.0 | 12.33 | 39633 | sized |
+| 260 | 41 | 630.8 | 10.53 | 36918 | sized |
+| 300 | 47 | 550.2 | 9.18 | 34907 | sized (default) |
+| 400 | 63 | 410.5 | 6.85 | 31382 | sized |
+| 550 | 87 | 297.2 | 5.24 | 28481 | sized |
 | 600 | 95 | | 4.80 | | refused: R1 unit shorter than 5 um |
 
-So with today's core the area row lets the budget fall by about 30 %. The second spec of
-the tests, `tests/cases/sizing/low_budget.spec`, asks for 210 nA. Without target files of
-its own its window sits on the equations, so R1 takes 20 units of 12.43 um (783.9 kΩ) and
-I2 is 33 nA. `pirefsizer check` on it (characterise, size, emit and check, run
-once on 2026-12-23) passed the four invariants and read 198.7 nA at `ff_hot`, 27 C and 3.3 V
-against its 210 nA budget and the sizing's 196.1 nA (+1.3 %). Its rows (TC, settling and
-the rest) were not run.
+So with today's core the area row lets the budget fall by about a quarter. The core
+generator draws every budget of this range clean in DRC, LVS and extraction (scratch
+builds of 2026-12-23 at 260, 300, 400, 450 and 500 nA from the sizing, and at 210 and
+550 nA with the default's resistors scaled), from 21103 to 26658 um².
+
+The second spec of the tests, `tests/cases/sizing/low_budget.spec`, asks for 220 nA.
+Without target files of its own its window sits on the equations, so R1 takes 20 units of
+11.71 um (739.1 kΩ) and I2 is 35 nA. On 2026-12-23 it was characterised, sized, emitted,
+checked and laid out once. `pirefsizer check` passed the four invariants and read 210.6 nA
+at `ff_hot`, 27 C and 3.3 V against its 220 nA budget and the sizing's 208.0 nA (+1.3 %).
+Its cells were drawn at 25798 um² (core, estimate 26017), 5803 um² (`r_array`, estimate
+5994) and 1733 um² (`trim`), 38967 um² with the other cells and the 3000 um² allowance.
+The sign-off was not run on it, and neither were its rows (TC, settling and the rest).
 
 ## R1
 

@@ -254,7 +254,8 @@ to 4908 um², and the dense redraw took the core from 52616 to 21184 um², 68 % 
 
 The core cell is 161.6 by 131.1 um. Its device area, the kit generators' boxes of its MOS
 and npn devices and its resistor strips at their pitch (the sizing's area model), is 14822
-um², so the fill is 0.70. The sizing's area estimate now uses that fill. About 1900 um² is
+um², so the fill is 0.70. At lower budgets the longer resistor row leaves more of the cell blank
+(0.665 at 210 nA), and the sizing's area estimate takes that lower fill. About 1900 um² is
 still blank, beside the npn pair, under the loads and below the shorter resistor strips.
 
 From the bottom, the cell holds these bands:
