@@ -3,7 +3,7 @@ DESIGN ?= $(basename $(notdir $(SPEC)))
 PIREFSIZER = tclsh bin/pirefsizer
 BUILD = build/$(DESIGN)
 
-.PHONY: all characterise size emit check layout bench views test signoff rows laws loop smallsignal study-core study-startup clean
+.PHONY: all characterise size emit check layout bench views test signoff rows laws loop smallsignal study-core study-startup study-mismatch clean
 
 all: characterise size emit check layout bench
 
@@ -98,6 +98,12 @@ smallsignal: emit
 study-startup:
 	$(PIREFSIZER) study startup $(SPEC)
 	cp $(BUILD)/study_startup/report.md doc/startup_study_figures.md
+
+# The weight of every device group's mismatch on the TC after trim: about
+# 70 transient decks and one deck of single devices, not part of CI.
+study-mismatch: emit
+	$(PIREFSIZER) study mismatch $(SPEC)
+	cp $(BUILD)/study_mismatch/report.md doc/mismatch_budget_figures.md
 
 signoff: all
 	signoff run signoff/$(DESIGN).toml

@@ -20,7 +20,7 @@ proc pirefsizer {args} {
 
 test cli-1.1 {no arguments print the usage and exit 1} -body {
     pirefsizer
-} -result {1 {pirefsizer: usage: pirefsizer characterise|size|emit|check|layout|all SPEC, pirefsizer bench trim|rows|psrr|loop|smallsignal SPEC, pirefsizer bench rows SPEC ?--law sim|card? ?--target sim|card? ?--seeds FIRST-LAST|LIST?, pirefsizer calibrate SPEC VOLTS ?--law card|sim? ?--meter-ohm OHMS?, pirefsizer study startup SPEC, or pirefsizer study core SPEC ?CANDIDATE ...?}}
+} -result {1 {pirefsizer: usage: pirefsizer characterise|size|emit|check|layout|all SPEC, pirefsizer bench trim|rows|psrr|loop|smallsignal SPEC, pirefsizer bench rows SPEC ?--law sim|card? ?--target sim|card? ?--seeds FIRST-LAST|LIST?, pirefsizer calibrate SPEC VOLTS ?--law card|sim? ?--meter-ohm OHMS?, pirefsizer study startup SPEC, pirefsizer study mismatch SPEC, or pirefsizer study core SPEC ?CANDIDATE ...?}}
 
 test cli-1.2 {an unknown step exits 1} -body {
     lindex [pirefsizer route [file join $cli_cases valid.spec]] 0

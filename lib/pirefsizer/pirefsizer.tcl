@@ -35,7 +35,7 @@ foreach module {
     flow/spec flow/run flow/characterise flow/sizing flow/area flow/centroids cells/cell cells/pnp_array/pnp_array flow/layout
     cells/r_array/r_array cells/trim/trim cells/startup/startup cells/filter/filter cells/core/core
     benches/bench cells/vref/vref flow/check flow/measure
-    studies/study studies/startup_study flow/law benches/rows benches/smallsignal flow/calibrate
+    studies/study studies/startup_study studies/mismatch flow/law benches/rows benches/smallsignal flow/calibrate
 } {
     source [file join $::pirefsizer::libdir {*}[split $module /].tcl]
 }
@@ -46,7 +46,7 @@ proc ::pirefsizer::usage {} {
         pirefsizer bench trim|rows|psrr|loop|smallsignal SPEC,\
         pirefsizer bench rows SPEC ?--law sim|card? ?--target sim|card? ?--seeds FIRST-LAST|LIST?,\
         pirefsizer calibrate SPEC VOLTS ?--law card|sim? ?--meter-ohm OHMS?,\
-        pirefsizer study startup SPEC,\
+        pirefsizer study startup SPEC, pirefsizer study mismatch SPEC,\
         or pirefsizer study core SPEC ?CANDIDATE ...?"
 }
 
@@ -102,6 +102,9 @@ proc ::pirefsizer::draw {spec} {
 proc ::pirefsizer::main {argv} {
     if {[lindex $argv 0] eq "study" && [llength $argv] == 3 && [lindex $argv 1] eq "startup"} {
         return [startup_study::main [spec::read [lindex $argv 2]]]
+    }
+    if {[lindex $argv 0] eq "study" && [llength $argv] == 3 && [lindex $argv 1] eq "mismatch"} {
+        return [mismatch::main [spec::read [lindex $argv 2]]]
     }
     if {[lindex $argv 0] eq "study" && [llength $argv] >= 3} {
         set spec [spec::read [lindex $argv 2]]

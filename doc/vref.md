@@ -308,3 +308,11 @@ a group's centroid is the mean of its devices' centres.
 QA and QB are one unit each, and so are MPB and MPV, so neither pair can share a centroid.
 They sit side by side, as before. Every PMOS unit faces the same way, with its drain on the
 left.
+
+## Mismatch budget
+
+The constant loop error that the trim cannot remove has a sigma of 0.256 mV at tt, against
+the plan's 0.25 mV: 0.128 mV from the MOS groups, most of the rest from the PNP array's Q2
+and Q1 and from the NPN pair (*Mismatch budget of the core*, `make study-mismatch` of
+2026-12-23). Over the 61 samples the TC row still holds with mean plus 3 sigma at 36.4 and
+38.3 ppm/C. The dense core meets its area target, so no device of the core was cut.
