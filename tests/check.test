@@ -356,9 +356,9 @@ test check-9.5 {a group with no unit fails} -body {
     mirror_error none {XMNR_ YMNR_}
 } -result {mirror ratio: no unit of MNR in the netlist}
 
-test check-9.6 {a netlist without the vref subcircuit fails} -body {
-    mirror_error renamed {".subckt vref" ".subckt core"}
-} -result {netlist */pirefsizer-*-mirror-renamed.spice: no subcircuit vref} -match glob
+test check-9.6 {a netlist without the core subcircuit fails} -body {
+    mirror_error renamed {".subckt core" ".subckt kern"}
+} -result {netlist */pirefsizer-*-mirror-renamed.spice: no subcircuit core} -match glob
 
 test check-9.7 {a unit without W fails} -body {
     mirror_error no_width {"XMNR_3 NB NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 L=16 W=3" "XMNR_3 NB NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 L=16"}

@@ -206,7 +206,7 @@ test smallsignal-4.2 {a point that never starts fails after three attempts} -set
 # LOOP BREAK
 test smallsignal-5.1 {the PMOS gates on PG move to the break, nothing else changes} -body {
     set text [small_text core.spice]
-    set broken [::pirefsizer::smallsignal::break_loop $text]
+    set broken [::pirefsizer::smallsignal::break_loop $text vref]
     set lines [split [dict get $broken text] \n]
     list [dict get $broken moved] \
         [lsearch -all -inline -glob $lines {XM*}] \
@@ -215,16 +215,41 @@ test smallsignal-5.1 {the PMOS gates on PG move to the break, nothing else chang
 } -result {{XMP2_1 XMP1_1} {{XMP2_1 E2 PG_LOOP S2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=5 W=40 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' mult=1 m=1} {XMP1_1 T PG_LOOP S1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=5 W=40 nf=1 mult=1 m=1} {XMLA_1 PG CB SLA VDD sky130_fd_pr__pfet_g5v0d10v5 L=15 W=60 nf=1 mult=1 m=1} {XMLB_1 CB CB SLB VDD sky130_fd_pr__pfet_g5v0d10v5 L=15 W=60 nf=1 mult=1 m=1} {XMS1_1 PG X SU VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 mult=1 m=1} {XMN_1 TL PG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 mult=1 m=1} {XMP9 E2 PG VSS VSS sky130_fd_pr__pfet_g5v0d10v5 L=5 W=40 nf=1 mult=1 m=1}} {{VLOOP PG_LOOP PG dc 0 ac 0} {ILOOP VSS PG dc 0 ac 0} {ICB VSS CB dc 0 ac 0} .ends} {XMP9 E2 PG VSS VSS sky130_fd_pr__pfet_g5v0d10v5 L=5 W=40 nf=1 mult=1 m=1}}
 
 test smallsignal-5.2 {no PMOS gate on PG, a node named like the break and no vref fail} -body {
-    list [catch {::pirefsizer::smallsignal::break_loop [small_text no_gate.spice]} message] $message \
-        [catch {::pirefsizer::smallsignal::break_loop [small_text clash.spice]} message] $message \
-        [catch {::pirefsizer::smallsignal::break_loop [small_text no_vref.spice]} message] $message
+    list [catch {::pirefsizer::smallsignal::break_loop [small_text no_gate.spice] vref} message] $message \
+        [catch {::pirefsizer::smallsignal::break_loop [small_text clash.spice] vref} message] $message \
+        [catch {::pirefsizer::smallsignal::break_loop [small_text no_vref.spice] vref} message] $message
 } -result {1 {loop break: no PMOS gate on PG in vref} 1 {loop break: vref already has a node PG_LOOP} 1 {loop break: the netlist has no subcircuit vref}}
 
 test smallsignal-5.3 {the pair's NPN on PG and on CB, and two on one node fail} -body {
     set text [small_text core.spice]
-    list [::pirefsizer::smallsignal::pair_device $text PG] [::pirefsizer::smallsignal::pair_device $text CB] \
-        [catch {::pirefsizer::smallsignal::pair_device [small_text two_pairs.spice] PG} message] $message
+    list [::pirefsizer::smallsignal::pair_device $text vref PG] [::pirefsizer::smallsignal::pair_device $text vref CB] \
+        [catch {::pirefsizer::smallsignal::pair_device [small_text two_pairs.spice] vref PG} message] $message
 } -result {{name XQA base e2 device q.xv.xqa.qsky130_fd_pr__npn_05v5_w1p00l1p00} {name XQB base t device q.xv.xqb.qsky130_fd_pr__npn_05v5_w1p00l1p00} 1 {netlist: 2 NPN devices with the collector on PG in vref, not one}}
+
+test smallsignal-5.4 {in a core cell under vref the break and the pair stay inside the cell} -body {
+    set text [small_text nested.spice]
+    set broken [::pirefsizer::smallsignal::break_loop $text core]
+    set lines [split [dict get $broken text] \n]
+    set ends [lsearch -all -exact $lines .ends]
+    list [dict get $broken moved] [lrange $lines [expr {[lindex $ends 1] - 3}] [lindex $ends 1]] \
+        [::pirefsizer::smallsignal::pair_device $text core PG]
+} -result {XMP1_1 {{VLOOP PG_LOOP PG dc 0 ac 0} {ILOOP VSS PG dc 0 ac 0} {ICB VSS CB dc 0 ac 0} .ends} {name XQA base e2 device q.xv.xcore.xqa.qsky130_fd_pr__npn_05v5_w1p00l1p00}}
+
+test smallsignal-5.5 {a port of the cell reads on the net of vref, an inner node inside the cell} -body {
+    set place [::pirefsizer::smallsignal::place [small_text nested.spice] core]
+    list [dict get $place prefix] [::pirefsizer::smallsignal::node_vector $place PG] \
+        [::pirefsizer::smallsignal::node_vector $place e2] [::pirefsizer::smallsignal::node_vector $place CB] \
+        [::pirefsizer::smallsignal::node_vector [::pirefsizer::smallsignal::place {} vref] CB]
+} -result {xv.xcore v(xv.pg) v(xv.e2) v(xv.xcore.cb) v(xv.cb)}
+
+test smallsignal-5.6 {a cell used twice, not at all, or with a net short fails} -body {
+    set text [small_text nested.spice]
+    set twice [string map [list "xcore VDD VSS PG E2 T core" "xcore VDD VSS PG E2 T core\nxcore2 VDD VSS PG E2 T core"] $text]
+    set short [string map [list "xcore VDD VSS PG E2 T core" "xcore VDD VSS PG E2 core"] $text]
+    list [catch {::pirefsizer::smallsignal::place $twice core} message] $message \
+        [catch {::pirefsizer::smallsignal::place $text startup} message] $message \
+        [catch {::pirefsizer::smallsignal::place $short core} message] $message
+} -result {1 {netlist: core is used 2 times in vref, not once} 1 {netlist: no subcircuit startup} 1 {netlist: xcore has 4 nets for the 5 ports of core}}
 
 # LOOP GAIN ARITHMETIC
 # A driver -H*vx behind Zs into a load Zl: Tv = H + Zs/Zl, Ti = (1 + H)*Zl/Zs

@@ -21,49 +21,28 @@ proc vref_sizing {} {
     return [dict create core $core trim {bits 2}]
 }
 
-# PIECES AND GROUPS
-test vref-1.1 {a resistor of three pieces runs from top to bottom through two inner nodes} -body {
-    lmap device [::pirefsizer::vref::resistor RS2 VDD S2 {pieces 3 length 90.0} 0.35] {
-        list [dict get $device name] [dict get $device pins P] [dict get $device pins M] \
-            [dict get $device params]
+# DEVICES AND CELLS
+test vref-1.4 {Q3 is the only device at the top, from E3 to VSS} -body {
+    lmap device [::pirefsizer::vref::devices [vref_sizing]] {
+        list [dict get $device name] [dict get $device kind] [dict get $device pins]
     }
-} -result {{RS2_1 VDD RS2_1 {W 0.35 L 90.0}} {RS2_2 RS2_1 RS2_2 {W 0.35 L 90.0}} {RS2_3 RS2_2 S2 {W 0.35 L 90.0}}}
-
-test vref-1.2 {a resistor of one piece joins its two nodes} -body {
-    set device [lindex [::pirefsizer::vref::resistor RB VB VSS {pieces 1 length 80.0} 0.35] 0]
-    list [dict get $device name] [dict get $device pins]
-} -result {RB_1 {P VB M VSS B VSS}}
-
-test vref-1.3 {a group of units, each with the same pins} -body {
-    lmap device [::pirefsizer::vref::units MPB pfet NB PG SB VDD {w 40 l 5 units 2}] {
-        list [dict get $device name] [dict get $device pins] [dict get $device params]
-    }
-} -result {{MPB_1 {D NB G PG S SB B VDD} {W 40 L 5 nf 1}} {MPB_2 {D NB G PG S SB B VDD} {W 40 L 5 nf 1}}}
-
-test vref-1.4 {the core: every unit and piece, counted by group} -body {
-    set counts [dict create]
-    foreach device [::pirefsizer::vref::core [vref_sizing]] {
-        regexp {^([A-Z0-9]+)} [dict get $device name] -> group
-        dict incr counts $group
-    }
-    set counts
-} -result {MP2 4 MP1 4 MP3 6 RS2 2 RS1 2 RS3 2 MPB 1 RSPB 2 MPT 2 MPV 1 RSB 2 MNS 17 MNR 16 RSN 2 RSR 2 RB 1 MND 4 MNT 4 QA 1 QB 1 MLA 1 MLB 1 RLA 2 RLB 2 Q3 1 MCX 1 MNX 1 MS1 1 MS4 1 RSU 2 CF 1}
-
-test vref-1.6 {the sink reference has a source of its own, the tail and VB units share SB, X is let go by NT} -body {
-    set pins [dict create]
-    foreach device [::pirefsizer::vref::core [vref_sizing]] {
-        dict set pins [dict get $device name] [dict get $device pins]
-    }
-    list [dict get $pins MPB_1 S] [dict get $pins MPT_1 S] [dict get $pins MPT_2 S] \
-        [dict get $pins MPV_1 S] [dict get $pins RSPB_1 P] [dict get $pins RSPB_2 M] \
-        [dict get $pins MNX_1 G] [dict get $pins MNX_1 D]
-} -result {SPB SB SB SB VDD SPB NT X}
+} -result {{Q3 pnp {collector VSS base VSS emitter E3}}}
 
 test vref-1.5 {the trim cell's segment pins run from E3 up, the array's from the top down} -body {
     lmap cell [::pirefsizer::vref::cells [vref_sizing]] {list [dict get $cell name] [dict keys [dict get $cell pins]]}
-} -result {{xpnp {E1 E2 VB VSS}} {xres {T E1 VREF N2 N1 E3 VSS}} {xtrim {E3 N1 N2 TRIM0 TRIM1 VDD VSS}}}
+} -result {{xpnp {E1 E2 VB VSS}} {xres {T E1 VREF N2 N1 E3 VSS}} {xtrim {E3 N1 N2 TRIM0 TRIM1 VDD VSS}} {xcore {VDD VSS PG TL NT E1 E2 VB T VREF}} {xstartup {VDD VSS PG TL NT}} {xfilter {VREF VSS}}}
 
-test vref-1.6 {the block's ports follow the trim bits} -body {
+test vref-1.7 {the core, start-up and filter meet on the nets of vref} -body {
+    set nets [dict create]
+    foreach cell [::pirefsizer::vref::cells [vref_sizing]] {
+        dict for {pin net} [dict get $cell pins] {
+            dict lappend nets $net [dict get $cell name]
+        }
+    }
+    list [dict get $nets PG] [dict get $nets TL] [dict get $nets NT] [dict get $nets VREF]
+} -result {{xcore xstartup} {xcore xstartup} {xcore xstartup} {xres xcore xfilter}}
+
+test vref-1.8 {the block's ports follow the trim bits} -body {
     ::pirefsizer::vref::ports [vref_sizing]
 } -result {VDD VSS VREF TRIM0 TRIM1}
 
@@ -106,7 +85,7 @@ proc vref_netlist {name lines} {
 
 proc vref_lines {sizing} {
     set lines [list "* netlist case" ".subckt vref VDD VSS VREF TRIM0 TRIM1"]
-    foreach device [::pirefsizer::vref::core $sizing] {
+    foreach device [::pirefsizer::vref::devices $sizing] {
         lappend lines "X[dict get $device name] [join [dict values [dict get $device pins]]] model"
     }
     foreach cell [::pirefsizer::vref::cells $sizing] {
@@ -116,23 +95,23 @@ proc vref_lines {sizing} {
     return $lines
 }
 
-# 90 devices (the group counts of vref-1.4) and three cells
+# Q3 and six cells
 test vref-3.1 {a netlist with every device of the sizing passes} -body {
     set path [vref_netlist good [vref_lines [vref_sizing]]]
     set count [::pirefsizer::vref::check_netlist $path [vref_sizing]]
     file delete $path
     set count
-} -result 93
+} -result 7
 
-test vref-3.2 {a missing unit fails} -body {
-    set lines [lsearch -all -inline -not -glob [vref_lines [vref_sizing]] {XMNR_16 *}]
+test vref-3.2 {a missing cell fails} -body {
+    set lines [lsearch -all -inline -not -glob [vref_lines [vref_sizing]] {xstartup *}]
     set path [vref_netlist missing $lines]
     catch {::pirefsizer::vref::check_netlist $path [vref_sizing]} message
     file delete $path
     set message
-} -match glob -result {netlist *missing.spice: no instance XMNR_16 in vref}
+} -match glob -result {netlist *missing.spice: no instance xstartup in vref}
 
-test vref-3.3 {an extra unit fails} -body {
+test vref-3.3 {a device of a cell left at the top fails} -body {
     set lines [linsert [vref_lines [vref_sizing]] 3 "XMNR_18 NB NB SR VSS model"]
     set path [vref_netlist extra $lines]
     catch {::pirefsizer::vref::check_netlist $path [vref_sizing]} message

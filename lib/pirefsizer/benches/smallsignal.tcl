@@ -10,6 +10,7 @@ namespace eval ::pirefsizer::smallsignal {
     variable closure 1e-6           ;# contributors against the total noise spectrum, relative
     variable charge 1.602176634e-19
     variable break_node PG_LOOP     ;# gate side of the loop break
+    variable loop_cell core         ;# the subcircuit that holds the core loop
 }
 
 # COMPLEX ARITHMETIC
@@ -584,29 +585,29 @@ proc ::pirefsizer::smallsignal::insert {text cell added} {
 }
 
 # LOOP BREAK
-# The bench copy of the netlist for the loop gain: inside vref, the gates of
+# The bench copy of the netlist for the loop gain: inside CELL, the gates of
 # the PMOS devices on PG move to the break node, with a 0 V source from PG
 # (series injection), a current source into PG (shunt injection) and one
 # into CB for its node impedance. All are AC 0 until the control sets one.
-proc ::pirefsizer::smallsignal::break_loop {text} {
+proc ::pirefsizer::smallsignal::break_loop {text cell} {
     variable break_node
     set cells [subcircuits $text]
-    if {![dict exists $cells vref]} {
-        error "loop break: the netlist has no subcircuit vref"
+    if {![dict exists $cells $cell]} {
+        error "loop break: the netlist has no subcircuit $cell"
     }
-    set nodes [nodes_of [dict get $cells vref]]
+    set nodes [nodes_of [dict get $cells $cell]]
     foreach node {PG CB VSS} {
         if {$node ni $nodes} {
-            error "loop break: vref has no node $node"
+            error "loop break: $cell has no node $node"
         }
     }
     if {$break_node in $nodes} {
-        error "loop break: vref already has a node $break_node"
+        error "loop break: $cell already has a node $break_node"
     }
-    foreach line [dict get $cells vref lines] {
+    foreach line [dict get $cells $cell lines] {
         set name [string toupper [lindex [regexp -all -inline {\S+} $line] 0]]
         if {$name in {VLOOP ILOOP ICB}} {
-            error "loop break: vref already has an element $name"
+            error "loop break: $cell already has an element $name"
         }
     }
 
@@ -617,7 +618,7 @@ proc ::pirefsizer::smallsignal::break_loop {text} {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq "vref"}]
+            set inside [expr {[lindex $words 1] eq $cell}]
         } elseif {$first eq ".ends" && $inside} {
             lappend out "VLOOP $break_node PG dc 0 ac 0" "ILOOP VSS PG dc 0 ac 0" \
                 "ICB VSS CB dc 0 ac 0"
@@ -638,19 +639,20 @@ proc ::pirefsizer::smallsignal::break_loop {text} {
         lappend out $line
     }
     if {$moved eq {}} {
-        error "loop break: no PMOS gate on PG in vref"
+        error "loop break: no PMOS gate on PG in $cell"
     }
     return [dict create text [join $out \n]\n moved $moved]
 }
 
-# The NPN of the pair whose collector is on a node of vref, with its base.
-proc ::pirefsizer::smallsignal::pair_device {text collector} {
+# The NPN of the pair whose collector is on a node of CELL, with its base.
+proc ::pirefsizer::smallsignal::pair_device {text cell collector} {
     set cells [subcircuits $text]
-    if {![dict exists $cells vref]} {
-        error "netlist: no subcircuit vref"
+    if {![dict exists $cells $cell]} {
+        error "netlist: no subcircuit $cell"
     }
+    set prefix [dict get [place $text $cell] prefix]
     set found {}
-    foreach line [dict get $cells vref lines] {
+    foreach line [dict get $cells $cell lines] {
         set parsed [element $line]
         if {$parsed eq {}} {
             continue
@@ -662,12 +664,56 @@ proc ::pirefsizer::smallsignal::pair_device {text collector} {
         }
     }
     if {[llength $found] != 1} {
-        error "netlist: [llength $found] NPN devices with the collector on $collector in vref, not one"
+        error "netlist: [llength $found] NPN devices with the collector on $collector in $cell, not one"
     }
     lassign [lindex $found 0] name base model
     # the kit wraps each device in a subcircuit whose element is named after it
-    set device [string tolower "q.xv.$name.q$model"]
+    set device [string tolower "q.$prefix.$name.q$model"]
     return [dict create name $name base [string tolower $base] device $device]
+}
+
+# Where CELL sits under Xv: the vector prefix of its inner nodes and, for
+# each of its ports, the net of vref on it. CELL must be vref or used once
+# in vref, so that its nodes have one name each.
+proc ::pirefsizer::smallsignal::place {text cell} {
+    if {$cell eq "vref"} {
+        return [dict create prefix xv ports {}]
+    }
+    set cells [subcircuits $text]
+    foreach name [list vref $cell] {
+        if {![dict exists $cells $name]} {
+            error "netlist: no subcircuit $name"
+        }
+    }
+    set found {}
+    foreach line [dict get $cells vref lines] {
+        set parsed [element $line]
+        if {$parsed ne {} && [lindex $parsed 2] eq $cell} {
+            lappend found $parsed
+        }
+    }
+    if {[llength $found] != 1} {
+        error "netlist: $cell is used [llength $found] times in vref, not once"
+    }
+    lassign [lindex $found 0] instance nets
+    set ports [dict get $cells $cell ports]
+    if {[llength $nets] != [llength $ports]} {
+        error "netlist: $instance has [llength $nets] nets for the [llength $ports] ports of $cell"
+    }
+    set map [dict create]
+    foreach port $ports net $nets {
+        dict set map [string toupper $port] [string tolower $net]
+    }
+    return [dict create prefix [string tolower xv.$instance] ports $map]
+}
+
+# The voltage vector of NODE of the cell at PLACE.
+proc ::pirefsizer::smallsignal::node_vector {place node} {
+    set key [string toupper $node]
+    if {[dict exists $place ports $key]} {
+        return v(xv.[dict get $place ports $key])
+    }
+    return v([dict get $place prefix].[string tolower $node])
 }
 
 # LOOP GAIN
@@ -1106,23 +1152,29 @@ proc ::pirefsizer::smallsignal::loop {spec} {
     if {![file exists $netlist]} {
         error "loop gain: no $netlist, run pirefsizer emit first"
     }
+    variable loop_cell
     set text [::pirefsizer::contents $netlist netlist]
-    set broken [break_loop $text]
+    set broken [break_loop $text $loop_cell]
+    set place [place $text $loop_cell]
+    set prefix [dict get $place prefix]
     set copy [file join $folder runs loop vref_loop.spice]
     file mkdir [file dirname $copy]
     set channel [open $copy w]
     puts -nonewline $channel [dict get $broken text]
     close $channel
 
-    set first [pair_device $text PG]
-    set second [pair_device $text CB]
+    set first [pair_device $text $loop_cell PG]
+    set second [pair_device $text $loop_cell CB]
     set middle [expr {1 << ([dict get $sizing trim bits] - 1)}]
     set supplies [dict get $spec vdd]
     set node [string tolower $break_node]
-    set probes [list v(xv.pg) v(xv.$node) v(xv.cb) v(xv.[dict get $first base]) \
-        v(xv.[dict get $second base])]
+    set driver [node_vector $place PG]
+    set gates [node_vector $place $node]
+    set inner [node_vector $place CB]
+    set bases [list [node_vector $place [dict get $first base]] [node_vector $place [dict get $second base]]]
+    set probes [list $driver $gates $inner {*}$bases]
     set control [list "let pair_ic = @[dict get $first device]\[ic\]" "print pair_ic" \
-        {*}[loop_control v.xv.vloop i.xv.iloop i.xv.icb $probes]]
+        {*}[loop_control v.$prefix.vloop i.$prefix.iloop i.$prefix.icb $probes]]
 
     set corners [::pirefsizer::bench::corner_models $spec]
     set points [dict create]
@@ -1148,7 +1200,7 @@ proc ::pirefsizer::smallsignal::loop {spec} {
         foreach run {series shunt node} {
             dict set runs $run [raw [file join [dict get $result folder] loop_$run.raw]]
         }
-        set rows [loop_gain $runs v(xv.pg) v(xv.$node) v(xv.cb) v.xv.vloop]
+        set rows [loop_gain $runs $driver $gates $inner v.$prefix.vloop]
         set figure [loop_figures $rows]
         set frequencies [lmap row $rows {dict get $row frequency}]
         dict set figure pg [node_pole $frequencies [lmap row $rows {dict get $row driver}] PG]
@@ -1159,10 +1211,10 @@ proc ::pirefsizer::smallsignal::loop {spec} {
 
         # forward gain from the gates to the pair's inputs, series run, lowest frequency
         set series [dict get $runs series]
-        set gates [lindex [vector $series v(xv.$node)] 0]
-        set inputs [csub [lindex [vector $series v(xv.[dict get $first base])] 0] \
-            [lindex [vector $series v(xv.[dict get $second base])] 0]]
-        dict set figure beta [cabs [cdiv $inputs $gates]]
+        set swing [lindex [vector $series $gates] 0]
+        set inputs [csub [lindex [vector $series [lindex $bases 0]] 0] \
+            [lindex [vector $series [lindex $bases 1]] 0]]
+        dict set figure beta [cabs [cdiv $inputs $swing]]
         dict set figures $key $figure
     }
 

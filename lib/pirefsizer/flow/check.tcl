@@ -407,8 +407,9 @@ proc ::pirefsizer::check::emitters {instances} {
 
 # I1/I2 as drawn: the bias units against the T leg, times the sink against
 # its reference, taken from I2, against K/e with K from the emitter units.
+# The four groups are in the core cell of the vref netlist.
 proc ::pirefsizer::check::mirror {top arrays tolerance} {
-    set instances [instances $top vref]
+    set instances [instances $top core]
     lassign [group $instances MP1] leg leg_size
     lassign [group $instances MPB] bias bias_size
     lassign [group $instances MNS] sink sink_size

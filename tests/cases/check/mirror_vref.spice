@@ -1,5 +1,9 @@
 * Mirror ratio cases: the groups of the raised-base core, short device lines
 .subckt vref VDD VSS VREF
+xcore VDD VSS PG T core
+.ends
+
+.subckt core VDD VSS PG T
 XMP1_1 T PG S1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=5 W=40 nf=1 mult=1 m=1
 XMP1_2 T PG S1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=5 W=40 nf=1 mult=1 m=1
 XMP1_3 T PG S1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=5 W=40 nf=1 mult=1 m=1

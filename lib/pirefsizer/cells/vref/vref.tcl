@@ -21,107 +21,14 @@ namespace eval ::pirefsizer::vref {
 
 # DEVICES
 # A device is a dict: name, kind, pins (pin name to net) and params.
-proc ::pirefsizer::vref::mos {name kind drain gate source body size} {
-    return [dict create name $name kind $kind \
-        pins [dict create D $drain G $gate S $source B $body] \
-        params [list W [dict get $size w] L [dict get $size l] nf 1]]
-}
-
-# A group of equal units, named NAME_1 to NAME_n.
-proc ::pirefsizer::vref::units {name kind drain gate source body size} {
-    set devices {}
-    for {set index 1} {$index <= [dict get $size units]} {incr index} {
-        lappend devices [mos ${name}_$index $kind $drain $gate $source $body $size]
-    }
-    return $devices
-}
-
-# A resistor of equal pieces in series from TOP to BOTTOM.
-proc ::pirefsizer::vref::resistor {name top bottom resistor width} {
-    set count [dict get $resistor pieces]
-    set devices {}
-    set upper $top
-    for {set index 1} {$index <= $count} {incr index} {
-        set lower [expr {$index == $count ? $bottom : "${name}_$index"}]
-        lappend devices [dict create name ${name}_$index kind res \
-            pins [dict create P $upper M $lower B VSS] \
-            params [list W $width L [dict get $resistor length]]]
-        set upper $lower
-    }
-    return $devices
-}
-
 proc ::pirefsizer::vref::bipolar {name kind pins} {
     return [dict create name $name kind $kind pins $pins params {}]
 }
 
-# The raised-base core of the core study with the sized devices. The
-# bases of Q1 and Q2 sit on VB inside pnp_array; R1 and R3 with the trim
-# segments are in r_array, the switches in trim.
-proc ::pirefsizer::vref::core {sizing} {
-    set core [dict get $sizing core]
-    set devices [dict get $core devices]
-    set resistors [dict get $core resistors]
-    set width [dict get $core width]
-    set list {}
-
-    # legs into E2, T and VREF
-    foreach {leg drain source} {MP2 E2 S2 MP1 T S1 MP3 VREF S3} {
-        lappend list {*}[units $leg pfet $drain PG $source VDD [dict get $devices $leg]]
-    }
-    foreach {name source} {RS2 S2 RS1 S1 RS3 S3} {
-        lappend list {*}[resistor $name VDD $source [dict get $resistors $name] $width]
-    }
-
-    # The sink reference MPB has a source resistor of its own: on the source
-    # it shared with the tail and VB units, its threshold mismatch was the
-    # largest constant term after the trim.
-    lappend list {*}[units MPB pfet NB PG SPB VDD [dict get $devices MPB]]
-    lappend list {*}[resistor RSPB VDD SPB [dict get $resistors RSPB] $width]
-
-    # tail and VB units on one source
-    foreach {unit drain} {MPT NT MPV VB} {
-        lappend list {*}[units $unit pfet $drain PG SB VDD [dict get $devices $unit]]
-    }
-    lappend list {*}[resistor RSB VDD SB [dict get $resistors RSB] $width]
-
-    # sink and its reference
-    lappend list {*}[units MNS nfet E1 NB SN VSS [dict get $devices MNS]]
-    lappend list {*}[units MNR nfet NB NB SR VSS [dict get $devices MNR]]
-    lappend list {*}[resistor RSN SN VSS [dict get $resistors RSN] $width]
-    lappend list {*}[resistor RSR SR VSS [dict get $resistors RSR] $width]
-
-    # base node of Q1 and Q2
-    lappend list {*}[resistor RB VB VSS [dict get $resistors RB] $width]
-
-    # tail
-    lappend list {*}[units MND nfet NT NT VSS VSS [dict get $devices MND]]
-    lappend list {*}[units MNT nfet TL NT VSS VSS [dict get $devices MNT]]
-
-    # NPN pair and its degenerated load, diode on the T side
-    lappend list [bipolar QA npn [dict create c PG b E2 e TL s VSS]]
-    lappend list [bipolar QB npn [dict create c CB b T e TL s VSS]]
-    lappend list {*}[units MLA pfet PG CB SLA VDD [dict get $devices MLA]]
-    lappend list {*}[units MLB pfet CB CB SLB VDD [dict get $devices MLB]]
-    lappend list {*}[resistor RLA VDD SLA [dict get $resistors RLA] $width]
-    lappend list {*}[resistor RLB VDD SLB [dict get $resistors RLB] $width]
-
-    # Q3
-    lappend list [bipolar Q3 pnp [dict create collector VSS base VSS emitter E3]]
-
-    # start-up: MCX couples X to the supply ramp, MS1 and RSU pull PG, MS4
-    # holds the tail, MNX on the tail diode's gate lets X go
-    lappend list {*}[units MCX pfet X VDD X X [dict get $devices MCX]]
-    lappend list {*}[units MNX nfet X NT VSS VSS [dict get $devices MNX]]
-    lappend list {*}[units MS1 nfet PG X SU VSS [dict get $devices MS1]]
-    lappend list {*}[units MS4 nfet TL X VSS VSS [dict get $devices MS4]]
-    lappend list {*}[resistor RSU SU VSS [dict get $resistors RSU] $width]
-
-    # output filter
-    set filter [dict get $core filter]
-    lappend list [dict create name CF kind cap pins {c0 VREF c1 VSS} \
-        params [list W [dict get $filter w] L [dict get $filter l] MF 1]]
-    return $list
+# The devices that no cell holds: Q3, the diode from E3 to VSS under the
+# trim. The core, start-up and filter are cells of their own.
+proc ::pirefsizer::vref::devices {sizing} {
+    return [list [bipolar Q3 pnp [dict create collector VSS base VSS emitter E3]]]
 }
 
 # The cells, as instances of their own symbols.
@@ -140,7 +47,11 @@ proc ::pirefsizer::vref::cells {sizing} {
         [dict create name xres cell r_array \
             pins [concat {T T E1 E1 VREF VREF} $segments {E3 E3 VSS VSS}]] \
         [dict create name xtrim cell trim \
-            pins [concat {E3 E3} [lreverse_pairs $segments] $gates {VDD VDD VSS VSS}]]]
+            pins [concat {E3 E3} [lreverse_pairs $segments] $gates {VDD VDD VSS VSS}]] \
+        [dict create name xcore cell core \
+            pins {VDD VDD VSS VSS PG PG TL TL NT NT E1 E1 E2 E2 VB VB T T VREF VREF}] \
+        [dict create name xstartup cell startup pins {VDD VDD VSS VSS PG PG TL TL NT NT}] \
+        [dict create name xfilter cell filter pins {VREF VREF VSS VSS}]]
 }
 
 proc ::pirefsizer::vref::lreverse_pairs {pairs} {
@@ -245,7 +156,7 @@ proc ::pirefsizer::vref::text {spec sizing folder} {
     # devices in rows
     set count 0
     set kinds [dict create]
-    foreach device [core $sizing] {
+    foreach device [devices $sizing] {
         set kind [dict get $device kind]
         if {![dict exists $kinds $kind]} {
             dict set kinds $kind [pins [kit_symbol $kit $kind]]
@@ -313,7 +224,7 @@ proc ::pirefsizer::vref::check_netlist {netlist sizing} {
     set instances [::pirefsizer::check::instances $netlist vref]
     set names [lmap instance $instances {lindex $instance 0}]
     set expected [dict create]
-    foreach device [core $sizing] {
+    foreach device [devices $sizing] {
         dict set expected X[dict get $device name] 1
     }
     foreach cell [cells $sizing] {
