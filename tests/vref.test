@@ -127,4 +127,60 @@ test vref-3.4 {a missing symbol that xschem only comments on fails} -body {
     set message
 } -match glob -result {netlist *symbol.spice: the symbol of xtrim is missing}
 
+
+# LAYOUT GENERATOR
+set vref_generator [file join [file dirname [file dirname [file normalize [info script]]]] \
+    lib pirefsizer cells vref magic.tcl]
+
+proc vref_layout {args} {
+    ::pirefsizer::cell::generator $::vref_generator {*}$args
+}
+
+proc vref_parameters {args} {
+    return [dict merge {name vref folder /tmp bits 6 w 22 l 22} $args]
+}
+
+test vref-4.1 {the generator's parameters pass at their limits} -body {
+    list [vref_layout vref::check [vref_parameters bits 1]] [vref_layout vref::check [vref_parameters bits 6]] \
+        [vref_layout vref::check [vref_parameters w 2 l 30]]
+} -result {{} {} {}}
+
+test vref-4.2 {one bit past either end fails} -body {
+    list [catch {vref_layout vref::check [vref_parameters bits 0]} message] $message \
+        [catch {vref_layout vref::check [vref_parameters bits 7]} message] $message
+} -result {1 {bits must be an integer from 1 to 6, not '0'} 1 {bits must be an integer from 1 to 6, not '7'}}
+
+test vref-4.3 {a filter just outside the kit's 2 to 30 um fails} -body {
+    list [catch {vref_layout vref::check [vref_parameters w 1.995]} message] $message \
+        [catch {vref_layout vref::check [vref_parameters l 30.005]} message] $message
+} -result {1 {w must be from 2 to 30 um, not '1.995'} 1 {l must be from 2 to 30 um, not '30.005'}}
+
+test vref-4.4 {garbled parameters fail} -body {
+    list [catch {vref_layout vref::check {name vref bits}} message] $message \
+        [catch {vref_layout vref::check [vref_parameters pitch 0]} message] $message \
+        [catch {vref_layout vref::check [vref_parameters colour red]} message] $message \
+        [catch {vref_layout vref::check [dict remove [vref_parameters] folder]} message] $message \
+        [catch {vref_layout vref::check [vref_parameters name Vref]} message] $message
+} -result {1 {parameters are not a list of keys and values} 1 {pitch '0' is not a positive number} 1 {parameter 'colour' is unknown} 1 {parameter 'folder' is missing} 1 {name 'Vref' is not a cell name of lower case letters, digits and underscores}}
+
+test vref-4.5 {the block's ports follow the trim bits, as the schematic's do} -body {
+    list [vref_layout vref::ports 6] [::pirefsizer::vref::ports [dict create trim {bits 6}]]
+} -result {{VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5} {VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5}}
+
+# A cell of 10 x 4 um whose extent starts at -0.2: placed at 5 5, a pin at
+# its left side lands on the left, mirrored on the right.
+test vref-4.6 {a pin lands where the cell is placed, mirrored or not} -body {
+    set info {box {-0.2 -0.2 9.8 3.8} pins {A {-0.2 1.0 0.3 1.4}}}
+    lmap flip {0 1} {
+        vref_layout vref::pin $info [vref_layout vref::place $info 5.0 5.0 $flip] A
+    }
+} -result {{5.0 6.2 5.5 6.6} {14.5 6.2 15.0 6.6}}
+
+test vref-4.7 {a mirrored cell keeps its extent} -body {
+    set info {box {-0.2 -0.2 9.8 3.8} pins {}}
+    lmap flip {0 1} {
+        vref_layout vref::extent [vref_layout vref::place $info 5.0 5.0 $flip]
+    }
+} -result {{5.0 5.0 15.0 9.0} {5.0 5.0 15.0 9.0}}
+
 cleanupTests

@@ -96,6 +96,7 @@ proc ::pirefsizer::draw {spec} {
     startup::layout $spec [startup::parameters $sizing]
     filter::layout $spec [filter::parameters $sizing]
     core::layout $spec [core::parameters $sizing]
+    vref::layout $spec $sizing
     centroids::main $spec $sizing
 }
 

@@ -242,3 +242,21 @@ proc ::pirefsizer::vref::check_netlist {netlist sizing} {
     }
     return [llength $names]
 }
+
+# LAYOUT
+# The top cell places the cells' layouts from the build folder, so they
+# are drawn first.
+proc ::pirefsizer::vref::layout {spec sizing} {
+    set folder [::pirefsizer::builddir $spec]
+    foreach cell {pnp_array r_array trim startup core} {
+        if {![file exists [file join $folder $cell.mag]]} {
+            error "vref: no [file join $folder $cell.mag], the cells are drawn first"
+        }
+    }
+    set filter [::pirefsizer::filter::parameters $sizing]
+    set parameters [dict create name vref folder $folder bits [dict get $sizing trim bits] \
+        w [dict get $filter w] l [dict get $filter l]]
+    set generator [file join $::pirefsizer::libdir cells vref magic.tcl]
+    ::pirefsizer::cell::generator $generator vref::check $parameters
+    return [::pirefsizer::cell::draw $spec $parameters vref $generator]
+}
