@@ -81,8 +81,11 @@ proc vref::check {parameters} {
 # CELLS
 # A cell's extent and the rectangles of its port labels, in its own um.
 # The cells come from their GDS, since a cell's .mag may name kit cells
-# that only its GDS holds.
+# that only its GDS holds. They are read only, so that the top GDS holds
+# them as signed off: written back, Magic grows pnp_array's marker layer by
+# 5 nm, and its units' markers merge.
 proc vref::cell_read {folder cell ports} {
+    gds readonly true
     gds read [file join $folder $cell.gds]
     load $cell
     select top cell
