@@ -104,4 +104,33 @@ test centroids-2.4 {boxes around centres} -body {
     ::pirefsizer::centroids::boxes {{Q1 1.0 2.0} {Q2 3.0 4.0}} 0.5 1.0
 } -result {{Q1_1 Q1 0.5000 1.0000 1.5000 3.0000} {Q2_2 Q2 2.5000 3.0000 3.5000 5.0000}}
 
+# TOP LEVEL
+proc placements_case {name text} {
+    set path [file join [centroid_scratch placements_$name] vref.placements]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test centroids-3.1 {placements read back cell by cell} -body {
+    ::pirefsizer::centroids::read_placements [placements_case good \
+        "core 98.5 5.0 0 -0.13 -0.13 161.3 130.9\n\nr_array 9.0 44.5 1 -0.13 -0.13 70.4 69.5\n"]
+} -result {core {98.5 5.0 0 -0.13 -0.13 161.3 130.9} r_array {9.0 44.5 1 -0.13 -0.13 70.4 69.5}}
+
+test centroids-3.2 {a short line, a word for a number, a mirror of 2 and an empty file fail} -body {
+    list [centroid_error ::pirefsizer::centroids::read_placements [placements_case short "core 1 2 0 0 0 5\n"]] \
+        [centroid_error ::pirefsizer::centroids::read_placements [placements_case word "core 1 two 0 0 0 5 5\n"]] \
+        [centroid_error ::pirefsizer::centroids::read_placements [placements_case mirror "core 1 2 2 0 0 5 5\n"]] \
+        [centroid_error ::pirefsizer::centroids::read_placements [placements_case empty "\n"]]
+} -match glob -result {{placements *short/vref.placements line 1: expected a cell, x, y, mirror and four corners} {placements *word/vref.placements line 1: 'two' is not a number} {placements *mirror/vref.placements line 1: mirror '2' is not 0 or 1} {placements *empty/vref.placements: no cell}}
+
+# A cell of extent -0.2 to 9.8 placed at 5: a box at its left is at the
+# left unmirrored and at the right mirrored, and keeps its height both ways.
+test centroids-3.3 {boxes move with the cell, mirrored or not} -body {
+    lmap flip {0 1} {
+        ::pirefsizer::centroids::moved {{Q1_1 Q1 0.0 1.0 2.0 3.0}} [list 5.0 5.0 $flip -0.2 -0.2 9.8 3.8]
+    }
+} -result {{{Q1_1 Q1 5.2000 6.2000 7.2000 8.2000}} {{Q1_1 Q1 12.8000 6.2000 14.8000 8.2000}}}
+
 cleanupTests

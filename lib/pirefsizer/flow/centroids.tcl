@@ -122,8 +122,61 @@ proc ::pirefsizer::centroids::cell_boxes {cell folder sizing} {
     error "centroids: no boxes for cell $cell"
 }
 
-# Measures every cell's groups on its GDS and writes the offsets of the
-# compared pairs to layout/centroids.md. Returns cell -> pair -> distance.
+# TOP LEVEL
+# The vref generator's placements: cell -> x, y, mirror and the cell's own
+# extent, one cell a line.
+proc ::pirefsizer::centroids::read_placements {path} {
+    set placed [dict create]
+    set number 0
+    foreach line [split [::pirefsizer::contents $path placements] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![string is list $line] || [llength $line] != 8} {
+            error "placements $path line $number: expected a cell, x, y, mirror and four corners"
+        }
+        lassign $line cell x y flip llx lly urx ury
+        foreach value [list $x $y $llx $lly $urx $ury] {
+            if {![string is double -strict $value]} {
+                error "placements $path line $number: '$value' is not a number"
+            }
+        }
+        if {$flip ni {0 1}} {
+            error "placements $path line $number: mirror '$flip' is not 0 or 1"
+        }
+        dict set placed $cell [list $x $y $flip $llx $lly $urx $ury]
+    }
+    if {[dict size $placed] == 0} {
+        error "placements $path: no cell"
+    }
+    return $placed
+}
+
+# Box lines of a cell moved to where vref places it; a mirrored cell's
+# boxes swap their left and right sides.
+proc ::pirefsizer::centroids::moved {lines placement} {
+    lassign $placement x y flip llx lly urx ury
+    set out {}
+    foreach line $lines {
+        lassign $line name group x1 y1 x2 y2
+        if {$flip} {
+            set left [expr {$x + $urx - $x2}]
+            set right [expr {$x + $urx - $x1}]
+        } else {
+            set left [expr {$x + $x1 - $llx}]
+            set right [expr {$x + $x2 - $llx}]
+        }
+        lappend out [format "%s %s %.4f %.4f %.4f %.4f" $name $group $left \
+            [expr {$y + $y1 - $lly}] $right [expr {$y + $y2 - $lly}]]
+    }
+    return $out
+}
+
+# Measures every cell's groups on its GDS, and again on the top GDS where
+# vref places the cell, and writes the offsets of the compared pairs to
+# layout/centroids.md. Returns cell -> pair -> distance, the top's under
+# vref/CELL.
 proc ::pirefsizer::centroids::main {spec sizing} {
     variable pairs
     set folder [::pirefsizer::builddir $spec]
@@ -134,22 +187,32 @@ proc ::pirefsizer::centroids::main {spec sizing} {
         the mean of its devices' centres." "" \
         "| Cell | Groups | Units | Distance (um) | dx, dy (um) |" "|---|---|---|---|---|"]
     set result [dict create]
+    set top [file join $folder vref.gds]
+    set placements [file join $work vref.placements]
+    set placed [expr {[file exists $top] && [file exists $placements] ? [read_placements $placements] : {}}]
     dict for {cell compared} $pairs {
-        set groups [measure [file join $folder $cell.gds] $cell \
-            [cell_boxes $cell $folder $sizing] [file join $work centroids]]
-        foreach pair $compared {
-            lassign $pair first second
-            lassign [offset $groups $first $second] distance dx dy
-            dict set result $cell $pair $distance
-            lappend lines [format "| %s | %s, %s | %d, %d | %.3f | %+.3f, %+.3f |" $cell $first \
-                $second [lindex [dict get $groups $first] 0] [lindex [dict get $groups $second] 0] \
-                $distance $dx $dy]
+        set boxes [cell_boxes $cell $folder $sizing]
+        set runs [list $cell [file join $folder $cell.gds] $cell $boxes]
+        if {[dict exists $placed $cell]} {
+            lappend runs vref/$cell $top vref [moved $boxes [dict get $placed $cell]]
+        }
+        foreach {label gds name box_lines} $runs {
+            set groups [measure $gds $name $box_lines [file join $work centroids [file dirname $label]]]
+            foreach pair $compared {
+                lassign $pair first second
+                lassign [offset $groups $first $second] distance dx dy
+                dict set result $label $pair $distance
+                lappend lines [format "| %s | %s, %s | %d, %d | %.3f | %+.3f, %+.3f |" $label $first \
+                    $second [lindex [dict get $groups $first] 0] [lindex [dict get $groups $second] 0] \
+                    $distance $dx $dy]
+            }
         }
     }
     set path [file join $work centroids.md]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-    puts "centroids: measured on the GDS of [join [dict keys $pairs] {, }], $path"
+    set where [expr {$placed eq {} ? "" : " and on the top GDS"}]
+    puts "centroids: measured on the GDS of [join [dict keys $pairs] {, }]$where, $path"
     return $result
 }

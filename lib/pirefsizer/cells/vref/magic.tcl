@@ -22,6 +22,7 @@ proc vref::defaults {} {
         pitch       1.0
         gds         vref.gds
         mag         vref.mag
+        placements  vref.placements
     }
 }
 
@@ -68,7 +69,7 @@ proc vref::check {parameters} {
     }
     set merged [dict merge [defaults] $parameters]
     foreach key [dict keys [defaults]] {
-        if {$key in {gds mag}} {
+        if {$key in {gds mag placements}} {
             continue
         }
         set value [dict get $merged $key]
@@ -538,6 +539,15 @@ proc vref::main {parameters} {
             }
         }
     }
+
+    # The placements file, one cell a line as name, x, y, mirror and its
+    # own extent, lets the centroids be measured on the top GDS.
+    set channel [open [dict get $parameters placements] w]
+    foreach cell $cells {
+        set entry [dict get $placed $cell]
+        puts $channel [list $cell [dict get $entry x] [dict get $entry y] [dict get $entry flip] {*}[dict get $entry box]]
+    }
+    close $channel
 
     puts "vref: [format %.2f $width] x [format %.2f $height] um, [format %.0f [expr {$width * $height}]] um2"
     gds write [dict get $parameters gds]

@@ -257,6 +257,13 @@ proc ::pirefsizer::vref::layout {spec sizing} {
     set parameters [dict create name vref folder $folder bits [dict get $sizing trim bits] \
         w [dict get $filter w] l [dict get $filter l]]
     set generator [file join $::pirefsizer::libdir cells vref magic.tcl]
+    set placements [file join $folder layout vref.placements]
+    file delete $placements
+    dict set parameters placements $placements
     ::pirefsizer::cell::generator $generator vref::check $parameters
-    return [::pirefsizer::cell::draw $spec $parameters vref $generator]
+    set gds [::pirefsizer::cell::draw $spec $parameters vref $generator]
+    if {![file exists $placements]} {
+        error "magic wrote no placements for vref"
+    }
+    return $gds
 }
