@@ -38,9 +38,9 @@ off. `SIGNOFF OPEN` means that everything that failed is on the open list,
 |---|---|---|
 | characterise | `pirefsizer characterise SPEC` | `build/NAME/devices.tcl`: PNP IS ratio and VEB table, `res_xhigh_po` sheet, heads and TC, MOS VGS and VSG tables, trim switch Ron |
 | size | `pirefsizer size SPEC` | `build/NAME/sizing.tcl`: I2 from `current_max`, the headroom of the gate stack at the lowest supply and the area estimate of every cell against the area row (each refused by name when it cannot be met), R1, the gain m·R3/R1, the trim range, LSB and segments, switch widths, the sink ratio, the core's devices and degeneration resistors; the trim window is placed on the gains of least TC in `designs/NAME/target_sim.tcl` and `target_card.tcl` where both exist, else on the equations |
-| emit | `pirefsizer emit SPEC` | xschem schematics and netlists of `pnp_array`, `r_array`, `trim`, `startup`, `filter` and `core`, their symbols, and the `vref` schematic with the sized core |
+| emit | `pirefsizer emit SPEC` | xschem schematics and netlists of `pnp_array`, `r_array`, `trim`, `startup`, `filter` and `core`, their symbols, and the hierarchical `vref` schematic that instantiates every cell and Q3 |
 | check | `pirefsizer check SPEC` | the four invariants on the emitted schematic (the drawn mirror ratio, the peak bench, I2·R1 = VT at five corners and start-up from zero) and a fifth line, the simulated supply current at the sizing's worst corner (3.3 V, 27 C) against `current_max` and against the sizing's figure; exits non-zero when one fails |
-| layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array`, `trim`, `startup`, `filter` and `core`, centroid checks on the generators' placement, and `build/NAME/layout/centroids.md`: each matched group's centroid measured on the GDS from its devices' own regions (channels, resistor bodies, bipolar markers) and the distances between the compared groups |
+| layout | `pirefsizer layout SPEC` | Magic cells and GDS of `pnp_array`, `r_array`, `trim`, `startup`, `filter` and `core`, and the top level `vref` that places them from their GDS with the filter's capacitor over `r_array`, centroid checks on the generators' placement, and `build/NAME/layout/centroids.md`: each matched group's centroid measured on the GDS from its devices' own regions (channels, resistor bodies, bipolar markers) and the distances between the compared groups |
 | bench | `pirefsizer bench trim SPEC` | `build/NAME/trim_bench.md`: switch Ron against the LSB at ss_cold and fs_cold, and the sized Q3 law over temperature |
 | bench | `pirefsizer bench rows SPEC ?--law sim\|card? ?--target sim\|card? ?--seeds FIRST-LAST\|LIST?` | `build/NAME/rows/report.md`: the TC, spread, supply current and line regulation rows on the emitted schematic at the five corners and over 61 mismatch samples (seeds 1 to 60 and 114), settling at the five corners and over the samples, each part calibrated once at 27 C and 1.8 V, the calibration against a sweep of every code, and the target in `target_sim.tcl`. With `--law card` the resistors follow the model card's temperature law, which this ngspice drops, emulated through the kit's sheet parameter (`build/NAME/rows_card/`); `--target` trims the parts to the other law's target; settling and the code sweep run under the simulator's law only |
 | bench | `pirefsizer bench psrr SPEC` | `build/NAME/rows/psrr.md`: PSRR at 1 kHz at the five corners |

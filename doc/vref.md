@@ -26,10 +26,12 @@ six bits. How the range and LSB were chosen is in *Sizing of the resistors and t
 ## Schematic
 
 `pirefsizer emit` writes `vref.sch` with the kit's symbols and netlists it with xschem. It
-holds the three cells as instances of symbols the tool writes from their netlists
-(`pnp_array`, `r_array`, `trim`), Q3, the raised-base core with the faster loop and the
-sized devices (one symbol per MOS unit, every degeneration resistor one `res_xhigh_po`
-0.35 um wide), the start-up circuit and the 1 pF `cap_mim_m3_1` output filter (*Start-up and
+holds every cell as an instance of a symbol the tool writes from the cell's netlist
+(`pnp_array`, `r_array`, `trim`, `core`, `startup` and `filter`) and Q3, which no cell
+holds, so the netlist is hierarchical. The core is the raised-base core with the faster
+loop and the sized devices (one symbol per MOS unit, every degeneration resistor one
+`res_xhigh_po` 0.35 um wide), with the start-up circuit and the 1 pF `cap_mim_m3_1` output
+filter beside it (*Start-up and
 output filter study*). The core was changed for a faster loop as *Faster core loop*
 describes: I2 is 47 nA at tt and 27 C (the sizing takes it from the spec's 300 nA budget,
 *Sizing of the resistors and the trim*, "Supply budget"), the tail has two bias units, the sink reference one
@@ -109,7 +111,7 @@ seeds 1 to 60 and 114, the seed that failed the TC row at the review of the old 
 | spread_untrimmed (stretch) | sigma/mean 0.667 % | 0.661 % | met on the schematic, by 0.006 % |
 | psrr (stretch) | 40 dB at 1 kHz | 23.9 to 24.6 dB (`pirefsizer bench psrr`, middle code) | missed |
 | noise (stretch) | none | 851 to 1483 uV rms from 0.1 to 10 Hz at code 0 (`pirefsizer bench smallsignal`), without the resistor bodies' thermal noise | measured, no limit |
-| area | 40000 um² | no layout of vref yet | not measured |
+| area | 40000 um² | 38411 um² (`signoff run` of 2026-12-23) | met in the sign-off; our target of 36000 um² is missed |
 
 The trimmed codes of the 61 samples run from 19 to 37 of 0 to 63 (sigma 4.05 steps), and
 the corners pick 27 to 29, so the window keeps 19 steps below the lowest code reached and
@@ -240,13 +242,49 @@ buffer, or be corrected for the stated resistance of the meter.
 | `pnp_array` | Q1 (8 units) and Q2 (4 units) of `pnp_05v5_W3p40L3p40` in a common-centroid array, bases on VB, with a ring of dummies and a substrate guard ring | drawn, in sign-off |
 | `r_array` | R1 (19 units) and R3 (276 fixed units and six binary trim segments of 1 to 32 units) of `res_xhigh_po`, 0.69 x 9.18 um, interdigitated in 5 rows with R1's and R3's centroids on one point, dummies at every row end and a substrate guard ring | drawn, in sign-off (4908 um²) |
 | `trim` | six `nfet_g5v0d10v5` switches (7.5 to 18 um wide, 0.5 um long), each in its own deep n-well and isolated p-well with its body on its source | drawn, in sign-off |
-| `core` | raised-base core with the faster loop, drawn densely (see "Core layout"): the PMOS legs MP1, MP2 and MP3 mirrored about one centre with the bias units and dummies, the loads MLA and MLB crossed in halves, the sink MNS and its reference MNR and the tail MND and MNT in common-centroid grids, the ten degeneration and bias resistors as meanders of 0.35 um strips 0.21 um apart, RS1, RS2 and RS3 interleaved, RSN and RSR interleaved, RLA and RLB interleaved, the NPN pair QA and QB in a p+ ring of its own, and a substrate guard ring. Q1 and Q2 are in `pnp_array` | drawn, in sign-off (21184 um²); in the `vref` schematic as flat devices, not yet as the cell |
-| `startup` | one-shot start-up: MCX (`pfet_g5v0d10v5` 20/10 as a capacitor, in an n-well of its own on X), MNX, MS1 and MS4 (`nfet_g5v0d10v5`), and RSU (`res_xhigh_po` 0.35 x 271.18 um, drawn in 21 straight pieces in series) in two bays of a substrate guard ring | drawn, in sign-off (1174 um²); in the `vref` schematic as flat devices, not yet as the cell |
-| `filter` | the 22 x 22 um `cap_mim_m3_1` from VREF (top plate) to VSS, with its bottom plate tied to a substrate guard ring | drawn, in sign-off (706 um²); in the `vref` schematic as a flat device, not yet as the cell |
+| `core` | raised-base core with the faster loop, drawn densely (see "Core layout"): the PMOS legs MP1, MP2 and MP3 mirrored about one centre with the bias units and dummies, the loads MLA and MLB crossed in halves, the sink MNS and its reference MNR and the tail MND and MNT in common-centroid grids, the ten degeneration and bias resistors as meanders of 0.35 um strips 0.21 um apart, RS1, RS2 and RS3 interleaved, RSN and RSR interleaved, RLA and RLB interleaved, the NPN pair QA and QB in a p+ ring of its own, and a substrate guard ring. Q1 and Q2 are in `pnp_array` | drawn, in sign-off (21184 um²), placed in `vref` |
+| `startup` | one-shot start-up: MCX (`pfet_g5v0d10v5` 20/10 as a capacitor, in an n-well of its own on X), MNX, MS1 and MS4 (`nfet_g5v0d10v5`), and RSU (`res_xhigh_po` 0.35 x 271.18 um, drawn in 21 straight pieces in series) in two bays of a substrate guard ring | drawn, in sign-off (1174 um²), placed in `vref` |
+| `filter` | the 22 x 22 um `cap_mim_m3_1` from VREF (top plate) to VSS, with its bottom plate tied to a substrate guard ring | drawn, in sign-off (706 um²); in the `vref` schematic as the cell, and in the `vref` layout its capacitor is drawn over `r_array` by the top-level generator (see "Top level") |
 
-The drawn cells add up to 31307 um² (`signoff run` of 2026-12-23) before any top-level
-wiring, against the 40000 um² area row. With units 0.69 um wide `r_array` went from 17091
-to 4908 um², and the dense redraw took the core from 52616 to 21184 um², 68 % of the sum.
+The drawn cells add up to 31307 um² (`signoff run` of 2026-12-23). With units 0.69 um wide
+`r_array` went from 17091 to 4908 um², and the dense redraw took the core from 52616 to
+21184 um², 68 % of the sum.
+
+## Top level
+
+![The vref layout, drawn by `pirefsizer layout` and rendered from its GDS by `lib/pirefsizer/flow/picture.py`; the filter's capacitor over `r_array` is not among the layers shown](vref_layout.png)
+
+The `vref` layout is 262.2 by 146.1 um, 38411 um² in `signoff run` of 2026-12-23, which
+passes DRC, LVS against the hierarchical netlist (491 devices and 9 ports match, sizes
+checked) and extraction (3539 fF of wiring). It meets the 40000 um² row and misses our
+36000 um² target by 6.7 %. A Magic generator (`lib/pirefsizer/cells/vref/magic.tcl`)
+reads every cell from its signed-off GDS, read-only, and places them:
+
+- `startup` and `pnp_array` side by side at the bottom left, `r_array` mirrored above them
+  so that T, VREF, E3 and N1 to N3 face the core, and `trim` mirrored on top;
+- the core on the right, with Q3 above its left end;
+- the 22 x 22 um MIM capacitor over the upper middle of `r_array`, its top plate leaving
+  upward on metal4 to the VREF track and its bottom plate tied down to `r_array`'s ring. It
+  is drawn by the same kit generator call as the `filter` cell rather than as that cell,
+  whose own tap ring cannot sit over `r_array`; LVS matches it to the filter instance.
+
+Every core port but E1 lies on the core's left side, so a channel of nine tracks (metal3
+vertical, metal2 horizontal) runs between the two columns, and a strip at the bottom
+carries E1, TL and VB. The segment nets N1 to N6 run from `r_array`'s sides up to the trim.
+A substrate ring of p-tap surrounds the block, with metal1 bridges from every cell's ring.
+VSS is on the ring, VDD and VREF are on their channel tracks inside the block, and TRIM0 to
+TRIM5 are on metal2 at the top edge. The plan that would reach 36000 um² needs another
+floorplan, for example the trim turned beside `r_array`.
+
+Measured on the top-level GDS by the layout step of 2026-12-23, every centroid matches its
+cell's figure: Q1 and Q2, and R1 and R3, at 0.000 um, every matched group of the core
+within 0.004 um, and QA and QB 15.62 um apart.
+
+One run of the extracted block (the sign-off's extraction of 2026-12-23) through the
+settling bench at tt, 27 C and 1.8 V, from a 10 us ramp with 2 pF on VREF at code 32, gave
+Vref 1.25119 V at 2 ms and settling within 0.5 % in 293.1 us, against 1.25117 V and
+270.9 us on the schematic. It was run from a script outside the repository. The rows after
+extraction at every corner and sample are not run yet.
 
 ## Core layout
 
