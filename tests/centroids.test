@@ -133,4 +133,13 @@ test centroids-3.3 {boxes move with the cell, mirrored or not} -body {
     }
 } -result {{{Q1_1 Q1 5.2000 6.2000 7.2000 8.2000}} {{Q1_1 Q1 12.8000 6.2000 14.8000 8.2000}}}
 
+test centroids-4.1 {no top-level GDS fails rather than skipping the top level} -setup {
+    set here [pwd]
+    cd [centroid_scratch top]
+} -body {
+    centroid_error ::pirefsizer::centroids::main {block vref path specs/vref.spec} {}
+} -cleanup {
+    cd $here
+} -match glob -result {centroids: no */build/vref/vref.gds, so the top level cannot be measured}
+
 cleanupTests

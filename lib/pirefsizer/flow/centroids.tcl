@@ -189,13 +189,17 @@ proc ::pirefsizer::centroids::main {spec sizing} {
     set result [dict create]
     set top [file join $folder vref.gds]
     set placements [file join $work vref.placements]
-    set placed [expr {[file exists $top] && [file exists $placements] ? [read_placements $placements] : {}}]
+    if {![file exists $top]} {
+        error "centroids: no $top, so the top level cannot be measured"
+    }
+    set placed [read_placements $placements]
     dict for {cell compared} $pairs {
         set boxes [cell_boxes $cell $folder $sizing]
-        set runs [list $cell [file join $folder $cell.gds] $cell $boxes]
-        if {[dict exists $placed $cell]} {
-            lappend runs vref/$cell $top vref [moved $boxes [dict get $placed $cell]]
+        if {![dict exists $placed $cell]} {
+            error "centroids: $placements does not place $cell"
         }
+        set runs [list $cell [file join $folder $cell.gds] $cell $boxes \
+            vref/$cell $top vref [moved $boxes [dict get $placed $cell]]]
         foreach {label gds name box_lines} $runs {
             set groups [measure $gds $name $box_lines [file join $work centroids [file dirname $label]]]
             foreach pair $compared {
@@ -212,7 +216,6 @@ proc ::pirefsizer::centroids::main {spec sizing} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-    set where [expr {$placed eq {} ? "" : " and on the top GDS"}]
-    puts "centroids: measured on the GDS of [join [dict keys $pairs] {, }]$where, $path"
+    puts "centroids: measured on the GDS of [join [dict keys $pairs] {, }] and on the top GDS, $path"
     return $result
 }
