@@ -1,7 +1,7 @@
 # Drawing helpers that the Magic generators import into their own namespaces.
 namespace eval shapes {
     variable grid 0.005 ;# um
-    namespace export number on_grid pairs box_set fill tap_side tap_ring via1 via2 riser
+    namespace export number on_grid pairs keys_check box_set fill tap_side tap_ring via1 via2 riser
 }
 
 # Plain decimal numbers only: Tcl also takes NaN, Inf, hex and blanks.
@@ -16,6 +16,29 @@ proc shapes::on_grid {value} {
 
 proc shapes::pairs {value} {
     return [expr {[string is list $value] && [llength $value] % 2 == 0}]
+}
+
+# A generator's parameters: pairs, every required key, no unknown key, and
+# a cell name.
+proc shapes::keys_check {parameters required defaults} {
+    if {![pairs $parameters]} {
+        error "parameters are not a list of keys and values"
+    }
+    foreach key $required {
+        if {![dict exists $parameters $key]} {
+            error "parameter '$key' is missing"
+        }
+    }
+    set known [concat $required [dict keys $defaults]]
+    foreach key [dict keys $parameters] {
+        if {$key ni $known} {
+            error "parameter '$key' is unknown"
+        }
+    }
+    set name [dict get $parameters name]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "name '$name' is not a cell name of lower case letters, digits and underscores"
+    }
 }
 
 proc shapes::box_set {llx lly urx ury} {

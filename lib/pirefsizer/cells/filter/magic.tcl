@@ -31,24 +31,7 @@ proc filter::ports {} {
 
 proc filter::check {parameters} {
     variable grid
-    if {![string is list $parameters] || [llength $parameters] % 2 != 0} {
-        error "parameters are not a list of keys and values"
-    }
-    foreach key [required] {
-        if {![dict exists $parameters $key]} {
-            error "parameter '$key' is missing"
-        }
-    }
-    set known [concat [required] [dict keys [defaults]]]
-    foreach key [dict keys $parameters] {
-        if {$key ni $known} {
-            error "parameter '$key' is unknown"
-        }
-    }
-    set name [dict get $parameters name]
-    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-        error "name '$name' is not a cell name of lower case letters, digits and underscores"
-    }
+    keys_check $parameters [required] [defaults]
     foreach key {w l} {
         set value [dict get $parameters $key]
         if {![number $value] || $value < 2 - 1e-9 || $value > 30 + 1e-9} {

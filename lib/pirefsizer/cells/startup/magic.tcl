@@ -52,24 +52,7 @@ proc startup::ports {} {
 proc startup::check {parameters} {
     variable grid
     variable resistors
-    if {![pairs $parameters]} {
-        error "parameters are not a list of keys and values"
-    }
-    foreach key [required] {
-        if {![dict exists $parameters $key]} {
-            error "parameter '$key' is missing"
-        }
-    }
-    set known [concat [required] [dict keys [defaults]]]
-    foreach key [dict keys $parameters] {
-        if {$key ni $known} {
-            error "parameter '$key' is unknown"
-        }
-    }
-    set name [dict get $parameters name]
-    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-        error "name '$name' is not a cell name of lower case letters, digits and underscores"
-    }
+    keys_check $parameters [required] [defaults]
 
     set devices [dict get $parameters devices]
     if {![pairs $devices]} {

@@ -39,24 +39,7 @@ proc vref::ports {bits} {
 }
 
 proc vref::check {parameters} {
-    if {![pairs $parameters]} {
-        error "parameters are not a list of keys and values"
-    }
-    foreach key [required] {
-        if {![dict exists $parameters $key]} {
-            error "parameter '$key' is missing"
-        }
-    }
-    set known [concat [required] [dict keys [defaults]]]
-    foreach key [dict keys $parameters] {
-        if {$key ni $known} {
-            error "parameter '$key' is unknown"
-        }
-    }
-    set name [dict get $parameters name]
-    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-        error "name '$name' is not a cell name of lower case letters, digits and underscores"
-    }
+    keys_check $parameters [required] [defaults]
     set bits [dict get $parameters bits]
     if {![string is integer -strict $bits] || $bits < 1 || $bits > 6} {
         error "bits must be an integer from 1 to 6, not '$bits'"
